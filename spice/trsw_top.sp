@@ -1,0 +1,33 @@
+.subckt trsw_top ant tx rx mode speed rst_n vdd vddl vss
+
+* logic, vddl domain
+xctrl mode rst_n tx_on rx_on vddl vss trsw_ctrl
+xboost tx_on rx_on speed boost kick vddl vss trsw_boost
+
+* shifters default to isolation while vddl is absent
+xltx tx_on txh txhb vdd vddl vss trsw_lvl
+xlrx rx_on rxh rxhb vdd vddl vss trsw_lvl
+xlbo boost boosth boostb vdd vddl vss trsw_lvl
+
+* the shunt driver takes the rx shifter reversed
+xdtx txh txhb gtx ctx vdd vhalf vss trsw_drv
+xdrx rxh rxhb grx crx vdd vhalf vss trsw_drv
+xdsh rxhb rxh gsh csh vdd vhalf vss trsw_drv
+
+xbias vdd vhalf kick vss trsw_bias
+
+* arms
+xatx tx ant gtx ctx boostb vdd vss trsw_arm_tx
+xarx ant rx grx crx boostb vdd vss trsw_arm_rx
+xash rx vss gsh csh boostb vdd vss trsw_arm_sh
+
+* wire load est, bus runs of about 300 um
+cwg1 gtx vss 40f
+cwg2 grx vss 40f
+cwg3 gsh vss 40f
+cwc1 ctx vss 40f
+cwc2 crx vss 40f
+cwc3 csh vss 40f
+cwb boostb vss 60f
+cwh vhalf vss 80f
+.ends
