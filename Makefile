@@ -12,15 +12,16 @@ temp_option = $(if $(TEMP),--temp $(TEMP))
 sizing:
 	$(PYTHON) -m trswitch.sizing
 
-# the rf benches are not built yet, so these stop with the missing deck
+sim_benches = $(if $(filter rx,$(MODE)),sparams noise,sparams)
+
 sim:
-	$(PYTHON) -m trswitch.sim benches/$(MODE)_mode.sp --corner $(CORNER) $(temp_option)
+	@for bench in $(sim_benches); do \
+	    $(PYTHON) -m trswitch.sim $$bench --corner $(CORNER) $(temp_option) --param speed=$(speed_value) \
+	        --folder build/sim/$$bench-$(CORNER) || exit 1; \
+	done
 
-p1db:
-	$(PYTHON) -m trswitch.sim benches/p1db.sp --param speed=$(speed_value)
-
-switching:
-	$(PYTHON) -m trswitch.sim benches/switching.sp --param speed=$(speed_value)
+p1db switching:
+	$(PYTHON) -m trswitch.sim $@ --param speed=$(speed_value) --folder build/sim/$@-$(SPEED)
 
 test:
 	$(PYTHON) -m pytest -q tests

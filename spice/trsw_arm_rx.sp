@@ -4,14 +4,14 @@
 xca a n0 cap_cmim w=81.6u l=81.6u
 xcb n3 b cap_cmim w=81.6u l=81.6u
 
-* stack from the antenna side, 1.2 mm each: least noise figure with the off arms in place
-xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=60
-xm2 n1 g2 n2 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=60
-xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=60
+* stack from the antenna side, 1 mm each: least rx loss with the off arms and coil in place
+xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=50
+xm2 n1 g2 n2 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=50
+xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=50
 
 * compensation: about three node capacitances across m1 and one across m2
-xcc1 n0 n1 cap_cmim w=36u l=36u
-xcc2 n1 n2 cap_cmim w=21u l=21u
+xcc1 n0 n1 cap_cmim w=32.9u l=32.9u
+xcc2 n1 n2 cap_cmim w=19.2u l=19.2u
 
 * drain-source resistors set the off stack's internal nodes
 xrd1 n0 n1 vss rhigh w=0.5u l=18.4u

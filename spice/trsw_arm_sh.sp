@@ -1,13 +1,15 @@
 .subckt trsw_arm_sh a b gbus cbus boostb vdd vss
 
-* dc blocks, 20 pF each: 3.3 ohm each at 2.4 GHz inside the 12 ohm of the on arm
-xca a n0 cap_cmim w=115.5u l=115.5u
-xcb n3 b cap_cmim w=115.5u l=115.5u
+* dc blocks, 10 pF each: small beside the stack's 94 ohm
+xca a n0 cap_cmim w=81.6u l=81.6u
+xcb n3 b cap_cmim w=81.6u l=81.6u
 
-* stack from the rx side, 1.3 mm each: at most 12 ohm with both blocks
-xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=65
-xm2 n1 g2 n2 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=65
-xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=65
+* stack from the rx side, 120 um each
+* The off shunt's junctions load the rx node, and at 1.3 mm they cost 0.6 dB of rx loss.
+* The off rx series arm already gives most of the isolation, so the shunt is kept small.
+xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=6
+xm2 n1 g2 n2 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=6
+xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=6
 
 * drain-source resistors set the off stack's internal nodes
 xrd1 n0 n1 vss rhigh w=0.5u l=18.4u
@@ -20,14 +22,14 @@ xrg2 g2 xg vss rppd w=0.5u l=3.85u
 xrg3 g3 xg vss rppd w=0.5u l=3.85u
 xrgb xg gbus vss rhigh w=0.5u l=9.2u
 
-* channel feed at both ends: 6 kohm x 20 pF stays under 130 ns
+* channel feed at both ends: 6 kohm x 10 pF stays under 130 ns
 xrc0 n0 cbus vss rhigh w=0.5u l=2.2u
 xrc3 n3 cbus vss rhigh w=0.5u l=2.2u
 
 * boost bypasses, pmos only: gate and well float at rf behind rhigh so they ride the swing
 xpg xg pgg gbus pgw sg13_hv_pmos w=10u l=0.45u ng=2 m=2
-xpc0 n0 pcg0 cbus pcw0 sg13_hv_pmos w=20u l=0.45u ng=4 m=7
-xpc3 n3 pcg3 cbus pcw3 sg13_hv_pmos w=20u l=0.45u ng=4 m=7
+xpc0 n0 pcg0 cbus pcw0 sg13_hv_pmos w=20u l=0.45u ng=4
+xpc3 n3 pcg3 cbus pcw3 sg13_hv_pmos w=20u l=0.45u ng=4
 xrpgg pgg boostb vss rhigh w=0.5u l=7.4u
 xrpgw pgw vdd vss rhigh w=0.5u l=36.8u
 

@@ -1,18 +1,24 @@
 * trsw_drv
 .subckt trsw_drv in inb gbus cbus vdd vhalf vss
 
-* gate bus, about 80 ohm at ss 3.0 V
+* gate bus, 170 ohm up and 80 ohm down at slow_cold
+* The arm's 2 kohm gate resistors set the gate edge, so this inverter is kept small.
 xgbus_p gbus inb vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4
 xgbus_n gbus inb vss vss sg13_hv_nmos w=16u l=0.45u ng=2
 
-* channel bus
-* The shifter's rising output leads its falling one by the latch flip time, so in and inb
-* are both high for a moment at every edge. The pull-up follows in and the vhalf gate follows
-* inb, which makes the channel bus break before make. The gn inverter is skewed to open fast
-* and close slowly.
+* channel bus break before make
+* The shifter's rising output comes about 0.3 ns before its falling one, so in and inb are both
+* high for a moment at every edge. The pull-up follows in and the vhalf gates follow inb, which
+* leaves cbus floating in that gap. The gn inverter has a weak pmos, so the vhalf nmos turns
+* on late and off early.
 xgn_n gn inb vss vss sg13_hv_nmos w=16u l=0.45u ng=2
 xgn_p gn inb vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2
+
+* pull-up, 33 ohm at slow_cold for the boosted recharge through the arm's bypasses
 xpullup cbus in vdd vdd sg13_hv_pmos w=200u l=0.45u ng=20
+
+* vhalf transmission gate, 25 ohm at slow_cold
+* Both devices see only VDD/2 of gate drive at the end of the swing, hence the wide nmos.
 xhalf_n cbus gn vhalf vss sg13_hv_nmos w=240u l=0.45u ng=24
 xhalf_p cbus inb vhalf vdd sg13_hv_pmos w=100u l=0.45u ng=10
 

@@ -1,138 +1,153 @@
 boost one-shot testbench
 .include sg13g2_stdcell.spice
+.include spice/trsw_ctrl.sp
+.include spice/trsw_lvl.sp
 .include spice/trsw_boost.sp
 
 .csparam half={vddl/2}
 .csparam speed={speed}
 
-* supplies ramp from zero because the operating point at full supply fails at slow_cold
-vvddl vddl 0 pwl(0 0 100n {vddl})
-vspeed speed 0 pwl(0 0 100n {speed*vddl})
+* supplies
+* everything ramps from zero because a failed operating point would turn silently into a transient one
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddl vddl 0 pwl(0 0 1.5u 0 1.6u {vddl})
+vvddl_aux vddl_aux 0 pwl(0 0 1.5u 0 1.6u {vddl})
 
-* control edges: RX, TX, RX, isolation, TX, RX, then TX and back to RX 20 ns later
-vtx tx_source 0 pwl(0 0 12u 0 12.0001u {vddl} 16u {vddl} 16.0001u 0 24u 0 24.0001u {vddl} 28u {vddl} 28.0001u 0
-+ 32u 0 32.0001u {vddl} 32.02u {vddl} 32.0201u 0)
-vrx rx_source 0 pwl(0 0 100n {vddl} 12.0003u {vddl} 12.0004u 0 16.0003u 0 16.0004u {vddl} 20u {vddl} 20.0001u 0
-+ 28.0003u 0 28.0004u {vddl} 32.0003u {vddl} 32.0004u 0 32.0203u 0 32.0204u {vddl})
-rtx tx_source tx_on 100
-rrx rx_source rx_on 100
+* control inputs, 100 ps edges
+* power-up in isolation, then iso>rx, rx>tx, tx>rx, rx>iso, iso>tx, tx>iso and a tx>rx change 20 ns after rx>tx.
+* mode also moves under reset at 21 us and 29 us, which must not fire.
+vmode mode_source 0 pwl(0 0 10u 0 10.0001u {vddl} 14u {vddl} 14.0001u 0 21u 0 21.0001u {vddl}
++ 29u {vddl} 29.0001u 0 34u 0 34.0001u {vddl} 34.02u {vddl} 34.0201u 0)
+vrst rst_source 0 pwl(0 0 6u 0 6.0001u {vddl} 18u {vddl} 18.0001u 0 22u 0 22.0001u {vddl}
++ 26u {vddl} 26.0001u 0 30u 0 30.0001u {vddl})
+vspeed speed_source 0 pwl(0 0 1.5u 0 1.6u {speed*vddl})
+rmode mode_source mode 100
+rrst rst_source rst_n 100
+rspeed speed_source speed 100
+
+* decode drives the block as in the macro
+xctrl mode rst_n tx_on rx_on vddl_aux 0 trsw_ctrl
+xltx tx_on txh txhb vdd vddl_aux 0 trsw_lvl
+xlrx rx_on rxh rxhb vdd vddl_aux 0 trsw_lvl
 
 xdut tx_on rx_on speed boost kick vddl 0 trsw_boost
 
-* boost load: level shifter pull-down gate and its lv inverter
-xshift_gate 0 boost 0 0 sg13_hv_nmos w=8u l=0.45u
-xshift_inv shift_inv boost vddl 0 sg13g2_inv_1
-cw_boost boost 0 10f
+* boost load, its own shifter into the bypass gate buses
+xlbo boost boosth boostb vdd vddl_aux 0 trsw_lvl
+cbus_boosth boosth 0 3p
+cbus_boostb boostb 0 3p
+cbus_txh txh 0 3p
+cbus_txhb txhb 0 3p
+cbus_rxh rxh 0 3p
+cbus_rxhb rxhb 0 3p
 
-* kick load: bias generator input
-cload_kick kick 0 50f
-cw_kick kick 0 10f
+* kick load, the bias generator input and its wire
+xkick_gate kick_drain kick 0 0 sg13_hv_nmos w=2u l=0.45u
+xkick_drain vdd kick_drain 0 rhigh w=0.5u l=34u
+cwire_kick kick 0 10f
 
 .control
-save v(tx_on) v(rx_on) v(boost) v(kick) v(xdut.kick_rc) v(xdut.boost_rc) vvddl#branch
-tran 1n 35u
+save v(tx_on) v(rx_on) v(boost) v(kick) v(xdut.fire) v(xdut.boost_rc) v(xdut.kick_rc) vvddl#branch
+tran 1n 44u 0 2n
 let ivddl = -vvddl#branch
 
-* event times, first input crossing of each change
-meas tran t1 when v(tx_on)=half rise=1 td=11.9u
-meas tran t2 when v(tx_on)=half fall=1 td=15.9u
-meas tran t3 when v(rx_on)=half fall=1 td=19.9u
-meas tran t4 when v(tx_on)=half rise=1 td=23.9u
-meas tran t5 when v(tx_on)=half fall=1 td=27.9u
-meas tran t6 when v(tx_on)=half rise=1 td=31.9u
-meas tran t7 when v(tx_on)=half fall=1 td=32.01u
+* power-up and moves under reset
+* before vddl is present both outputs are undriven and only couple up from the shifter load
+meas tran boost_up max v(boost) from=1.6u to=5.9u
+meas tran kick_up max v(kick) from=1.6u to=5.9u
+meas tran boost_reset_a max v(boost) from=20.95u to=21.9u
+meas tran kick_reset_a max v(kick) from=20.95u to=21.9u
+meas tran boost_reset_b max v(boost) from=28.95u to=29.9u
+meas tran kick_reset_b max v(kick) from=28.95u to=29.9u
+let boost_power_up_peak_v = boost_up
+let kick_power_up_peak_v = kick_up
+let boost_quiet_peak_v = max(boost_reset_a, boost_reset_b)
+let kick_quiet_peak_v = max(kick_reset_a, kick_reset_b)
+print kick_power_up_peak_v kick_quiet_peak_v
 
-* kick windows
-meas tran k1_on when v(kick)=half rise=1 td=11.9u
-meas tran k1_off when v(kick)=half fall=1 td=11.9u
-meas tran k2_on when v(kick)=half rise=1 td=15.9u
-meas tran k2_off when v(kick)=half fall=1 td=15.9u
-meas tran k3_on when v(kick)=half rise=1 td=19.9u
-meas tran k3_off when v(kick)=half fall=1 td=19.9u
-meas tran k4_on when v(kick)=half rise=1 td=23.9u
-meas tran k4_off when v(kick)=half fall=1 td=23.9u
-meas tran k5_on when v(kick)=half rise=1 td=27.9u
-meas tran k5_off when v(kick)=half fall=1 td=27.9u
-meas tran k6_on when v(kick)=half rise=1 td=31.9u
-meas tran k6_off when v(kick)=half fall=1 td=31.9u
-meas tran kick_double_low min v(kick) from=32.005u to=32.03u
-meas tran kick_reset_v min v(xdut.kick_rc) from=11.9u to=12.1u
+* change pulse and timer swing on the first change
+meas tran pulse_rise when v(xdut.fire)=half rise=1 td=6u
+meas tran pulse_fall when v(xdut.fire)=half fall=1 td=6u
+meas tran boost_timer_top max v(xdut.boost_rc) from=6u to=6.1u
+meas tran kick_timer_top max v(xdut.kick_rc) from=6u to=6.5u
+let change_pulse_ns = (pulse_fall - pulse_rise)*1e9
+let boost_timer_peak_v = boost_timer_top
+let kick_timer_peak_v = kick_timer_top
+print change_pulse_ns boost_timer_peak_v kick_timer_peak_v
 
-let kick_width1_us = (k1_off - k1_on)*1e6
-let kick_width2_us = (k2_off - k2_on)*1e6
-let kick_width3_us = (k3_off - k3_on)*1e6
-let kick_width4_us = (k4_off - k4_on)*1e6
-let kick_width5_us = (k5_off - k5_on)*1e6
-let kick_after_second_us = (k6_off - t7)*1e6
-let kick_delay1_ns = (k1_on - t1)*1e9
-let kick_delay2_ns = (k2_on - t2)*1e9
-let kick_delay3_ns = (k3_on - t3)*1e9
-let kick_delay4_ns = (k4_on - t4)*1e9
-let kick_delay5_ns = (k5_on - t5)*1e9
-let kick_delay6_ns = (k6_on - t6)*1e9
-print kick_width1_us kick_width2_us kick_width3_us kick_width4_us kick_width5_us kick_after_second_us
-print kick_delay1_ns kick_delay2_ns kick_delay3_ns kick_delay4_ns kick_delay5_ns kick_delay6_ns
-compose kick_widths values $&kick_width1_us $&kick_width2_us $&kick_width3_us $&kick_width4_us $&kick_width5_us $&kick_after_second_us
-compose kick_delays values $&kick_delay1_ns $&kick_delay2_ns $&kick_delay3_ns $&kick_delay4_ns $&kick_delay5_ns $&kick_delay6_ns
-let kick_width_min_us = vecmin(kick_widths)
-let kick_width_max_us = vecmax(kick_widths)
-let kick_delay_max_ns = vecmax(kick_delays)
-let kick_double_low_v = kick_double_low
-let kick_reset_v_min = kick_reset_v
-print kick_width_min_us kick_width_max_us kick_delay_max_ns kick_double_low_v kick_reset_v_min
-
-* boost windows, or its quiet level at speed 0
-if speed > 0.5
-  meas tran b1_on when v(boost)=half rise=1 td=11.9u
-  meas tran b1_off when v(boost)=half fall=1 td=11.9u
-  meas tran b2_on when v(boost)=half rise=1 td=15.9u
-  meas tran b2_off when v(boost)=half fall=1 td=15.9u
-  meas tran b3_on when v(boost)=half rise=1 td=19.9u
-  meas tran b3_off when v(boost)=half fall=1 td=19.9u
-  meas tran b4_on when v(boost)=half rise=1 td=23.9u
-  meas tran b4_off when v(boost)=half fall=1 td=23.9u
-  meas tran b5_on when v(boost)=half rise=1 td=27.9u
-  meas tran b5_off when v(boost)=half fall=1 td=27.9u
-  meas tran b6_on when v(boost)=half rise=1 td=31.9u
-  meas tran b6_off when v(boost)=half fall=1 td=31.9u
-  meas tran boost_double_low min v(boost) from=32.005u to=32.03u
-  let boost_width1_ns = (b1_off - b1_on)*1e9
-  let boost_width2_ns = (b2_off - b2_on)*1e9
-  let boost_width3_ns = (b3_off - b3_on)*1e9
-  let boost_width4_ns = (b4_off - b4_on)*1e9
-  let boost_width5_ns = (b5_off - b5_on)*1e9
-  let boost_after_second_ns = (b6_off - t7)*1e9
-  let boost_delay1_ns = (b1_on - t1)*1e9
-  let boost_delay2_ns = (b2_on - t2)*1e9
-  let boost_delay3_ns = (b3_on - t3)*1e9
-  let boost_delay4_ns = (b4_on - t4)*1e9
-  let boost_delay5_ns = (b5_on - t5)*1e9
-  let boost_delay6_ns = (b6_on - t6)*1e9
-  print boost_width1_ns boost_width2_ns boost_width3_ns boost_width4_ns boost_width5_ns boost_after_second_ns
-  print boost_delay1_ns boost_delay2_ns boost_delay3_ns boost_delay4_ns boost_delay5_ns boost_delay6_ns
-  compose boost_widths values $&boost_width1_ns $&boost_width2_ns $&boost_width3_ns $&boost_width4_ns $&boost_width5_ns $&boost_after_second_ns
-  compose boost_delays values $&boost_delay1_ns $&boost_delay2_ns $&boost_delay3_ns $&boost_delay4_ns $&boost_delay5_ns $&boost_delay6_ns
-  let boost_width_min_ns = vecmin(boost_widths)
-  let boost_width_max_ns = vecmax(boost_widths)
-  let boost_delay_max_ns = vecmax(boost_delays)
-  let boost_double_low_v = boost_double_low
-  print boost_width_min_ns boost_width_max_ns boost_delay_max_ns boost_double_low_v
-else
-  meas tran boost_quiet max v(boost) from=0 to=35u
-  let boost_peak_v = boost_quiet
-  print boost_peak_v
+* windows after each kind of change
+* a reset change moves one input, a mode change moves both and the earlier one counts
+set changes = ( iso_to_rx rx_to_tx tx_to_rx rx_to_iso iso_to_tx tx_to_iso )
+set starts = ( 6u 10u 14u 18u 22u 26u )
+set inputs = ( rx_on tx_on tx_on rx_on tx_on tx_on )
+set both = ( 0 1 1 0 0 0 )
+let kick_width_min_us = 1e6
+let kick_width_max_us = 0
+let boost_width_min_ns = 1e6
+let boost_width_max_ns = 0
+let boost_delay_max_ns = 0
+let index = 1
+while index <= 6
+  set change = $changes[$&index]
+  set start = $starts[$&index]
+  set input = $inputs[$&index]
+  set pair = $both[$&index]
+  if $pair > 0
+    meas tran tx_move when v(tx_on)=half cross=1 td=$start
+    meas tran rx_move when v(rx_on)=half cross=1 td=$start
+    let moved = min(tx_move, rx_move)
+  else
+    meas tran moved when v($input)=half cross=1 td=$start
+  end
+  meas tran kick_rise when v(kick)=half rise=1 td=$start
+  meas tran kick_fall when v(kick)=half fall=1 td=$start
+  let kick_width_{$change}_us = (kick_fall - kick_rise)*1e6
+  let kick_width_min_us = min(kick_width_min_us, kick_width_{$change}_us)
+  let kick_width_max_us = max(kick_width_max_us, kick_width_{$change}_us)
+  print kick_width_{$change}_us
+  if speed > 0.5
+    meas tran boost_rise when v(boost)=half rise=1 td=$start
+    meas tran boost_fall when v(boost)=half fall=1 td=$start
+    let boost_width_{$change}_ns = (boost_fall - boost_rise)*1e9
+    let boost_delay_{$change}_ns = (boost_rise - moved)*1e9
+    let boost_width_min_ns = min(boost_width_min_ns, boost_width_{$change}_ns)
+    let boost_width_max_ns = max(boost_width_max_ns, boost_width_{$change}_ns)
+    let boost_delay_max_ns = max(boost_delay_max_ns, boost_delay_{$change}_ns)
+    print boost_width_{$change}_ns boost_delay_{$change}_ns
+  end
+  let index = index + 1
 end
 
-* supply current
-meas tran idle avg ivddl from=10u to=11.9u
-meas tran tail avg ivddl from=15.8u to=15.9u
-meas tran ipeak max ivddl from=11.9u to=35u
-meas tran crowbar max ivddl from=12.2u to=15.9u
-let idle_ua = idle*1e6
-let recharge_tail_ua = tail*1e6
-let peak_ma = ipeak*1e3
-let window_end_peak_ua = crowbar*1e6
-print idle_ua recharge_tail_ua peak_ma window_end_peak_ua
+* second change 20 ns into a window
+meas tran second_move when v(tx_on)=half fall=1 td=34.01u
+meas tran kick_last_fall when v(kick)=half fall=1 td=34u
+let kick_after_second_us = (kick_last_fall - second_move)*1e6
+print kick_after_second_us
+if speed > 0.5
+  meas tran restart_rise when v(boost)=half rise=1 td=34u
+  meas tran restart_fall when v(boost)=half fall=1 td=34u
+  meas tran restart_dip min v(boost) from=34.005u to=34.04u
+  let boost_after_second_ns = (restart_fall - second_move)*1e9
+  let boost_restart_min_v = restart_dip
+  print boost_after_second_ns boost_restart_min_v
+  print boost_width_min_ns boost_width_max_ns boost_delay_max_ns boost_power_up_peak_v boost_quiet_peak_v
+else
+  meas tran boost_any max v(boost) from=1.6u to=44u
+  let boost_peak_v = boost_any
+  print boost_peak_v
+end
+print kick_width_min_us kick_width_max_us
+
+* idle current in isolation and rx long after the last change, and in tx 3 us after one,
+* where the kick timer's decay tail still adds a little
+meas tran idle_iso avg ivddl from=5u to=5.9u
+meas tran idle_tx avg ivddl from=25u to=25.9u
+meas tran idle_rx avg ivddl from=43u to=43.9u
+let idle_rx_ua = idle_rx*1e6
+let idle_tx_ua = idle_tx*1e6
+let idle_iso_ua = idle_iso*1e6
+let idle_ua = max(max(idle_rx_ua, idle_tx_ua), idle_iso_ua)
+print idle_rx_ua idle_tx_ua idle_iso_ua idle_ua
 .endc
 
 .end

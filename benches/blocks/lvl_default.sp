@@ -1,61 +1,79 @@
-lvl_default
+level shifter default state testbench
 .include sg13g2_stdcell.spice
 .include spice/trsw_lvl.sp
+.include spice/trsw_drv.sp
 
-* supplies, vdd alone for the first 100 us
-vvdd vdd 0 pwl(0 0 10u {vdd})
-vvddl vddl 0 pwl(0 0 100u 0 110u {vddl})
-
-* input follows vddl, then low at 130 us and high again at 140 us
-vin drive 0 pwl(0 0 100u 0 110u {vddl} 130u {vddl} 130.0001u 0 140u 0 140.0001u {vddl})
-rin drive in 100
-
+* shifter with its logic cell and its two drivers, as the rx shifter in the top
+.subckt stage control out outb vdd vddl vhalf
+xgate in control vddl vddl 0 sg13g2_and2_2
 xlvl in out outb vdd vddl 0 trsw_lvl
+xdrv out outb gbus cbus vdd vhalf 0 trsw_drv
+xdrv_reversed outb out gbus_reversed cbus_reversed vdd vhalf 0 trsw_drv
+xcg gbus 0 cap_cmim w=30u l=30u
+xcc cbus 0 cap_cmim w=30u l=30u
+xcg_reversed gbus_reversed 0 cap_cmim w=30u l=30u
+xcc_reversed cbus_reversed 0 cap_cmim w=30u l=30u
+.ends
 
-* next-stage gates
-cload_out out 0 3p
-cload_outb outb 0 3p
+* vdd alone with three ramp times
+vvdd_fast vdd_fast 0 pwl(0 0 100n {vdd})
+vvdd_mid vdd_mid 0 pwl(0 0 10u {vdd})
+vvdd_slow vdd_slow 0 pwl(0 0 100u {vdd})
+vhalf_fast half_fast 0 pwl(0 0 100n {vdd/2})
+vhalf_mid half_mid 0 pwl(0 0 10u {vdd/2})
+vhalf_slow half_slow 0 pwl(0 0 100u {vdd/2})
+
+* vddl and the input rise together at 150 us, then the input toggles and vddl is lost at 180 us
+vvddl vddl 0 pwl(0 0 150u 0 151u {vddl} 180u {vddl} 185u 0)
+vcontrol control_source 0 pwl(0 0 150u 0 151u {vddl} 165u {vddl} 165.0001u 0 170u 0 170.0001u {vddl} 180u {vddl} 185u 0)
+rcontrol control_source control 100
+
+xfast control out_fast outb_fast vdd_fast vddl half_fast stage
+xmid control out_mid outb_mid vdd_mid vddl half_mid stage
+xslow control out_slow outb_slow vdd_slow vddl half_slow stage
 
 .control
-set wr_singlescale
-tran 1n 150u 0 50n
-meas tran out_50us find v(out) at=50u
-meas tran outb_50us find v(outb) at=50u
-meas tran out_100us find v(out) at=100u
-meas tran outb_100us find v(outb) at=100u
-meas tran idd_absent avg i(vvdd) from=60u to=100u
-meas tran vddl_release find v(vddl) when v(out)=1.5 rise=1
-meas tran out_in1 find v(out) at=128u
-meas tran outb_in1 find v(outb) at=128u
-meas tran idd_in1 avg i(vvdd) from=120u to=129u
-meas tran iddl_in1 avg i(vvddl) from=120u to=129u
-meas tran out_in0 find v(out) at=139u
-meas tran outb_in0 find v(outb) at=139u
-meas tran idd_in0 avg i(vvdd) from=135u to=139.5u
-meas tran iddl_in0 avg i(vvddl) from=135u to=139.5u
-let vdd_final = v(vdd)[length(v(vdd))-1]
-let lo = 0.1*vdd_final
-let hi = 0.9*vdd_final
-let mid = 0.5*vdd_final
-meas tran out_fall trig v(out) val=hi fall=1 td=129u targ v(out) val=lo fall=1 td=129u
-meas tran outb_rise trig v(outb) val=lo rise=1 td=129u targ v(outb) val=hi rise=1 td=129u
-meas tran out_rise trig v(out) val=lo rise=1 td=139u targ v(out) val=hi rise=1 td=139u
-meas tran outb_fall trig v(outb) val=hi fall=1 td=139u targ v(outb) val=lo fall=1 td=139u
-meas tran delay_fall trig v(in) val=0.5 fall=1 td=129u targ v(out) val=mid fall=1 td=129u
-meas tran delay_rise trig v(in) val=0.5 rise=1 td=139u targ v(out) val=mid rise=1 td=139u
-let idd_vddl_absent_ua = -idd_absent*1e6
-let idd_in1_ua = -idd_in1*1e6
-let iddl_in1_ua = -iddl_in1*1e6
-let idd_in0_ua = -idd_in0*1e6
-let iddl_in0_ua = -iddl_in0*1e6
-let out_fall_ns = out_fall*1e9
-let outb_rise_ns = outb_rise*1e9
-let out_rise_ns = out_rise*1e9
-let outb_fall_ns = outb_fall*1e9
-let delay_fall_ns = delay_fall*1e9
-let delay_rise_ns = delay_rise*1e9
-print out_50us outb_50us out_100us outb_100us idd_vddl_absent_ua vddl_release
-print out_in1 outb_in1 idd_in1_ua iddl_in1_ua out_in0 outb_in0 idd_in0_ua iddl_in0_ua
-print out_fall_ns outb_rise_ns out_rise_ns outb_fall_ns delay_fall_ns delay_rise_ns
+save v(vddl) v(vdd_mid)
+foreach ramp fast mid slow
+  save v(out_{$ramp}) v(outb_{$ramp})
+end
+tran 10p 200u 0 20n
+
+let full = v(vdd_mid)[length(v(vdd_mid))-1]
+let mid = full/2
+
+foreach ramp fast mid slow
+
+  * vdd alone
+  meas tran out_alone_{$ramp} find v(out_{$ramp}) at=145u
+  meas tran outb_alone_{$ramp} find v(outb_{$ramp}) at=145u
+  meas tran out_peak_{$ramp} max v(out_{$ramp}) from=0 to=150u
+
+  * vddl present, input high and toggled
+  meas tran release_{$ramp} find v(vddl) when v(out_{$ramp})=mid rise=1 td=149u
+  meas tran out_high_{$ramp} find v(out_{$ramp}) at=179u
+  meas tran out_low_{$ramp} find v(out_{$ramp}) at=169u
+
+  * vddl lost
+  meas tran loss_{$ramp} trig v(vddl) val=0.6 fall=1 td=179u targ v(out_{$ramp}) val=mid fall=1 td=179u
+  meas tran out_lost_{$ramp} find v(out_{$ramp}) at=199u
+  meas tran outb_lost_{$ramp} find v(outb_{$ramp}) at=199u
+
+end
+
+foreach ramp fast mid slow
+  let out_vdd_alone_v_{$ramp} = out_alone_{$ramp}
+  let outb_vdd_alone_v_{$ramp} = outb_alone_{$ramp}
+  let out_ramp_peak_v_{$ramp} = out_peak_{$ramp}
+  let vddl_release_v_{$ramp} = release_{$ramp}
+  let out_vddl_high_v_{$ramp} = out_high_{$ramp}
+  let out_in_low_v_{$ramp} = out_low_{$ramp}
+  let vddl_loss_us_{$ramp} = loss_{$ramp}*1e6
+  let out_vddl_lost_v_{$ramp} = out_lost_{$ramp}
+  let outb_vddl_lost_v_{$ramp} = outb_lost_{$ramp}
+  print out_vdd_alone_v_{$ramp} outb_vdd_alone_v_{$ramp} out_ramp_peak_v_{$ramp} vddl_release_v_{$ramp}
+  print out_in_low_v_{$ramp} out_vddl_high_v_{$ramp} vddl_loss_us_{$ramp} out_vddl_lost_v_{$ramp} outb_vddl_lost_v_{$ramp}
+end
 .endc
+
 .end

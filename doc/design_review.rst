@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second set of cases was raised later on the plan and the specification. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from the schematic at typical unless a corner is named.
+
+Plan findings
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - Fixed fast bias networks at SPEED = 1 load the RF path by several tenths of a dB in steady TX or RX.
+     - high
+     - The arms keep their normal networks at both speeds. pMOS bypasses close only during the boost window that trsw_boost opens after each change.
+     - ``sparams`` and ``noise`` run at speed 0 and 1 at every corner in the sign-off. At typical the two speeds read the same figures. ``switching`` at speed 1.
+   * - 2
+     - RX to TX dumps about 114 pC into VHALF, which a divider with decoupling cannot absorb, so the on arms lose their overdrive.
+     - high
+     - VHALF comes from a class-AB follower whose current is raised after each change (case 4 below).
+     - ``benches/blocks/bias.sp`` at four corners: VHALF within 47 mV of VDD/2 20 ns after a fast RX to TX edge at slow_cold. ``function`` prints VHALF at the end.
+   * - 3
+     - The off RX stack puts 60 to 70% of its voltage on the ANT-side device.
+     - high
+     - cap_cmim across the ANT-side device (about three node capacitances) and the middle device (about one).
+     - ``division`` with 20 mismatch samples in the sign-off.
+   * - 4
+     - SPEED without a level shifter leaves the bypass pMOS on at fast_hot with SPEED = 0.
+     - medium
+     - A third trsw_lvl carries boost at VDD levels, and the bypass gates sit at VDD through rhigh when boost is low.
+     - ``noise`` at speed 0 at every corner. The operating-point reading of each bypass resistance in both states has not been run yet.
+   * - 5
+     - VDD without VDDL lets each shifter latch settle at random, possibly with both series arms on.
+     - medium
+     - Each trsw_lvl has a VDD-domain detector that forces the isolation sense while VDDL is absent.
+     - ``benches/blocks/lvl_default.sp`` at typical, slow_cold and fast_hot: outputs in the isolation sense for 100 ns, 10 us and 100 us VDD ramps. ``startup`` judges VDD alone.
+   * - 6
+     - Ron·W times the on arm's substrate capacitance bounds the loss of arm and coil above the plan's share.
+     - high
+     - None within the specified bias. The bound is measured first and the arms are sized at the optimum.
+     - ``make sizing``: the bound is 2.90 dB of noise figure at slow_hot, above the 1.8 dB row, which stays in signoff/pending.
+   * - 7
+     - A noise budget kept in loss units at 290 K understates the noise figure at 85 C.
+     - medium
+     - The noise bench computes the figure with every resistor at the corner temperature and the source referred to 290 K.
+     - ``noise`` and ``sparams`` at slow_hot and slow_cold in the sign-off.
+   * - 8
+     - A 5 pF shunt block alone exceeds the shunt arm's 12-ohm allocation, so isolation falls short.
+     - high
+     - The finding held for the plan. The whole-macro runs later shrank the shunt to 120 um (94 ohm), because its junctions cost 0.6 dB of RX loss at 1300 um, and the off RX series arm gives most of the isolation. Both shunt blocks are 10 pF.
+     - ``sparams``: TX isolation 41 dB at typical, judged at every corner.
+   * - 9
+     - 5 pF TX blocks overrun the TX loss share.
+     - medium
+     - TX blocks are 12 pF, the value case 2 below allows, with 9 kohm feeds.
+     - ``sparams`` at every corner, ``switching`` at speed 0.
+   * - 10
+     - At 3.0 V and 15 dBm the on arm's nodes swing about 0.3 V below ground, which the specification does not allow.
+     - medium
+     - None without easing a requirement or changing the specified bias. The datasheet will state the reverse-bias limit.
+     - ``p1db`` prints min_node_v at each corner.
+   * - 11
+     - Benches that wait for a divider-fed VHALF would need millions of time points per power step.
+     - medium
+     - The follower settles VHALF in nanoseconds. The function bench gates its tones to the measurement windows, so the steps grow in between.
+     - ``.ci/run`` prints its wall time.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - An open boost transmission gate clamps the on arm's gate swing above VDD + 0.7 V and takes the off arm's diffusion below ground at 15 dBm.
+     - high
+     - The bypasses are pMOS only, with their gates and n-wells fed through rhigh so that they follow the RF.
+     - ``p1db`` includes the bypass gate and well nodes in min_node_v.
+   * - 2
+     - A 7 ns boost time constant into 42 pF of TX arm needs 167 ohm to VHALF, which loads a 50-ohm path by 1.2 dB, so the envelope cannot settle inside the window.
+     - high
+     - TX blocks are 12 pF. The boost window lasts 36 to 55 ns over the corners, so the envelope has settled before it closes.
+     - ``switching`` at speed 1.
+   * - 3
+     - No planned run holds the RF rows to the extracted arms, so a schematic noise figure of 1.75 dB could pass while the drawn switch has 1.90 dB.
+     - high
+     - A configuration of kind analog that runs ``sparams``, ``noise``, ``p1db`` and ``switching`` on trsw_top with the extracted arms, against the same limits. It comes with the arm layout.
+     - Not built yet, and listed in signoff/pending.
+   * - 4
+     - A follower with 1.5 uA quiescent sinks only about 7 uA at 50 mV of error, so VHALF stays over 100 mV high after a mode change.
+     - high
+     - trsw_boost raises kick for 1.6 to 2.2 us after every change at both speeds, which switches in a large follower pair. The holding pair keeps 1.3 uA at typical.
+     - ``benches/blocks/bias.sp`` at four corners: worst error 43 mV after the settling times, static current 3.2 uA at typical.

@@ -1,0 +1,46 @@
+"""Figures that .meas can't take, read from the raw file a bench writes into its run folder."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from .. import raw
+from ..measure.error import MeasureError
+
+F0 = 2.4e9
+
+
+def folder():
+    where = os.environ.get("SIGNOFF_DIR")
+    if not where:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(where)
+
+
+def plot(name):
+    return raw.read(folder() / name)[-1]
+
+
+def parameter(name):
+    """A bench parameter that signoff passes as SIGNOFF_<NAME>."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def edges(time, gate):
+    """Times where a 0-to-1 gate signal crosses one half, rising and falling."""
+    above = np.asarray(gate) > 0.5
+    change = np.flatnonzero(above[1:] != above[:-1])
+    rising = [time[i + 1] for i in change if above[i + 1]]
+    falling = [time[i + 1] for i in change if not above[i + 1]]
+    return rising, falling
+
+
+def window(time, values, end, length):
+    keep = (time >= end - length) & (time <= end)
+    if np.count_nonzero(keep) < 8:
+        raise MeasureError(f"too few samples in {end - length:.4g} s to {end:.4g} s")
+    return time[keep], values[keep]

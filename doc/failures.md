@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix.
+
+## Block file read as an element
+
+A block file that began with a title line, as a deck does, broke every bench that included it. ngspice reads the first line of an included file as a netlist line, so the title became an element with unknown nodes. Block files under spice/ now begin with the `.subckt` line or a comment.
+
+## Deck parameter hid the corner's value
+
+A bench that defined `.param speed=0` ran at normal speed whatever the runner passed. A deck's own `.param` is read after the header and wins. Decks take vdd, vddl and speed only from outside.
+
+## Missing Python packages on a fresh machine
+
+The tests failed to import scikit-rf and pytest on a machine that had only ngspice. `.ci/run` now installs numpy, scipy, scikit-rf, matplotlib, pytest and gdstk before the tests.
+
+## Vectors lost between analyses
+
+The first `sparams` deck computed each mode's figures with `let` after its own `ac` run and compared them at the end. Every analysis opens a new plot, so the earlier vectors were not found. The deck now takes each figure from its plot by name (ac1, ac2, ac3).
+
+## Off shunt arm loading the RX node
+
+At 1300 um the off shunt arm cost 0.6 dB of RX loss at typical, because its junction capacitance reaches the substrate through a lossy path. The shunt is now 120 um. TX isolation is 41 dB at typical, which the off RX series arm mostly provides.
+
+## Function bench too slow
+
+The first `function` deck took 13 minutes at fast speed. It ran the transient twice (a netlist `.tran` and a control `run` in batch mode) at a fixed 4 ps step over the whole sequence. The tran now runs once from the control section, the tones are gated on only for the last 15 ns of each slot, and the step may grow to 1 ns in between. A run takes about 50 s at fast speed and 75 s at normal speed.
+
+## Gear damping of the tone
+
+With the default truncation tolerance, gear integration took 14 ps steps through the tone and read the loss about 0.05 dB high. The function deck sets `trtol=1` before the transient, which halves the step inside the tone windows only.
+
+## Normal-speed slot too short
+
+With a 500 ns slot at normal speed, the function bench read 4.4 dB of RX loss at the end of the slot. The RX arm's channel feeds (10 kohm into its blocks and node capacitance) recharge with a 164 ns time constant at typical and 256 ns at slow_cold, above the 130 ns budgeted. The normal slot is now 2 us. The recharge time still threatens the 400 ns switching row.
+
+## Bias generator shifted after a kick
+
+The first bias generator raised its follower current through the diode chain that also sets the reference. VHALF moved 165 mV when the kick ended and was 141 mV off 20 ns after a fast RX to TX edge. The follower is now split into a small holding pair and a large kick pair that share the gate bias and are switched in their drains, so the gates do not move.
+
+## Boost one-shot at power-up and at slow_cold
+
+The first one-shot used a set-reset latch, whose power-up state was undefined, and two delay cells, whose change pulse ended before the timer was sensed at slow_cold (a 1.1 ns window). The timer capacitor is now charged during the change pulse and discharges through the resistor, so it rests empty, and five delay cells set the pulse.
