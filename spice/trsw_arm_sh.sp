@@ -16,11 +16,11 @@ xrd1 n0 n1 vss rhigh w=0.5u l=18.4u
 xrd2 n1 n2 vss rhigh w=0.5u l=18.4u
 xrd3 n2 n3 vss rhigh w=0.5u l=18.4u
 
-* gate network: 2 kohm a gate keeps the gates bootstrapped, 25 kohm to the bus
+* gate network: 2 kohm a gate keeps the gates bootstrapped, 10 kohm to the bus
 xrg1 g1 xg vss rppd w=0.5u l=3.85u
 xrg2 g2 xg vss rppd w=0.5u l=3.85u
 xrg3 g3 xg vss rppd w=0.5u l=3.85u
-xrgb xg gbus vss rhigh w=0.5u l=9.2u
+xrgb xg gbus vss rppd w=0.5u l=19.2u
 
 * channel feed at both ends: 6 kohm x 10 pF stays under 130 ns
 xrc0 n0 cbus vss rhigh w=0.5u l=2.2u

@@ -17,7 +17,7 @@ def ramp(time, points):
 def test_rising():
     envelope = ramp(TIME, [(0, -30), (10 * NS, -30), (40 * NS, 0), (100 * NS, 0)])
     assert measure.settling_time(TIME, envelope, 10 * NS, 0.0) == pytest.approx(29 * NS, abs=1e-15)
-    assert measure.settling_time(TIME, envelope, 10 * NS, 0.0, tolerance_db=0.5) == pytest.approx(29.5 * NS, abs=1e-15)
+    assert measure.settling_time(TIME, envelope, 10 * NS, 0.0, tolerance=0.5) == pytest.approx(29.5 * NS, abs=1e-15)
 
 
 def test_falling_with_undershoot():
@@ -50,10 +50,10 @@ def test_silent_before_the_edge():
 
 def test_never_settles():
     envelope = ramp(TIME, [(0, -30), (10 * NS, -30), (40 * NS, 0), (100 * NS, 0)])
-    with pytest.raises(measure.MeasureError, match="never stays within 1 dB"):
+    with pytest.raises(measure.MeasureError, match="never stay within 1 of"):
         measure.settling_time(TIME, envelope, 10 * NS, -30.0 + 40.0)
     short = ramp(TIME, [(0, -30), (10 * NS, -30), (40 * NS, -2), (100 * NS, -2)])
-    with pytest.raises(measure.MeasureError, match="never stays within 1 dB"):
+    with pytest.raises(measure.MeasureError, match="never stay within 1 of"):
         measure.settling_time(TIME, short, 10 * NS, 0.0)
-    with pytest.raises(measure.MeasureError, match="no envelope sample after"):
+    with pytest.raises(measure.MeasureError, match="no sample after"):
         measure.settling_time(TIME, envelope, 200 * NS, 0.0)

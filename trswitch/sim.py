@@ -58,7 +58,7 @@ def header(where, params, seed=None):
              f".lib {models}/cornerCAP.lib cap_{passive}{end}",
              f".lib {models}/cornerHBT.lib hbt_{passive}{end}",
              f".lib {models}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
-             f".option seed={seed or 1} reltol=1e-4 method=gear",
+             f".option seed={seed or 1} reltol=1e-4 method=gear noopiter",
              f".temp {where['temp']}",
              f".param vdd={where['vdd']}",
              f".param vddl={where['vddl']}"]

@@ -3,27 +3,27 @@ import numpy as np
 from .error import MeasureError, series
 
 
-def settling_time(time, envelope_db, edge, level_db, tolerance_db=1.0):
-    """Seconds from the edge until the envelope enters level_db +- tolerance_db for good."""
+def settling_time(time, values, edge, level, tolerance=1.0):
+    """Seconds from the edge until the values enter level +- tolerance for good (an envelope in dB, say)."""
     time = series("time", time)
-    envelope = np.asarray(envelope_db, dtype=float)
+    envelope = np.asarray(values, dtype=float)
     if envelope.shape != time.shape:
-        raise MeasureError(f"{envelope.size} envelope values against {time.size} times")
-    if np.any(np.isnan(envelope)) or not np.isfinite(level_db) or not np.isfinite(edge):
-        raise MeasureError("envelope, level and edge must be numbers")
+        raise MeasureError(f"{envelope.size} values against {time.size} times")
+    if np.any(np.isnan(envelope)) or not np.isfinite(level) or not np.isfinite(edge):
+        raise MeasureError("values, level and edge must be numbers")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time must be strictly increasing")
-    if not tolerance_db > 0:
-        raise MeasureError(f"tolerance {tolerance_db} dB must be positive")
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance {tolerance} must be positive")
 
     after = time >= edge
     if not np.any(after):
-        raise MeasureError(f"no envelope sample after the edge at {edge:.6g} s (last at {time[-1]:.6g} s)")
+        raise MeasureError(f"no sample after the edge at {edge:.6g} s (last at {time[-1]:.6g} s)")
     times, values = time[after], envelope[after]
-    outside = np.abs(values - level_db) > tolerance_db
+    outside = np.abs(values - level) > tolerance
     if outside[-1]:
-        raise MeasureError(f"the envelope never stays within {tolerance_db:g} dB of {level_db:.3f} dB "
-                           f"(last sample {values[-1]:.3f} dB at {times[-1]:.6g} s)")
+        raise MeasureError(f"the values never stay within {tolerance:g} of {level:.4g} "
+                           f"(last sample {values[-1]:.4g} at {times[-1]:.6g} s)")
     if not np.any(outside):
         return 0.0
 
@@ -32,6 +32,6 @@ def settling_time(time, envelope_db, edge, level_db, tolerance_db=1.0):
     start, end = values[last], values[last + 1]
     if not np.isfinite(start):
         return float(times[last + 1] - edge)
-    bound = level_db + tolerance_db if start > level_db else level_db - tolerance_db
+    bound = level + tolerance if start > level else level - tolerance
     share = (bound - start) / (end - start)
     return float(times[last] + share * (times[last + 1] - times[last]) - edge)

@@ -1,0 +1,63 @@
+trswitch p1db, tx mode, tx to ant in power steps
+.include sg13g2_stdcell.spice
+.include spice/trsw_top.sp
+
+.param lcoil=2.7n
+.param rcoil={2*3.14159265*2.4g*lcoil/10}
+
+* available power steps in dBm, each held for dwell
+* Above 15 dBm the gain takes up to about 100 ns to settle, because the gate and
+* channel nodes of the arms move with the rf swing.
+.param p1=10
+.param p2=15
+.param p3=18
+.param p4=20
+.param dwell=100n
+.param ramp=1n
+.param t_start=10n
+.param t_end={t_start+4*dwell}
+
+* emf amplitude for an available power in dBm
+.func emf(p) {2*sqrt(0.1*pwr(10, p/10))}
+
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+
+* controls from vddl logic, held in tx mode
+vmode_source mode_source 0 {vddl}
+vspeed_source speed_source 0 {speed*vddl}
+vrst_source rst_source 0 {vddl}
+rmode mode_source mode 100
+rspeed speed_source speed 100
+rrst rst_source rst_n 100
+
+* tone amplitude, stepped
+vamp amp 0 pwl(0 0 {t_start} 0 {t_start+ramp} {emf(p1)}
++ {t_start+dwell} {emf(p1)} {t_start+dwell+ramp} {emf(p2)}
++ {t_start+2*dwell} {emf(p2)} {t_start+2*dwell+ramp} {emf(p3)}
++ {t_start+3*dwell} {emf(p3)} {t_start+3*dwell+ramp} {emf(p4)})
+vstep step 0 pwl(0 0 {t_start+dwell} 0 {t_start+dwell+ramp} 1 {t_start+2*dwell} 1 {t_start+2*dwell+ramp} 2
++ {t_start+3*dwell} 2 {t_start+3*dwell+ramp} 3)
+
+* 50-ohm ports
+btx tx_source 0 v = v(amp)*sin(2*3.14159265*2.4e9*time)
+rtx tx_source tx 50
+rant ant 0 50
+rrx rx 0 50
+
+lcoil ant coil {lcoil}
+rcoil coil 0 {rcoil}
+
+xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
+
+.save v(ant) v(tx_source) v(step) v(xdut.vhalf)
++ v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3)
++ v(xdut.xatx.pcg0) v(xdut.xatx.pcg3) v(xdut.xatx.pcw0) v(xdut.xatx.pcw3) v(xdut.xatx.pgg) v(xdut.xatx.pgw)
++ v(xdut.xarx.n0) v(xdut.xarx.n1) v(xdut.xarx.n2) v(xdut.xarx.n3)
++ v(xdut.xarx.pcg0) v(xdut.xarx.pcg3) v(xdut.xarx.pcw0) v(xdut.xarx.pcw3) v(xdut.xarx.pgg) v(xdut.xarx.pgw)
+.csparam t_end={t_end}
+.control
+tran 20p $&t_end 0 1n
+write p1db.raw
+.endc
+.end

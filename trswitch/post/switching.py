@@ -1,0 +1,64 @@
+import numpy as np
+
+from ..measure import settling, tones
+from ..measure.error import MeasureError
+from . import F0, edges, plot
+
+# the rf path settles to 0.01 dB within 1 ns of a burst's start
+SETTLE = 1.2e-9
+
+# the last two tail samples may differ by no more than this, or the steady value is not steady
+DRIFT_DB = 0.25
+
+
+def crossing(time, mode, vddl):
+    """Times where mode crosses half of vddl, interpolated."""
+    level = np.asarray(mode) - np.asarray(vddl) / 2
+    change = np.flatnonzero(np.sign(level[1:]) != np.sign(level[:-1]))
+    return [float(time[i] - level[i] * (time[i + 1] - time[i]) / (level[i + 1] - level[i])) for i in change]
+
+
+def samples(time, gate, output, start, stop):
+    """Envelope in dB per cycle over the continuous part, and one mean per burst after it."""
+    rising, falling = edges(time, gate)
+    spans = [(on, off) for on, off in zip(rising, falling) if on >= start and off <= stop]
+    if len(spans) < 3:
+        raise MeasureError(f"{len(spans)} tone windows between {start:.4g} s and {stop:.4g} s")
+    first, *bursts = spans
+
+    keep = (time >= first[0] + SETTLE) & (time <= first[1])
+    centres, levels = tones.envelope_db(time[keep], output[keep], F0)
+    times, values = list(centres), list(levels)
+    for on, off in bursts:
+        keep = (time >= on + SETTLE) & (time <= off)
+        centres, levels = tones.envelope_db(time[keep], output[keep], F0)
+        times.append(float(np.mean(centres)))
+        values.append(float(np.mean(levels)))
+    return np.array(times), np.array(values)
+
+
+def direction(time, gate, output, edge, stop):
+    times, values = samples(time, gate, output, edge - 10e-9, stop)
+    steady = values[-1]
+    drift = abs(values[-1] - values[-2])
+    if drift > DRIFT_DB:
+        raise MeasureError(f"the tail after {edge:.4g} s still moves {drift:.3f} dB between its last two samples")
+    return settling.settling_time(times, values, edge, steady), steady, drift
+
+
+def main():
+    data = plot("switching.raw")
+    time = data["time"]
+    marks = crossing(time, data["v(mode)"], data["v(vddl)"])
+    if len(marks) != 2:
+        raise MeasureError(f"expected two mode edges, found {len(marks)}")
+    to_tx, to_rx = marks
+
+    rxtx, tx_level, tx_drift = direction(time, data["v(gate_tx)"], data["v(ant)"], to_tx, to_rx)
+    txrx, rx_level, rx_drift = direction(time, data["v(gate_ant)"], data["v(rx)"], to_rx, time[-1])
+    print(f"rxtx_ns = {rxtx * 1e9:.3f}")
+    print(f"txrx_ns = {txrx * 1e9:.3f}")
+    print(f"settle_ns = {max(rxtx, txrx) * 1e9:.3f}")
+    print(f"tx_steady_dbv = {tx_level:.4f}")
+    print(f"rx_steady_dbv = {rx_level:.4f}")
+    print(f"tail_drift_db = {max(tx_drift, rx_drift):.4f}")
