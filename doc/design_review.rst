@@ -19,7 +19,7 @@ Plan findings
      - Fixed fast bias networks at SPEED = 1 load the RF path by several tenths of a dB in steady TX or RX.
      - high
      - The arms keep their normal networks at both speeds. pMOS bypasses close only during the boost window that trsw_boost opens after each change.
-     - ``sparams`` and ``noise`` run at speed 0 and 1 at every corner in the sign-off. At typical the two speeds read the same figures. ``switching`` at speed 1.
+     - ``sparams`` and ``noise`` at speed 0 and 1 at every corner in the sign-off read the same figures at both speeds. ``switching`` at speed 1 shows the cost of the window itself (case 2 below).
    * - 2
      - RX to TX dumps about 114 pC into VHALF, which a divider with decoupling cannot absorb, so the on arms lose their overdrive.
      - high
@@ -29,7 +29,7 @@ Plan findings
      - The off RX stack puts 60 to 70% of its voltage on the ANT-side device.
      - high
      - cap_cmim across the ANT-side device (about three node capacitances) and the middle device (about one).
-     - ``division`` with 20 mismatch samples in the sign-off.
+     - ``division`` with 20 mismatch samples at typical: worst share 0.349 against 0.45. Single runs at slow_cold, slow_hot and fast_hot read 0.338 to 0.361.
    * - 4
      - SPEED without a level shifter leaves the bypass pMOS on at fast_hot with SPEED = 0.
      - medium
@@ -49,7 +49,7 @@ Plan findings
      - A noise budget kept in loss units at 290 K understates the noise figure at 85 C.
      - medium
      - The noise bench computes the figure with every resistor at the corner temperature and the source referred to 290 K.
-     - ``noise`` and ``sparams`` at slow_hot and slow_cold in the sign-off.
+     - ``noise`` and ``sparams`` at every corner. The noise figure is 3.72 dB at slow_hot and 2.11 dB at slow_cold. The suggested comparison with the RX insertion loss does not test the finding, because that loss includes the port mismatch and reads above the noise figure at both corners (4.03 and 3.22 dB).
    * - 8
      - A 5 pF shunt block alone exceeds the shunt arm's 12-ohm allocation, so isolation falls short.
      - high
@@ -64,7 +64,7 @@ Plan findings
      - At 3.0 V and 15 dBm the on arm's nodes swing about 0.3 V below ground, which the specification does not allow.
      - medium
      - None without easing a requirement or changing the specified bias. The datasheet will state the reverse-bias limit.
-     - ``p1db`` prints min_node_v at each corner.
+     - ``p1db`` prints min_node_v, the lowest arm node up to 15 dBm: +0.05 V at typical, -0.06 V at slow_cold and -0.14 V at slow_hot. The finding holds.
    * - 11
      - Benches that wait for a divider-fed VHALF would need millions of time points per power step.
      - medium
@@ -87,12 +87,12 @@ Cases from the second review
      - An open boost transmission gate clamps the on arm's gate swing above VDD + 0.7 V and takes the off arm's diffusion below ground at 15 dBm.
      - high
      - The bypasses are pMOS only, with their gates and n-wells fed through rhigh so that they follow the RF.
-     - ``p1db`` includes the bypass gate and well nodes in min_node_v.
+     - ``p1db`` includes the bypass gate and well nodes of both the on TX arm and the off RX arm in min_node_v. P1dB is 17.1 dBm or more at every corner, so the bypasses do not compress the arm early.
    * - 2
      - A 7 ns boost time constant into 42 pF of TX arm needs 167 ohm to VHALF, which loads a 50-ohm path by 1.2 dB, so the envelope cannot settle inside the window.
      - high
-     - TX blocks are 12 pF. The boost window lasts 36 to 55 ns over the corners, so the envelope has settled before it closes.
-     - ``switching`` at speed 1.
+     - TX blocks are 12 pF. The case still holds in a new form: the open bypasses load the path by 2 to 3 dB, so the envelope enters the 1 dB band only when the 36 to 55 ns window closes. Still open.
+     - ``switching`` at speed 1: 48.3 ns at typical and 60.4 ns at slow_cold against 30 ns, listed in signoff/pending.
    * - 3
      - No planned run holds the RF rows to the extracted arms, so a schematic noise figure of 1.75 dB could pass while the drawn switch has 1.90 dB.
      - high

@@ -41,3 +41,23 @@ The first bias generator raised its follower current through the diode chain tha
 ## Boost one-shot at power-up and at slow_cold
 
 The first one-shot used a set-reset latch, whose power-up state was undefined, and two delay cells, whose change pulse ended before the timer was sensed at slow_cold (a 1.1 ns window). The timer capacitor is now charged during the change pulse and discharges through the resistor, so it rests empty, and five delay cells set the pulse.
+
+## Operating point at slow_cold
+
+Every bench that starts from the operating point failed at slow_cold. ngspice's first direct Newton iteration ended in NaN at -40 C, and gmin and source stepping then started from that NaN. The simulator option `noopiter` skips the direct iteration, and the operating point then converges through gmin stepping. The sign-off configuration and the runner both set it.
+
+## Start-up transient at slow_cold
+
+The start-up bench stopped with a timestep too small while VDDL ramped at slow_cold, when the step was allowed to grow to 1 us. The step is now capped at 200 ns, and the settling times agree with the uncapped runs at the other corners.
+
+## Unsettled P1dB step
+
+At slow_hot the 20 dBm step, 2.2 dB into compression, still moved 0.1 dB over the last third of its 100 ns dwell, and the P1dB post refused the figure. Only the steps up to the first one past 1 dB enter the interpolation, so only they must settle now.
+
+## Internal stack nodes pumped by the gate edge
+
+When an arm turns on, its gates rise before its channel has fallen, and the gate capacitance lifts the inner nodes n1 and n2 to about 4.9 V at 3.3 V. The middle device stays off until the end nodes have fallen below the gate by a threshold. This delays every turn-on, most at normal speed, and the inner nodes exceed VDD for some nanoseconds. Not fixed yet.
+
+## Boost bypasses loading the path
+
+The pMOS bypasses tie both ends of every arm to its channel bus with about 100 ohm while the boost window is open. The path loses 2 to 3 dB more during the window, so the fast switching time is the window length (48 ns at typical). An 800 ohm resistor in series with each bypass cut the loading to 0.75 dB but delayed turn-on to 108 ns. A window shortened to 18 ns met 30 ns at typical (26 ns) but not at slow_hot (81 ns). Not fixed yet.
