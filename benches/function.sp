@@ -4,7 +4,7 @@ trswitch function, rx tx rx sequence
 
 .param lcoil=2.7n
 .param rcoil={2*3.14159265*2.4g*lcoil/10}
-.param slot={speed > 0.5 ? 300n : 2u}
+.param slot={speed > 0.5 ? 1u : 2u}
 .param t_tx={slot}
 .param t_rx={2*slot}
 .param t_end={3*slot}

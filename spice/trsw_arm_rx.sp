@@ -1,4 +1,4 @@
-.subckt trsw_arm_rx a b gbus cbus boostb vdd vss
+.subckt trsw_arm_rx a b gbus cbus bypassb vdd vss
 
 * dc blocks, 10 pF each: 6.6 ohm at 2.4 GHz
 xca a n0 cap_cmim w=81.6u l=81.6u
@@ -29,15 +29,16 @@ xrc0 n0 cbus vss rhigh w=0.5u l=3.7u
 xrc3 n3 cbus vss rhigh w=0.5u l=3.7u
 
 * boost bypasses, pmos only: gate and well float at rf behind rhigh so they ride the swing
+* With the channel at VDD/2 each 80 um pmos is only about 1.2 kohm, hence the width.
 xpg xg pgg gbus pgw sg13_hv_pmos w=10u l=0.45u ng=2 m=2
-xpc0 n0 pcg0 cbus pcw0 sg13_hv_pmos w=20u l=0.45u ng=4 m=4
-xpc3 n3 pcg3 cbus pcw3 sg13_hv_pmos w=20u l=0.45u ng=4 m=4
-xrpgg pgg boostb vss rhigh w=0.5u l=7.4u
+xpc0 n0 pcg0 cbus pcw0 sg13_hv_pmos w=20u l=0.45u ng=4 m=8
+xpc3 n3 pcg3 cbus pcw3 sg13_hv_pmos w=20u l=0.45u ng=4 m=8
+xrpgg pgg bypassb vss rhigh w=0.5u l=7.4u
 xrpgw pgw vdd vss rhigh w=0.5u l=36.8u
 
 * separate gate and well resistors at each end, so that the bypasses add no path across the off stack
-xrpcg0 pcg0 boostb vss rhigh w=0.5u l=7.4u
-xrpcg3 pcg3 boostb vss rhigh w=0.5u l=7.4u
+xrpcg0 pcg0 bypassb vss rhigh w=0.5u l=7.4u
+xrpcg3 pcg3 bypassb vss rhigh w=0.5u l=7.4u
 xrpcw0 pcw0 vdd vss rhigh w=0.5u l=36.8u
 xrpcw3 pcw3 vdd vss rhigh w=0.5u l=36.8u
 

@@ -1,4 +1,4 @@
-.subckt trsw_arm_sh a b gbus cbus boostb vdd vss
+.subckt trsw_arm_sh a b gbus cbus bypassb vdd vss
 
 * dc blocks, 10 pF each: small beside the stack's 94 ohm
 xca a n0 cap_cmim w=81.6u l=81.6u
@@ -28,14 +28,14 @@ xrc3 n3 cbus vss rhigh w=0.5u l=2.2u
 
 * boost bypasses, pmos only: gate and well float at rf behind rhigh so they ride the swing
 xpg xg pgg gbus pgw sg13_hv_pmos w=10u l=0.45u ng=2 m=2
-xpc0 n0 pcg0 cbus pcw0 sg13_hv_pmos w=20u l=0.45u ng=4
-xpc3 n3 pcg3 cbus pcw3 sg13_hv_pmos w=20u l=0.45u ng=4
-xrpgg pgg boostb vss rhigh w=0.5u l=7.4u
+xpc0 n0 pcg0 cbus pcw0 sg13_hv_pmos w=20u l=0.45u ng=4 m=2
+xpc3 n3 pcg3 cbus pcw3 sg13_hv_pmos w=20u l=0.45u ng=4 m=2
+xrpgg pgg bypassb vss rhigh w=0.5u l=7.4u
 xrpgw pgw vdd vss rhigh w=0.5u l=36.8u
 
 * separate gate and well resistors at each end, so that the bypasses add no path across the off stack
-xrpcg0 pcg0 boostb vss rhigh w=0.5u l=7.4u
-xrpcg3 pcg3 boostb vss rhigh w=0.5u l=7.4u
+xrpcg0 pcg0 bypassb vss rhigh w=0.5u l=7.4u
+xrpcg3 pcg3 bypassb vss rhigh w=0.5u l=7.4u
 xrpcw0 pcw0 vdd vss rhigh w=0.5u l=36.8u
 xrpcw3 pcw3 vdd vss rhigh w=0.5u l=36.8u
 

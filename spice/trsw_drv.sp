@@ -1,5 +1,5 @@
 * trsw_drv
-.subckt trsw_drv in inb gbus cbus vdd vhalf vss
+.subckt trsw_drv in inb boost bypassb gbus cbus vdd vhalf vss
 
 * gate bus, 170 ohm up and 80 ohm down at slow_cold
 * The arm's 2 kohm gate resistors set the gate edge, so this inverter is kept small.
@@ -21,5 +21,12 @@ xpullup cbus in vdd vdd sg13_hv_pmos w=200u l=0.45u ng=20
 * Both devices see only VDD/2 of gate drive at the end of the swing, hence the wide nmos.
 xhalf_n cbus gn vhalf vss sg13_hv_nmos w=240u l=0.45u ng=24
 xhalf_p cbus inb vhalf vdd sg13_hv_pmos w=100u l=0.45u ng=10
+
+* bypass enable, low only while boosted and on
+* An arm that turns off needs no bypass, and its bypasses to VDD would load the path.
+xenable_pa bypassb boost vdd vdd sg13_hv_pmos w=2u l=0.45u
+xenable_pb bypassb in vdd vdd sg13_hv_pmos w=2u l=0.45u
+xenable_na bypassb boost enable_mid vss sg13_hv_nmos w=4u l=0.45u
+xenable_nb enable_mid in vss vss sg13_hv_nmos w=4u l=0.45u
 
 .ends trsw_drv

@@ -10,16 +10,17 @@ xlrx rx_on rxh rxhb vdd vddl vss trsw_lvl
 xlbo boost boosth boostb vdd vddl vss trsw_lvl
 
 * the shunt driver takes the rx shifter reversed
-xdtx txh txhb gtx ctx vdd vhalf vss trsw_drv
-xdrx rxh rxhb grx crx vdd vhalf vss trsw_drv
-xdsh rxhb rxh gsh csh vdd vhalf vss trsw_drv
+* each driver opens its arm's bypasses only while boosted and on
+xdtx txh txhb boosth bypass_tx gtx ctx vdd vhalf vss trsw_drv
+xdrx rxh rxhb boosth bypass_rx grx crx vdd vhalf vss trsw_drv
+xdsh rxhb rxh boosth bypass_sh gsh csh vdd vhalf vss trsw_drv
 
 xbias vdd vhalf kick vss trsw_bias
 
 * arms
-xatx tx ant gtx ctx boostb vdd vss trsw_arm_tx
-xarx ant rx grx crx boostb vdd vss trsw_arm_rx
-xash rx vss gsh csh boostb vdd vss trsw_arm_sh
+xatx tx ant gtx ctx bypass_tx vdd vss trsw_arm_tx
+xarx ant rx grx crx bypass_rx vdd vss trsw_arm_rx
+xash rx vss gsh csh bypass_sh vdd vss trsw_arm_sh
 
 * wire load est, bus runs of about 300 um
 cwg1 gtx vss 40f
@@ -28,6 +29,8 @@ cwg3 gsh vss 40f
 cwc1 ctx vss 40f
 cwc2 crx vss 40f
 cwc3 csh vss 40f
-cwb boostb vss 60f
+cwb1 bypass_tx vss 40f
+cwb2 bypass_rx vss 40f
+cwb3 bypass_sh vss 40f
 cwh vhalf vss 80f
 .ends

@@ -38,9 +38,9 @@ rin3 0 in3 100
 rinb1 vdd inb1 100
 rinb2 vdd inb2 100
 rinb3 vdd inb3 100
-xdrive1 in1 inb1 gbus1 cbus1 vdd vhalf 0 trsw_drv
-xdrive2 in2 inb2 gbus2 cbus2 vdd vhalf 0 trsw_drv
-xdrive3 in3 inb3 gbus3 cbus3 vdd vhalf 0 trsw_drv
+xdrive1 in1 inb1 0 xdrive1_bypass gbus1 cbus1 vdd vhalf 0 trsw_drv
+xdrive2 in2 inb2 0 xdrive2_bypass gbus2 cbus2 vdd vhalf 0 trsw_drv
+xdrive3 in3 inb3 0 xdrive3_bypass gbus3 cbus3 vdd vhalf 0 trsw_drv
 cbus1 cbus1 0 1p
 cbus2 cbus2 0 1p
 cbus3 cbus3 0 1p

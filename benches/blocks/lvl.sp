@@ -19,8 +19,8 @@ vvdd_load vdd_load 0 pwl(0 0 1u {vdd})
 vhalf half_source 0 pwl(0 0 1u {vdd/2})
 rhalf half_source vhalf 3
 chalf vhalf 0 200p
-xdrv out outb gbus cbus vdd_load vhalf 0 trsw_drv
-xdrv_reversed outb out gbus_reversed cbus_reversed vdd_load vhalf 0 trsw_drv
+xdrv out outb 0 xdrv_bypass gbus cbus vdd_load vhalf 0 trsw_drv
+xdrv_reversed outb out 0 xdrv_reversed_bypass gbus_reversed cbus_reversed vdd_load vhalf 0 trsw_drv
 xcg gbus 0 cap_cmim w=30u l=30u
 xcc cbus 0 cap_cmim w=30u l=30u
 xcg_reversed gbus_reversed 0 cap_cmim w=30u l=30u

@@ -7,8 +7,8 @@ level shifter default state testbench
 .subckt stage control out outb vdd vddl vhalf
 xgate in control vddl vddl 0 sg13g2_and2_2
 xlvl in out outb vdd vddl 0 trsw_lvl
-xdrv out outb gbus cbus vdd vhalf 0 trsw_drv
-xdrv_reversed outb out gbus_reversed cbus_reversed vdd vhalf 0 trsw_drv
+xdrv out outb 0 xdrv_bypass gbus cbus vdd vhalf 0 trsw_drv
+xdrv_reversed outb out 0 xdrv_reversed_bypass gbus_reversed cbus_reversed vdd vhalf 0 trsw_drv
 xcg gbus 0 cap_cmim w=30u l=30u
 xcc cbus 0 cap_cmim w=30u l=30u
 xcg_reversed gbus_reversed 0 cap_cmim w=30u l=30u
