@@ -1,4 +1,6 @@
 trswitch start-up, vdd first, vddl first and vdd alone
+* 1 Tohm from every node to ground: without it the ramps stall on nodes that float before the supplies rise
+.option rshunt=1e12
 .include sg13g2_stdcell.spice
 .include spice/trsw_top.sp
 

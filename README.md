@@ -1,6 +1,6 @@
 # trswitch
 
-trswitch is a transmit/receive switch macro for a 2.4 GHz TDD transceiver on IHP SG13G2. It is a series-shunt SPDT at the antenna pad: a TX series arm joins TX to ANT, and an RX series arm with an RX shunt arm joins ANT to RX. Each arm stacks three sg13_hv_nmos devices with resistive gate bias and DC-biased channels, and every arm end is a cap_cmim block, so no diffusion touches the three RF ports. The bias is positive only. An on arm has its gates at VDD and its channel at VDD/2 (VHALF), and an off arm has its gates at 0 V and its channel at VDD. A 1.2 V to 3.3 V level shifter and an inverter driver set each arm's gate and channel buses in antiphase, a class-AB follower holds VHALF, and the SPEED pin selects a fast mode in which pMOS bypasses shorten the bias networks for a short window after each mode change. The external shunt coil at ANT (Q = 10) resonates the pad and is its DC path to ground.
+trswitch is a transmit/receive switch macro for a 2.4 GHz TDD transceiver on IHP SG13G2. It is a series-shunt SPDT at the antenna pad: a TX series arm joins TX to ANT, and an RX series arm with an RX shunt arm joins ANT to RX. Each arm stacks three sg13_hv_nmos devices with resistive gate bias and DC-biased channels, and every arm end is a cap_cmim block, so no diffusion touches the three RF ports. The bias is positive only. An on arm has its gates at VDD and its channel at VDD/2 (VHALF), and an off arm has its gates at 0 V and its channel at VDD. A 1.2 V to 3.3 V level shifter and an inverter driver set each arm's gate and channel buses in antiphase, a class-AB follower holds VHALF, and the SPEED pin selects a fast mode in which pMOS bypasses short the bias networks of the arm that turns on, for a short window after each mode change. The external shunt coil at ANT (Q = 10) resonates the pad and is its DC path to ground.
 
 ```
             blk      TX series arm (3 x 700 um)      blk
@@ -24,17 +24,17 @@ All figures come from the schematic (no layout has been drawn yet) with the kit'
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
-| function (loss at the end of each TDD slot) | at most 3.0 dB | 2.94 dB | 4.11 dB, slow_hot | met at typical, unmet at slow corners |
+| function (loss at the end of each TDD slot) | at most 3.0 dB | 2.97 dB | 4.11 dB, slow_hot | met at typical, unmet at slow corners |
 | RX noise figure | at most 1.8 dB | 2.35 dB | 3.72 dB, slow_hot | unmet |
-| TX insertion loss | at most 1.5 dB | 2.89 dB | 4.08 dB, slow_hot | unmet |
+| TX insertion loss | at most 1.5 dB | 2.92 dB | 4.11 dB, slow_hot | unmet |
 | TX isolation | at least 25 dB | 41.0 dB | 39.6 dB, slow_hot | met |
-| ANT return loss, worse mode | at least 10 dB | 16.6 dB | 15.7 dB, slow_cold | met |
+| ANT return loss, worse mode | at least 10 dB | 16.0 dB | 15.2 dB, slow_cold | met |
 | input P1dB, normal and fast | at least 15 and 12 dBm | 18.0 dBm | 17.1 dBm, slow_hot | met |
-| switching, fast | at most 30 ns | 48.3 ns | 60.4 ns, slow_cold | unmet |
-| switching, normal | at most 400 ns | 395 ns | 677 ns, slow_cold | unmet |
+| switching, fast | at most 30 ns | 24.8 ns | 31.7 ns, slow_hot | met at typical and fast_hot only |
+| switching, normal | at most 400 ns | 394 ns | 677 ns, slow_cold | met at typical and fast_hot only |
 | static current | at most 10 uA | 3.4 uA | typical only | met |
 | off-stack share, 20 mismatch samples | at most 0.45 | 0.349 | 0.349 | met |
-| start-up | at most 200 us | 32.9 us | 55.2 us, slow_cold | met |
+| start-up | at most 200 us | 33.0 us | 55.2 us, slow_cold | met |
 | model agreement, logic bench and flow | | | | not built |
 
 The lowest arm node voltage in the P1dB run up to 15 dBm is +0.05 V at typical and -0.14 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.14 V at 15 dBm and 3.0 V. The specified bias cannot avoid this (doc/design_review.rst, finding 10).

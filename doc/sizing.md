@@ -41,7 +41,7 @@ The whole macro on transistors was then run with the `sparams` and `noise` bench
 | RX series | 3 × 1000 um | 2 × 10 pF | 10 kohm each end |
 | RX shunt | 3 × 120 um | 2 × 10 pF | 6 kohm each end |
 
-At typical, with the 2.7 nH coil, the schematic gives an RX noise figure of 2.35 dB, RX loss of 2.92 dB, TX loss of 2.88 dB, TX isolation of 41 dB and ANT return loss of 16.6 dB (runs `sparams` and `noise` at typical, speed 0).
+At typical, with the 2.7 nH coil, the schematic gives an RX noise figure of 2.35 dB, RX loss of 2.95 dB, TX loss of 2.92 dB, TX isolation of 41 dB and ANT return loss of 16.0 dB (`sparams` and `noise` in `signoff run`). The wider boost bypasses added later cost about 0.03 dB of both losses.
 
 ## Attempts on the noise figure row
 
