@@ -91,7 +91,7 @@ Cases from the second review
    * - 2
      - A 7 ns boost time constant into 42 pF of TX arm needs 167 ohm to VHALF, which loads a 50-ohm path by 1.2 dB, so the envelope cannot settle inside the window.
      - high
-     - TX blocks are 12 pF. The first build showed the case in a new form: every arm's bypasses opened together, and those of the arms turning off tied the path to VDD, so the envelope sat 2 to 3 dB low until the 36 to 55 ns window closed (48 ns at typical). Each driver now opens the bypasses of its own arm only while that arm is on, the on arm's bypasses are twice as wide, and the window is 17 to 25 ns. The window still covers a 12 to 18 ns delay before the arm conducts. Still open.
+     - TX blocks are 12 pF. The first build showed the case in a new form: every arm's bypasses opened together, and those of the arms turning off tied the path to VDD, so the envelope sat 2 to 3 dB low until the 36 to 55 ns window closed (48 ns at typical). Each driver now opens the bypasses of its own arm only while that arm is on, the on arm's bypasses are twice as wide, and the window is 17 to 27 ns (boost bench at four corners). The window still covers a 12 to 18 ns delay before the arm conducts. Still open.
      - ``switching`` at speed 1: 24.8 ns at typical and 31.7 ns at slow_hot and slow_cold against 30 ns, listed in signoff/pending.
    * - 3
      - No planned run holds the RF rows to the extracted arms, so a schematic noise figure of 1.75 dB could pass while the drawn switch has 1.90 dB.

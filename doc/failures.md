@@ -60,7 +60,7 @@ When an arm turns on, its gates rise before its channel has fallen, and the gate
 
 ## Boost bypasses loading the path
 
-The pMOS bypasses of all three arms opened together during the boost window. Those of the arms turning off tied their end nodes to VDD with about 100 ohm, and the path lost 2 to 3 dB more while the window was open, so the fast switching time was the window length (48 ns at typical). An 800 ohm resistor in series with each bypass cut the loading to 0.75 dB but delayed turn-on to 108 ns, and a shorter window alone left the arms uncharged at slow_hot (81 ns). Each driver now opens only its own arm's bypasses, and only while that arm is on. The on arm's bypasses are 640 um, because an 80 um pMOS with its channel at VDD/2 is about 1.2 kohm, and the window is 17 to 25 ns. Fast switching is now 24.8 ns at typical and 31.7 ns at the slow corners.
+The pMOS bypasses of all three arms opened together during the boost window. Those of the arms turning off tied their end nodes to VDD with about 100 ohm, and the path lost 2 to 3 dB more while the window was open, so the fast switching time was the window length (48 ns at typical). An 800 ohm resistor in series with each bypass cut the loading to 0.75 dB but delayed turn-on to 108 ns, and a shorter window alone left the arms uncharged at slow_hot (81 ns). Each driver now opens only its own arm's bypasses, and only while that arm is on. The on arm's bypasses are 640 um, because an 80 um pMOS with its channel at VDD/2 is about 1.2 kohm, and the window is 17 to 27 ns (boost bench at four corners). Fast switching is now 24.8 ns at typical and 31.7 ns at the slow corners.
 
 ## Start-up ramps stalling on floating nodes
 
