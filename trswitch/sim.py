@@ -83,8 +83,8 @@ def bench_entry(name):
     return None
 
 
-def cells(deck_text):
-    """the leaf cells that signoff would supply, for a deck that does not include them itself."""
+def cells(lines):
+    """The leaf cells that signoff would supply, for a deck that does not include them itself."""
     if not CONFIG.exists():
         return []
     library = tomllib.loads(CONFIG.read_text()).get("library", {})
@@ -92,7 +92,7 @@ def cells(deck_text):
     lines = []
     for cell in library.get("cells", []):
         path = pattern.format(cell=cell)
-        if path not in deck_text:
+        if not any(line.lower().startswith(".include") and path in line for line in lines):
             lines.append(f".include {ROOT / path}")
     return lines
 
@@ -109,7 +109,7 @@ def run(deck, where, params=None, folder=None, seed=None, post=None, quiet=False
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     lines = deck.read_text().splitlines()
-    (folder / "run.sp").write_text("\n".join([lines[0], *header(where, params, seed), *cells(deck.read_text()), *lines[1:]]) + "\n")
+    (folder / "run.sp").write_text("\n".join([lines[0], *header(where, params, seed), *cells(lines), *lines[1:]]) + "\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder),
                SIGNOFF_VDD=str(where["vdd"]), SIGNOFF_TEMP=str(where["temp"]), SIGNOFF_PROCESS=where["process"],
                SIGNOFF_VDDL=str(where["vddl"]), **{f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import raw
+from ..measure import tones
 from ..measure.error import MeasureError
 
 F0 = 2.4e9
@@ -22,14 +23,6 @@ def plot(name):
     return raw.read(folder() / name)[-1]
 
 
-def parameter(name):
-    """A bench parameter that signoff passes as SIGNOFF_<NAME>."""
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value is None:
-        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
-    return float(value)
-
-
 def edges(time, gate):
     """Times where a 0-to-1 gate signal crosses one half, rising and falling."""
     above = np.asarray(gate) > 0.5
@@ -44,3 +37,8 @@ def window(time, values, end, length):
     if np.count_nonzero(keep) < 8:
         raise MeasureError(f"too few samples in {end - length:.4g} s to {end:.4g} s")
     return time[keep], values[keep]
+
+
+def level(time, values, end):
+    """f0 amplitude over the 20 whole cycles before end."""
+    return tones.amplitude(*window(time, values, end, 24 / F0), F0, cycles=20)

@@ -1,6 +1,6 @@
-from ..measure import loss, tones
+from ..measure import loss
 from ..measure.error import MeasureError
-from . import F0, edges, plot, window
+from . import edges, level, plot
 
 
 def main():
@@ -9,13 +9,9 @@ def main():
     rising, falling = edges(time, data["v(gate_tx)"])
     if len(rising) != 1 or len(falling) != 1:
         raise MeasureError(f"expected one tx window, found {len(rising)} rising and {len(falling)} falling edges")
-    span = 24 / F0
-
-    def level(node, end):
-        return tones.amplitude(*window(time, data[node], end, span), F0, cycles=20)
-
-    tx_loss = loss.path_loss_db(level("v(tx_source)", falling[0]), level("v(ant)", falling[0]))
-    rx_loss = loss.path_loss_db(level("v(ant_source)", time[-1]), level("v(rx)", time[-1]))
+    tx, rx = falling[0], time[-1]
+    tx_loss = loss.path_loss_db(level(time, data["v(tx_source)"], tx), level(time, data["v(ant)"], tx))
+    rx_loss = loss.path_loss_db(level(time, data["v(ant_source)"], rx), level(time, data["v(rx)"], rx))
     print(f"tx_loss_db = {tx_loss:.4f}")
     print(f"rx_loss_db = {rx_loss:.4f}")
     print(f"worst_loss_db = {loss.worse_loss_db(tx_loss, rx_loss):.4f}")

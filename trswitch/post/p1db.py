@@ -1,8 +1,8 @@
 import numpy as np
 
-from ..measure import compression, loss, tones
+from ..measure import compression, loss
 from ..measure.error import MeasureError
-from . import F0, plot, window
+from . import level, plot
 
 STEPS = 4
 
@@ -31,12 +31,10 @@ def main():
     time = data["time"]
     ends = step_ends(time, data["v(step)"])
     dwell = ends[1] - ends[0]
-    span = 24 / F0
 
     def gain(end):
-        emf = tones.amplitude(*window(time, data["v(tx_source)"], end, span), F0, cycles=20)
-        load = tones.amplitude(*window(time, data["v(ant)"], end, span), F0, cycles=20)
-        return emf, -loss.path_loss_db(emf, load)
+        emf = level(time, data["v(tx_source)"], end)
+        return emf, -loss.path_loss_db(emf, level(time, data["v(ant)"], end))
 
     nodes = [name for name in data.vectors if ".xatx." in name or ".xarx." in name]
     if len(nodes) != 20:
