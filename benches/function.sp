@@ -1,9 +1,8 @@
 trswitch function, rx tx rx sequence
 .include sg13g2_stdcell.spice
 .include spice/trsw_top.sp
+.include benches/harness.sp
 
-.param lcoil=2.7n
-.param rcoil={2*3.14159265*2.4g*lcoil/10}
 .param slot={speed > 0.5 ? 1u : 2u}
 .param t_tx={slot}
 .param t_rx={2*slot}
@@ -18,9 +17,6 @@ vvddl vddl 0 {vddl}
 vmode_source mode_source 0 pwl(0 0 {t_tx} 0 {t_tx+100p} {vddl} {t_rx} {vddl} {t_rx+100p} 0)
 vspeed_source speed_source 0 {speed*vddl}
 vrst_source rst_source 0 {vddl}
-rmode mode_source mode 100
-rspeed speed_source speed 100
-rrst rst_source rst_n 100
 
 * tones only over the last 15 ns of each slot, so the steps can grow in between
 .param lead=15n
@@ -29,14 +25,7 @@ vgate_ant gate_ant 0 pwl(0 0 {t_tx-lead} 0 {t_tx-lead+100p} 1 {t_tx} 1 {t_tx+100
 + {t_end-lead} 0 {t_end-lead+100p} 1)
 btx tx_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_tx)
 bant ant_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_ant)
-rtx tx_source tx 50
-rant ant_source ant 50
-rrx rx 0 50
-
-lcoil ant coil {lcoil}
-rcoil coil 0 {rcoil}
-
-xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
+vrx rx_source 0 0
 
 .save v(ant) v(rx) v(gate_tx) v(tx_source) v(ant_source) v(xdut.vhalf)
 .csparam t_end={t_end}

@@ -1,9 +1,7 @@
 trswitch idle current, tx then rx
 .include sg13g2_stdcell.spice
 .include spice/trsw_top.sp
-
-.param lcoil=2.7n
-.param rcoil={2*3.14159265*2.4g*lcoil/10}
+.include benches/harness.sp
 
 * tx from the operating point, rx after t_rx, each averaged over the last microsecond of its slot
 * the rx slot is three times the longest kick after a mode change (about 2.3 us)
@@ -17,18 +15,11 @@ vvddl vddl 0 {vddl}
 vmode_source mode_source 0 pwl(0 {vddl} {t_rx} {vddl} {t_rx+100p} 0)
 vspeed_source speed_source 0 0
 vrst_source rst_source 0 {vddl}
-rmode mode_source mode 100
-rspeed speed_source speed 100
-rrst rst_source rst_n 100
 
-* quiet 50-ohm ports and the external coil
-rant ant 0 50
-rtx tx 0 50
-rrx rx 0 50
-lcoil ant coil {lcoil}
-rcoil coil 0 {rcoil}
-
-xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
+* quiet ports
+vant ant_source 0 0
+vtx tx_source 0 0
+vrx rx_source 0 0
 
 .save i(vvdd) i(vvddl) v(xdut.vhalf) v(xdut.kick)
 .csparam t_rx={t_rx}

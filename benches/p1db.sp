@@ -1,9 +1,7 @@
 trswitch p1db, tx mode, tx to ant in power steps
 .include sg13g2_stdcell.spice
 .include spice/trsw_top.sp
-
-.param lcoil=2.7n
-.param rcoil={2*3.14159265*2.4g*lcoil/10}
+.include benches/harness.sp
 
 * available power steps in dBm, each held for dwell
 * Above 15 dBm the gain takes up to about 100 ns to settle, because the gate and
@@ -27,9 +25,6 @@ vvddl vddl 0 {vddl}
 vmode_source mode_source 0 {vddl}
 vspeed_source speed_source 0 {speed*vddl}
 vrst_source rst_source 0 {vddl}
-rmode mode_source mode 100
-rspeed speed_source speed 100
-rrst rst_source rst_n 100
 
 * tone amplitude, stepped
 vamp amp 0 pwl(0 0 {t_start} 0 {t_start+ramp} {emf(p1)}
@@ -39,16 +34,10 @@ vamp amp 0 pwl(0 0 {t_start} 0 {t_start+ramp} {emf(p1)}
 vstep step 0 pwl(0 0 {t_start+dwell} 0 {t_start+dwell+ramp} 1 {t_start+2*dwell} 1 {t_start+2*dwell+ramp} 2
 + {t_start+3*dwell} 2 {t_start+3*dwell+ramp} 3)
 
-* 50-ohm ports
+* tone into the tx port
 btx tx_source 0 v = v(amp)*sin(2*3.14159265*2.4e9*time)
-rtx tx_source tx 50
-rant ant 0 50
-rrx rx 0 50
-
-lcoil ant coil {lcoil}
-rcoil coil 0 {rcoil}
-
-xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
+vant ant_source 0 0
+vrx rx_source 0 0
 
 .save v(ant) v(tx_source) v(step) v(xdut.vhalf)
 + v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3)

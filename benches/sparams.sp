@@ -1,9 +1,7 @@
 trswitch s-parameters at 2.4 GHz
 .include sg13g2_stdcell.spice
 .include spice/trsw_top.sp
-
-.param lcoil=2.7n
-.param rcoil={2*3.14159265*2.4g*lcoil/10}
+.include benches/harness.sp
 
 * supplies and controls, held
 vvdd vdd 0 {vdd}
@@ -11,23 +9,11 @@ vvddl vddl 0 {vddl}
 vmode_source mode_source 0 {vddl}
 vspeed_source speed_source 0 {speed*vddl}
 vrst_source rst_source 0 {vddl}
-rmode mode_source mode 100
-rspeed speed_source speed 100
-rrst rst_source rst_n 100
 
-* 50-ohm ports, 2 V emf so that 1 V is the incident wave
+* port sources, 2 V emf so that 1 V is the incident wave
 vant ant_source 0 dc 0 ac 0
 vtx tx_source 0 dc 0 ac 0
 vrx rx_source 0 dc 0 ac 0
-rant ant_source ant 50
-rtx tx_source tx 50
-rrx rx_source rx 50
-
-* external coil, q = 10 at 2.4 GHz
-lcoil ant coil {lcoil}
-rcoil coil 0 {rcoil}
-
-xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 
 .control
 * tx mode: tx to ant, then ant to rx and ant match

@@ -4,22 +4,12 @@ trswitch start-up, vdd first, vddl first and vdd alone
 .include sg13g2_stdcell.spice
 .include spice/trsw_top.sp
 
-.param lcoil=2.7n
-.param rcoil={2*3.14159265*2.4g*lcoil/10}
 .param ramp=10u
 .param t_end=230u
 
-* one macro with its quiet ports, coil and control resistors
-.subckt powered vdd vddl mode_source speed_source rst_source
-rmode mode_source mode 100
-rspeed speed_source speed 100
-rrst rst_source rst_n 100
-rant ant 0 50
-rtx tx 0 50
-rrx rx 0 50
-lcoil ant coil {lcoil}
-rcoil coil 0 {rcoil}
-xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
+* one macro in the harness, its ports quiet
+.subckt powered vdd vddl mode_source speed_source rst_source ant_source tx_source rx_source
+.include benches/harness.sp
 .ends
 
 * supply ramps, the later one of each case starting as the earlier one ends
@@ -36,9 +26,9 @@ vspeed_source speed_source 0 0
 vrst_first rst_first 0 pwl(0 0 {ramp} 0 {2*ramp} {vddl})
 vrst_early rst_early 0 pwl(0 0 {ramp} {vddl})
 
-xvdd_first vdd_first vddl_first mode_source speed_source rst_first powered
-xvddl_first vdd_late vddl_early mode_source speed_source rst_early powered
-xvdd_alone vdd_alone vddl_absent mode_source speed_source mode_source powered
+xvdd_first vdd_first vddl_first mode_source speed_source rst_first 0 0 0 powered
+xvddl_first vdd_late vddl_early mode_source speed_source rst_early 0 0 0 powered
+xvdd_alone vdd_alone vddl_absent mode_source speed_source mode_source 0 0 0 powered
 
 .csparam t_end={t_end}
 .control

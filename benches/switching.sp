@@ -1,9 +1,8 @@
 trswitch switching, rx to tx and back to rx
 .include sg13g2_stdcell.spice
 .include spice/trsw_top.sp
+.include benches/harness.sp
 
-.param lcoil=2.7n
-.param rcoil={2*3.14159265*2.4g*lcoil/10}
 * 0 dBm available from each port
 .param emf=0.6325
 
@@ -20,9 +19,6 @@ vvddl vddl 0 {vddl}
 vmode_source mode_source 0 pwl(0 0 {t_rxtx} 0 {t_rxtx+100p} {vddl} {t_txrx} {vddl} {t_txrx+100p} 0)
 vspeed_source speed_source 0 {speed*vddl}
 vrst_source rst_source 0 {vddl}
-rmode mode_source mode 100
-rspeed speed_source speed 100
-rrst rst_source rst_n 100
 
 * tone gates
 * The tone runs without a break only across the edge and the boost window. After that it is sampled
@@ -47,17 +43,10 @@ bsampled sampled 0 v = v(dense)*v(span_dense) + v(sparse)*v(span_sparse)
 bgate_tx gate_tx 0 v = v(cont_tx) + v(sampled)*(time < {t_txrx} ? 1 : 0)
 bgate_ant gate_ant 0 v = v(cont_ant) + v(sampled)*(time > {t_txrx} ? 1 : 0)
 
-* 50-ohm ports
+* port sources
 btx tx_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_tx)
 bant ant_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_ant)
-rtx tx_source tx 50
-rant ant_source ant 50
-rrx rx 0 50
-
-lcoil ant coil {lcoil}
-rcoil coil 0 {rcoil}
-
-xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
+vrx rx_source 0 0
 
 .save v(ant) v(rx) v(mode) v(vddl) v(gate_tx) v(gate_ant)
 .csparam t_end={t_end}

@@ -65,3 +65,7 @@ The pMOS bypasses of all three arms opened together during the boost window. Tho
 ## Start-up ramps stalling on floating nodes
 
 After the bypass change the start-up bench stopped with a timestep too small at typical as VDDL ramped, on nodes that have no DC path before the supplies rise. A 1 Tohm shunt from every node to ground (`rshunt`) lets the ramps through and moves no settling time by more than 0.02 us.
+
+## Start-up stalled on a 0 V port source
+
+When the benches moved to one shared harness, the start-up deck first grounded each port through a 0 V source in series with the harness's 50-ohm resistor. The transient stopped with a timestep too small at the antenna node at 16 us. The start-up subcircuit now takes the port source nodes as ports and the deck ties them to ground, which is the circuit it had before, and the settling time is unchanged (33.0 us at typical).
