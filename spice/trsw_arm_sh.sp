@@ -1,4 +1,4 @@
-.subckt trsw_arm_sh a b gbus cbus bypassb vdd vss
+.subckt trsw_arm_sh a b gbus cbus gbypassb cbypassb vdd vss
 
 * dc blocks, 10 pF each: small beside the stack's 94 ohm
 xca a n0 cap_cmim w=81.6u l=81.6u
@@ -16,27 +16,39 @@ xrd1 n0 n1 vss rhigh w=0.5u l=18.4u
 xrd2 n1 n2 vss rhigh w=0.5u l=18.4u
 xrd3 n2 n3 vss rhigh w=0.5u l=18.4u
 
-* gate network: 2 kohm a gate keeps the gates bootstrapped, 10 kohm to the bus
+* gate network: 2 kohm a gate keeps the gates bootstrapped, 3 kohm to the bus sets the normal gate edge
 xrg1 g1 xg vss rppd w=0.5u l=3.85u
 xrg2 g2 xg vss rppd w=0.5u l=3.85u
 xrg3 g3 xg vss rppd w=0.5u l=3.85u
-xrgb xg gbus vss rppd w=0.5u l=19.2u
+xrgb xg gbus vss rppd w=0.5u l=5.6u
 
-* channel feed at both ends: 6 kohm x 10 pF stays under 130 ns
-xrc0 n0 cbus vss rhigh w=0.5u l=2.2u
-xrc3 n3 cbus vss rhigh w=0.5u l=2.2u
+* channel feed at both ends, 9.5 kohm: about 100 ns at slow_cold
+xrc0 n0 cbus vss rppd w=0.5u l=18.4u
+xrc3 n3 cbus vss rppd w=0.5u l=18.4u
 
-* boost bypasses, pmos only: gate and well float at rf behind rhigh so they ride the swing
+* gate bypass, pmos: gate and well ride the rf behind rhigh
+* It lifts the gates of an arm turning on to vdd, and takes those of an arm turning off to about 1.3 V,
+* which is below the channel, so the old arm is off before the new one conducts.
 xpg xg pgg gbus pgw sg13_hv_pmos w=10u l=0.45u ng=2 m=2
-xpc0 n0 pcg0 cbus pcw0 sg13_hv_pmos w=20u l=0.45u ng=4 m=2
-xpc3 n3 pcg3 cbus pcw3 sg13_hv_pmos w=20u l=0.45u ng=4 m=2
-xrpgg pgg bypassb vss rhigh w=0.5u l=7.4u
+xrpgg pgg gbypassb vss rhigh w=0.5u l=7.4u
 xrpgw pgw vdd vss rhigh w=0.5u l=36.8u
 
-* separate gate and well resistors at each end, so that the bypasses add no path across the off stack
-xrpcg0 pcg0 bypassb vss rhigh w=0.5u l=7.4u
-xrpcg3 pcg3 bypassb vss rhigh w=0.5u l=7.4u
+* channel bypasses, pmos, on every channel node: gate and well ride the rf behind rhigh
+* With the channel at vdd/2 each 80 um pmos is only about 1.2 kohm, hence the width at the ends. A faster
+* device would dump the arm's charge into vhalf quicker than the bias generator can sink it.
+* The inner ones hold n1 and n2 to the bus while the gates rise, so the gate edge cannot pump them.
+* Each has its own gate and well resistors, so the bypasses add no path across the off stack.
+xpc0 n0 pcg0 cbus pcw0 sg13_hv_pmos w=20u l=0.45u ng=4 m=2
+xpc1 n1 pcg1 cbus pcw1 sg13_hv_pmos w=20u l=0.45u ng=4 m=1
+xpc2 n2 pcg2 cbus pcw2 sg13_hv_pmos w=20u l=0.45u ng=4 m=1
+xpc3 n3 pcg3 cbus pcw3 sg13_hv_pmos w=20u l=0.45u ng=4 m=2
+xrpcg0 pcg0 cbypassb vss rhigh w=0.5u l=7.4u
+xrpcg1 pcg1 cbypassb vss rhigh w=0.5u l=7.4u
+xrpcg2 pcg2 cbypassb vss rhigh w=0.5u l=7.4u
+xrpcg3 pcg3 cbypassb vss rhigh w=0.5u l=7.4u
 xrpcw0 pcw0 vdd vss rhigh w=0.5u l=36.8u
+xrpcw1 pcw1 vdd vss rhigh w=0.5u l=36.8u
+xrpcw2 pcw2 vdd vss rhigh w=0.5u l=36.8u
 xrpcw3 pcw3 vdd vss rhigh w=0.5u l=36.8u
 
 * wire load est

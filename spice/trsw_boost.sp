@@ -26,7 +26,7 @@ xfire_n fire_n fire vddl vss sg13g2_inv_2
 * that closes once the boosted arm has recharged, 17 to 27 ns over the corners.
 * largest tri-state cell, fills 0.45 pF within the pulse at ss -40 C
 xboost_charge boost_rc vss fire_n vddl vss sg13g2_einvn_8
-xboost_resistor boost_rc vss vss rppd w=0.5u l=109u
+xboost_resistor boost_rc vss vss rppd w=0.5u l=80u
 xboost_capacitor boost_rc vss cap_cmim w=17.3u l=17.3u
 * two fast stages, so the hold gate sees the full timer before the pulse ends
 xboost_sense boost_high boost_rc vddl vss sg13g2_buf_1

@@ -19,13 +19,15 @@ xpullup cbus in vdd vdd sg13_hv_pmos w=200u l=0.45u ng=20
 
 * vhalf transmission gate, 25 ohm at slow_cold
 * Both devices see only VDD/2 of gate drive at the end of the swing, hence the wide nmos.
-xhalf_n cbus gn vhalf vss sg13_hv_nmos w=240u l=0.45u ng=24
-xhalf_p cbus inb vhalf vdd sg13_hv_pmos w=100u l=0.45u ng=10
+xhalf_n cbus gn vhalf vss sg13_hv_nmos w=600u l=0.45u ng=60
+xhalf_p cbus inb vhalf vdd sg13_hv_pmos w=250u l=0.45u ng=25
 
-* bypass enable, low only while boosted and on
-* An arm that turns off needs no bypass, and its bypasses to VDD would load the path.
+* channel bypass enable, low only while boosted and on
+* An arm that turns off needs no channel bypass, and its bypasses to vdd would load the path.
+* minimum nand: it drives only the bypass gates of one arm, each behind rhigh
 xenable_pa bypassb boost vdd vdd sg13_hv_pmos w=2u l=0.45u
 xenable_pb bypassb in vdd vdd sg13_hv_pmos w=2u l=0.45u
+* series pair at twice the pmos width for even edges
 xenable_na bypassb boost enable_mid vss sg13_hv_nmos w=4u l=0.45u
 xenable_nb enable_mid in vss vss sg13_hv_nmos w=4u l=0.45u
 
