@@ -89,12 +89,12 @@ def cells(lines):
         return []
     library = tomllib.loads(CONFIG.read_text()).get("library", {})
     pattern = library.get("schematic", "spice/{cell}.sp")
-    lines = []
+    includes = []
     for cell in library.get("cells", []):
         path = pattern.format(cell=cell)
         if not any(line.lower().startswith(".include") and path in line for line in lines):
-            lines.append(f".include {ROOT / path}")
-    return lines
+            includes.append(f".include {ROOT / path}")
+    return includes
 
 
 def run(deck, where, params=None, folder=None, seed=None, post=None, quiet=False):
