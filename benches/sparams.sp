@@ -27,13 +27,16 @@ ac lin 1 2.4g 2.4g
 let tx_iso_db = -db(v(rx))
 let ant_rl_tx_db = -db(v(ant) - 1)
 
-* rx mode
+* rx mode: ant to rx and tx, then rx match
 alter vmode_source dc = 0
 ac lin 1 2.4g 2.4g
 let rx_il_db = -db(v(rx))
 let ant_rl_rx_db = -db(v(ant) - 1)
-let rx_rx_rl_db = -db(v(rx) - 1)
 let rx_iso_tx_db = -db(v(tx))
+alter vant ac = 0
+alter vrx ac = 2
+ac lin 1 2.4g 2.4g
+let rx_rx_rl_db = -db(v(rx) - 1)
 op
 let vhalf_v = v(xdut.vhalf)
 
@@ -43,7 +46,7 @@ let tx_iso_db = ac2.tx_iso_db
 let ant_rl_tx_db = ac2.ant_rl_tx_db
 let rx_il_db = ac3.rx_il_db
 let ant_rl_rx_db = ac3.ant_rl_rx_db
-let rx_rx_rl_db = ac3.rx_rx_rl_db
+let rx_rx_rl_db = ac4.rx_rx_rl_db
 let rx_iso_tx_db = ac3.rx_iso_tx_db
 let ant_rl_db = ant_rl_tx_db
 if ant_rl_rx_db < ant_rl_tx_db
