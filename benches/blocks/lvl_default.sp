@@ -19,9 +19,17 @@ xcc_reversed cbus_reversed 0 cap_cmim w=30u l=30u
 vvdd_fast vdd_fast 0 pwl(0 0 100n {vdd})
 vvdd_mid vdd_mid 0 pwl(0 0 10u {vdd})
 vvdd_slow vdd_slow 0 pwl(0 0 100u {vdd})
-vhalf_fast half_fast 0 pwl(0 0 100n {vdd/2})
-vhalf_mid half_mid 0 pwl(0 0 10u {vdd/2})
-vhalf_slow half_slow 0 pwl(0 0 100u {vdd/2})
+
+* vhalf through the follower's source resistance and decoupling
+vhalf_fast half_source_fast 0 pwl(0 0 100n {vdd/2})
+vhalf_mid half_source_mid 0 pwl(0 0 10u {vdd/2})
+vhalf_slow half_source_slow 0 pwl(0 0 100u {vdd/2})
+rhalf_fast half_source_fast half_fast 3
+rhalf_mid half_source_mid half_mid 3
+rhalf_slow half_source_slow half_slow 3
+chalf_fast half_fast 0 200p
+chalf_mid half_mid 0 200p
+chalf_slow half_slow 0 200p
 
 * vddl and the input rise together at 150 us, then the input toggles and vddl is lost at 180 us
 vvddl vddl 0 pwl(0 0 150u 0 151u {vddl} 180u {vddl} 185u 0)
@@ -37,7 +45,10 @@ save v(vddl) v(vdd_mid)
 foreach ramp fast mid slow
   save v(out_{$ramp}) v(outb_{$ramp})
 end
-tran 10p 200u 0 20n
+* The latches flip slowly while vddl ramps. Without both trtol=1 and a 5 ns step the transient
+* stopped at one of those flips (timestep too small) at some corners.
+option trtol=1
+tran 10p 200u 0 5n
 
 let full = v(vdd_mid)[length(v(vdd_mid))-1]
 let mid = full/2
