@@ -7,7 +7,7 @@ SPEED ?= normal
 speed_value = $(if $(filter fast,$(SPEED)),1,0)
 temp_option = $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: sizing sim p1db switching test signoff layout model datasheet
+.PHONY: sizing sim p1db switching crossings test signoff layout model datasheet
 
 sizing:
 	$(PYTHON) -m trswitch.sizing
@@ -22,6 +22,9 @@ sim:
 
 p1db switching:
 	$(PYTHON) -m trswitch.sim $@ --param speed=$(speed_value) --folder build/sim/$@-$(SPEED)
+
+crossings:
+	$(PYTHON) -m trswitch.crossings
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -80,6 +80,7 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | `make sim MODE=rx CORNER=slow TEMP=-40` | `sparams` (and `noise` for RX) at one corner; CORNER is typical, slow, fast or a sign-off corner name |
 | `make p1db SPEED=normal` | the P1dB bench at typical |
 | `make switching SPEED=fast` | the switching bench at typical |
+| `make crossings` | every block bench once at each crossing of process, passives, supply and temperature, outside CI, into doc/crossings.md |
 | `make test` | the measurement tests |
 | `make signoff` | `signoff run signoff/trswitch.toml` |
 | `make layout`, `make model`, `make datasheet` | not built yet, and fail |
