@@ -1,0 +1,81 @@
+<!-- make crossings writes this file (python3 -m trswitch.crossings); do not edit it by hand -->
+# Block benches at the crossings
+
+Each block bench under benches/blocks runs once at each crossing of process, passives, supply, temperature and VDDL that the specification's ranges allow. The runs are outside CI and are made by `make crossings`. All figures come from the schematic with the kit's models. The boost bench runs at SPEED = 1, where the window opens.
+
+| crossing | process | res, cap | VDD (V) | temp (C) | VDDL (V) |
+|---|---|---|---|---|---|
+| slow_cold_low | ss | wcs | 3.0 | -40 | 1.08 |
+| slow_cold_high | ss | wcs | 3.6 | -40 | 1.32 |
+| fast_hot_low | ff | bcs | 3.0 | 85 | 1.08 |
+| slow_fast_passives | ss | bcs | 3.0 | -40 | 1.08 |
+| fast_slow_passives | ff | wcs | 3.6 | 85 | 1.32 |
+
+## Pass conditions
+
+A run that does not simulate, or that lacks a figure named here, fails.
+
+| block | condition |
+|---|---|
+| bias | start-up within the specification's 200 us |
+| bias | VHALF within 2% of VDD/2 before the first kick and after the last |
+| bias | VHALF back within 2% of VDD/2 300 ns after every edge |
+| boost | window at least three boosted channel time constants (drv at the same crossing) |
+| boost | kick at least five normal channel time constants (drv at the same crossing) |
+| boost | no window or kick at power-up or under reset (below 10% of VDDL) |
+| bypass | tx block of 12 pF through 8 bypasses within 7 ns |
+| bypass | 8 off bypasses at least 100 times the 10 kohm channel feed |
+| ctrl | every state decoded |
+| ctrl | output edges under 0.3 ns |
+| drv | VDD alone: rx arm off and shunt arm on, buses within 10% of their levels |
+| drv | break before make: cross conduction under 1 mA |
+| drv | boosted channel time constant within 7 ns |
+| lvl | VDD alone: out within 10% of 0 V and outb of VDD |
+| lvl | both outputs high together at each edge, for the drivers' break before make |
+| lvl | out crosses 10% and 90% of VDD at both edges |
+| lvl_default | VDD alone and after VDDL is lost: out within 10% of 0 V and outb of VDD |
+| lvl_default | released below 90% of VDDL, then out within 10% of the rails |
+
+## Results
+
+| block | crossing | key figures | result |
+|---|---|---|---|
+| lvl_default | slow_cold_low | out_vdd_alone_v_slow 1.60e-13, vddl_release_v_slow 0.914, out_vddl_high_v_slow 3, out_vddl_lost_v_fast 4.36e-11 | pass |
+| lvl_default | slow_cold_high | out_vdd_alone_v_slow 1.04e-12, vddl_release_v_slow 0.924, out_vddl_high_v_slow 3.6, out_vddl_lost_v_fast 4.19e-11 | pass |
+| lvl_default | fast_hot_low | out_vdd_alone_v_slow 6.12e-08, vddl_release_v_slow 0.72, out_vddl_high_v_slow 3, out_vddl_lost_v_fast 6.13e-08 | pass |
+| lvl_default | slow_fast_passives | out_vdd_alone_v_slow 1.63e-13, vddl_release_v_slow 0.914, out_vddl_high_v_slow 3, out_vddl_lost_v_fast 4.34e-11 | pass |
+| lvl_default | fast_slow_passives | out_vdd_alone_v_slow 8.20e-08, vddl_release_v_slow 0.75, out_vddl_high_v_slow 3.6, out_vddl_lost_v_fast 8.20e-08 | pass |
+| boost | slow_cold_low | boost_width_min_ns 26.7, boost_width_max_ns 26.9, kick_width_min_us 2.15, boost_quiet_peak_v 8.13e-08 | pass |
+| boost | slow_cold_high | boost_width_min_ns 24.4, boost_width_max_ns 24.6, kick_width_min_us 2.17, boost_quiet_peak_v 5.07e-08 | pass |
+| boost | fast_hot_low | boost_width_min_ns 17.7, boost_width_max_ns 17.8, kick_width_min_us 1.51, boost_quiet_peak_v 4.95e-06 | pass |
+| boost | slow_fast_passives | boost_width_min_ns 19.4, boost_width_max_ns 19.6, kick_width_min_us 1.43, boost_quiet_peak_v 8.13e-08 | pass |
+| boost | fast_slow_passives | boost_width_min_ns 24.6, boost_width_max_ns 24.6, kick_width_min_us 2.3, boost_quiet_peak_v 4.80e-06 | pass |
+| ctrl | slow_cold_low | wrong_states 0, delay_max_ns 0.21, edge_max_ns 0.296 | pass |
+| ctrl | slow_cold_high | wrong_states 0, delay_max_ns 0.138, edge_max_ns 0.251 | pass |
+| ctrl | fast_hot_low | wrong_states 0, delay_max_ns 0.145, edge_max_ns 0.245 | pass |
+| ctrl | slow_fast_passives | wrong_states 0, delay_max_ns 0.21, edge_max_ns 0.296 | pass |
+| ctrl | fast_slow_passives | wrong_states 0, delay_max_ns 0.11, edge_max_ns 0.225 | pass |
+| drv | slow_cold_low | rx_channel_on_ns_fast 6.28, sh_channel_on_ns_fast 6.27, rx_channel_on_ns_normal 255, cross_rx_ma_normal 0.00187 | pass |
+| drv | slow_cold_high | rx_channel_on_ns_fast 5.13, sh_channel_on_ns_fast 5.15, rx_channel_on_ns_normal 252, cross_rx_ma_normal 0.0131 | pass |
+| drv | fast_hot_low | rx_channel_on_ns_fast 4.08, sh_channel_on_ns_fast 4.54, rx_channel_on_ns_normal 101, cross_rx_ma_normal 0.0444 | pass |
+| drv | slow_fast_passives | rx_channel_on_ns_fast 4.76, sh_channel_on_ns_fast 5.07, rx_channel_on_ns_normal 135, cross_rx_ma_normal 0.00105 | pass |
+| drv | fast_slow_passives | rx_channel_on_ns_fast 4.57, sh_channel_on_ns_fast 4.8, rx_channel_on_ns_normal 194, cross_rx_ma_normal 0.105 | pass |
+| lvl | slow_cold_low | out_alone_v 1.66e-13, outb_alone_v 3, overlap_in_rise_ns 0.341, overlap_in_fall_ns 0.326 | pass |
+| lvl | slow_cold_high | out_alone_v 1.05e-12, outb_alone_v 3.6, overlap_in_rise_ns 0.295, overlap_in_fall_ns 0.288 | pass |
+| lvl | fast_hot_low | out_alone_v 6.12e-08, outb_alone_v 3, overlap_in_rise_ns 0.343, overlap_in_fall_ns 0.335 | pass |
+| lvl | slow_fast_passives | out_alone_v 1.73e-13, outb_alone_v 3, overlap_in_rise_ns 0.341, overlap_in_fall_ns 0.326 | pass |
+| lvl | fast_slow_passives | out_alone_v 8.20e-08, outb_alone_v 3.6, overlap_in_rise_ns 0.286, overlap_in_fall_ns 0.281 | pass |
+| bias | slow_cold_low | startup_us 54.6, static_error_mv -4.1, fast_rt_20ns_mv 46.7, fast_rt_300ns_mv -9.52, normal_rt_300ns_mv -5.73 | pass |
+| bias | slow_cold_high | startup_us 46.5, static_error_mv 2.39, fast_rt_20ns_mv 39.4, fast_rt_300ns_mv -5.68, normal_rt_300ns_mv -2.17 | pass |
+| bias | fast_hot_low | startup_us 21, static_error_mv -1.18, fast_rt_20ns_mv 17.5, fast_rt_300ns_mv -1.68, normal_rt_300ns_mv -0.224 | pass |
+| bias | slow_fast_passives | startup_us 26.7, static_error_mv -1.44, fast_rt_20ns_mv 23.3, fast_rt_300ns_mv -0.541, normal_rt_300ns_mv 0.94 | pass |
+| bias | fast_slow_passives | startup_us 37.8, static_error_mv 3.9, fast_rt_20ns_mv 28.2, fast_rt_300ns_mv -4.72, normal_rt_300ns_mv -2.17 | pass |
+| bypass | slow_cold_low | r_on_ohm 2.13e+03, r_off_mohm 1.07e+09 | pass |
+| bypass | slow_cold_high | r_on_ohm 1.16e+03, r_off_mohm 1.09e+09 | pass |
+| bypass | fast_hot_low | r_on_ohm 1.27e+03, r_off_mohm 2.57e+03 | pass |
+| bypass | slow_fast_passives | r_on_ohm 2.13e+03, r_off_mohm 1.07e+09 | pass |
+| bypass | fast_slow_passives | r_on_ohm 900, r_off_mohm 1.48e+03 | pass |
+
+## Failures
+
+None.
