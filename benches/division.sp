@@ -1,4 +1,4 @@
-trswitch off-stack division, tx mode at 15 dBm
+trswitch off-stack division at 15 dBm, rx arm in tx mode and tx arm in rx and isolation modes
 .include sg13g2_stdcell.spice
 .include spice/trsw_top.sp
 .include benches/harness.sp
@@ -10,7 +10,7 @@ trswitch off-stack division, tx mode at 15 dBm
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
-* tx mode at normal speed, held from the operating point
+* normal speed, tx mode first, each mode held from its own operating point
 vmode_source mode_source 0 {vddl}
 vspeed_source speed_source 0 0
 vrst_source rst_source 0 {vddl}
@@ -21,10 +21,19 @@ vant ant_source 0 0
 vrx rx_source 0 0
 
 .save v(ant) v(xdut.xarx.n0) v(xdut.xarx.n1) v(xdut.xarx.n2) v(xdut.xarx.n3)
++ v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3)
 .csparam t_end={t_end}
 .control
 option trtol=1
 tran 10p $&t_end 0 10p
 write division.raw v(ant) v(xdut.xarx.n0) v(xdut.xarx.n1) v(xdut.xarx.n2) v(xdut.xarx.n3)
+
+* off tx arm, rx mode, then isolation
+alter vmode_source dc = 0
+tran 10p $&t_end 0 10p
+write division_rx.raw v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3)
+alter vrst_source dc = 0
+tran 10p $&t_end 0 10p
+write division_isolation.raw v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3)
 .endc
 .end

@@ -1,5 +1,5 @@
 * external coil, q = 10 at 2.4 GHz
-.param lcoil=2.7n
+.param lcoil=2.55n
 .param rcoil={2*3.14159265*2.4g*lcoil/10}
 lcoil ant coil {lcoil}
 rcoil coil 0 {rcoil}

@@ -1,32 +1,39 @@
 .subckt trsw_arm_rx a b gbus cbus gbypassb cbypassb vdd vss
 
-* dc blocks, 10 pF each: 6.6 ohm at 2.4 GHz
-xca a n0 cap_cmim w=81.6u l=81.6u
-xcb n3 b cap_cmim w=81.6u l=81.6u
+* dc blocks, 12 pF each as two caps (75 um limit): 5.5 ohm at 2.4 GHz
+xca1 a n0 cap_cmim w=63.2u l=63.2u
+xca2 a n0 cap_cmim w=63.2u l=63.2u
+xcb1 n3 b cap_cmim w=63.2u l=63.2u
+xcb2 n3 b cap_cmim w=63.2u l=63.2u
 
-* stack from the antenna side, 1 mm each: least rx loss with the off arms and coil in place
-xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=50
-xm2 n1 g2 n2 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=50
-xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=50
+* stack from the antenna side, 0.9 mm each: least loss on both paths at slow_hot with the 2.55 nH coil
+xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=45
+xm2 n1 g2 n2 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=45
+xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=45
 
-* compensation: about three node capacitances across m1 and one across m2
-xcc1 n0 n1 cap_cmim w=32.9u l=32.9u
-xcc2 n1 n2 cap_cmim w=19.2u l=19.2u
+* compensation for 15 dBm at the antenna while off: about three node capacitances across m1 and one across m2
+xcc1 n0 n1 cap_cmim w=31.2u l=31.2u
+xcc2 n1 n2 cap_cmim w=18.2u l=18.2u
 
 * drain-source resistors set the off stack's internal nodes
 xrd1 n0 n1 vss rhigh w=0.5u l=18.4u
 xrd2 n1 n2 vss rhigh w=0.5u l=18.4u
 xrd3 n2 n3 vss rhigh w=0.5u l=18.4u
 
-* gate network: 2 kohm a gate keeps the gates bootstrapped, 3 kohm to the bus sets the normal gate edge
-xrg1 g1 xg vss rppd w=0.5u l=3.85u
-xrg2 g2 xg vss rppd w=0.5u l=3.85u
-xrg3 g3 xg vss rppd w=0.5u l=3.85u
-xrgb xg gbus vss rppd w=0.5u l=5.6u
+* gate network, 1 kohm a gate and 10.7 kohm to the bus
+* The on arm's gates all carry its channel's rf, so only the bus resistor loads the path. The
+* small gate resistors leave the boosted gate edge short, because the gate bypass shorts the bus
+* resistor only. An off gate follows little of the rf either way, because it is accumulated to the
+* substrate.
+xrg1 g1 xg vss rppd w=0.5u l=1.7u
+xrg2 g2 xg vss rppd w=0.5u l=1.7u
+xrg3 g3 xg vss rppd w=0.5u l=1.7u
+xrgb xg gbus vss rppd w=0.5u l=20.8u
 
-* channel feed at both ends, 7 kohm: about 100 ns at slow_cold
-xrc0 n0 cbus vss rppd w=0.5u l=13.5u
-xrc3 n3 cbus vss rppd w=0.5u l=13.5u
+* channel feed at both ends, 5 kohm: about 90 ns at slow_cold
+* Each end needs its own feed, because the arm is barely on until its channel nears vhalf.
+xrc0 n0 cbus vss rppd w=0.5u l=9.6u
+xrc3 n3 cbus vss rppd w=0.5u l=9.6u
 
 * gate bypass, pmos: gate and well ride the rf behind rhigh
 * It lifts the gates of an arm turning on to vdd, and takes those of an arm turning off to about 1.3 V,

@@ -1,28 +1,34 @@
 .subckt trsw_arm_sh a b gbus cbus gbypassb cbypassb vdd vss
 
-* dc blocks, 10 pF each: small beside the stack's 94 ohm
-xca a n0 cap_cmim w=81.6u l=81.6u
-xcb n3 b cap_cmim w=81.6u l=81.6u
+* dc blocks, 10 pF each as two caps (75 um limit): small beside the stack's 290 ohm
+xca1 a n0 cap_cmim w=57.7u l=57.7u
+xca2 a n0 cap_cmim w=57.7u l=57.7u
+xcb1 n3 b cap_cmim w=57.7u l=57.7u
+xcb2 n3 b cap_cmim w=57.7u l=57.7u
 
-* stack from the rx side, 120 um each
+* stack from the rx side, 40 um each
 * The off shunt's junctions load the rx node, and at 1.3 mm they cost 0.6 dB of rx loss.
 * The off rx series arm already gives most of the isolation, so the shunt is kept small.
-xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=6
-xm2 n1 g2 n2 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=6
-xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=6
+xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=2
+xm2 n1 g2 n2 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=2
+xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=2
 
 * drain-source resistors set the off stack's internal nodes
 xrd1 n0 n1 vss rhigh w=0.5u l=18.4u
 xrd2 n1 n2 vss rhigh w=0.5u l=18.4u
 xrd3 n2 n3 vss rhigh w=0.5u l=18.4u
 
-* gate network: 2 kohm a gate keeps the gates bootstrapped, 3 kohm to the bus sets the normal gate edge
-xrg1 g1 xg vss rppd w=0.5u l=3.85u
-xrg2 g2 xg vss rppd w=0.5u l=3.85u
-xrg3 g3 xg vss rppd w=0.5u l=3.85u
-xrgb xg gbus vss rppd w=0.5u l=5.6u
+* gate network, 1 kohm a gate and 10.7 kohm to the bus
+* The on arm's gates all carry its channel's rf, so only the bus resistor loads the path. The
+* small gate resistors leave the boosted gate edge short, because the gate bypass shorts the bus
+* resistor only. An off gate follows little of the rf either way, because it is accumulated to the
+* substrate.
+xrg1 g1 xg vss rppd w=0.5u l=1.7u
+xrg2 g2 xg vss rppd w=0.5u l=1.7u
+xrg3 g3 xg vss rppd w=0.5u l=1.7u
+xrgb xg gbus vss rppd w=0.5u l=20.8u
 
-* channel feed at both ends, 9.5 kohm: about 100 ns at slow_cold
+* channel feed at both ends, 9.5 kohm: about 110 ns at slow_cold, and little load on rx
 xrc0 n0 cbus vss rppd w=0.5u l=18.4u
 xrc3 n3 cbus vss rppd w=0.5u l=18.4u
 
@@ -34,14 +40,12 @@ xrpgg pgg gbypassb vss rhigh w=0.5u l=7.4u
 xrpgw pgw vdd vss rhigh w=0.5u l=36.8u
 
 * channel bypasses, pmos, on every channel node: gate and well ride the rf behind rhigh
-* With the channel at vdd/2 each 80 um pmos is only about 1.2 kohm, hence the width at the ends. A faster
-* device would dump the arm's charge into vhalf quicker than the bias generator can sink it.
 * The inner ones hold n1 and n2 to the bus while the gates rise, so the gate edge cannot pump them.
 * Each has its own gate and well resistors, so the bypasses add no path across the off stack.
-xpc0 n0 pcg0 cbus pcw0 sg13_hv_pmos w=20u l=0.45u ng=4 m=2
+xpc0 n0 pcg0 cbus pcw0 sg13_hv_pmos w=20u l=0.45u ng=4 m=1
 xpc1 n1 pcg1 cbus pcw1 sg13_hv_pmos w=20u l=0.45u ng=4 m=1
 xpc2 n2 pcg2 cbus pcw2 sg13_hv_pmos w=20u l=0.45u ng=4 m=1
-xpc3 n3 pcg3 cbus pcw3 sg13_hv_pmos w=20u l=0.45u ng=4 m=2
+xpc3 n3 pcg3 cbus pcw3 sg13_hv_pmos w=20u l=0.45u ng=4 m=1
 xrpcg0 pcg0 cbypassb vss rhigh w=0.5u l=7.4u
 xrpcg1 pcg1 cbypassb vss rhigh w=0.5u l=7.4u
 xrpcg2 pcg2 cbypassb vss rhigh w=0.5u l=7.4u

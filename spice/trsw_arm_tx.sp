@@ -1,33 +1,39 @@
 .subckt trsw_arm_tx a b gbus cbus gbypassb cbypassb vdd vss
 
-* dc blocks, 12 pF each: small enough for a 7 ns boost through the bypasses
-xca a n0 cap_cmim w=89.4u l=89.4u
-xcb n3 b cap_cmim w=89.4u l=89.4u
+* dc blocks, 12 pF each as two caps (75 um limit): recharged within the boost window
+xca1 a n0 cap_cmim w=63.2u l=63.2u
+xca2 a n0 cap_cmim w=63.2u l=63.2u
+xcb1 n3 b cap_cmim w=63.2u l=63.2u
+xcb2 n3 b cap_cmim w=63.2u l=63.2u
 
-* stack from the tx side, 0.7 mm each: least tx loss with the rx arm's noise figure
-xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=35
-xm2 n1 g2 n2 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=35
-xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=35
+* stack from the tx side, 0.84 mm each: least loss on both paths at slow_hot with the 2.55 nH coil
+xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=42
+xm2 n1 g2 n2 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=42
+xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=42
 
-* compensation: about three node capacitances across m1 and one across m2, for 15 dBm at tx while off
-xcc1 n0 n1 cap_cmim w=27.5u l=27.5u
-xcc2 n1 n2 cap_cmim w=16.1u l=16.1u
+* compensation for 15 dBm at tx while off: about three node capacitances across m1 and one across m2
+xcc1 n0 n1 cap_cmim w=30.1u l=30.1u
+xcc2 n1 n2 cap_cmim w=17.6u l=17.6u
 
 * drain-source resistors set the off stack's internal nodes
 xrd1 n0 n1 vss rhigh w=0.5u l=18.4u
 xrd2 n1 n2 vss rhigh w=0.5u l=18.4u
 xrd3 n2 n3 vss rhigh w=0.5u l=18.4u
 
-* gate network: 2 kohm a gate keeps the gates bootstrapped, 3 kohm to the bus sets the normal gate edge
-xrg1 g1 xg vss rppd w=0.5u l=3.85u
-xrg2 g2 xg vss rppd w=0.5u l=3.85u
-xrg3 g3 xg vss rppd w=0.5u l=3.85u
-xrgb xg gbus vss rppd w=0.5u l=5.6u
+* gate network, 1 kohm a gate and 10.7 kohm to the bus
+* The on arm's gates all carry its channel's rf, so only the bus resistor loads the path. The
+* small gate resistors leave the boosted gate edge short, because the gate bypass shorts the bus
+* resistor only. An off gate follows little of the rf either way, because it is accumulated to the
+* substrate.
+xrg1 g1 xg vss rppd w=0.5u l=1.7u
+xrg2 g2 xg vss rppd w=0.5u l=1.7u
+xrg3 g3 xg vss rppd w=0.5u l=1.7u
+xrgb xg gbus vss rppd w=0.5u l=20.8u
 
-* channel feed at both ends, 6 kohm: about 100 ns at slow_cold
+* channel feed at both ends, 5 kohm: about 90 ns at slow_cold
 * Each end needs its own feed, because the arm is barely on until its channel nears vhalf.
-xrc0 n0 cbus vss rppd w=0.5u l=11.7u
-xrc3 n3 cbus vss rppd w=0.5u l=11.7u
+xrc0 n0 cbus vss rppd w=0.5u l=9.6u
+xrc3 n3 cbus vss rppd w=0.5u l=9.6u
 
 * gate bypass, pmos: gate and well ride the rf behind rhigh
 * It lifts the gates of an arm turning on to vdd, and takes those of an arm turning off to about 1.3 V,

@@ -22,8 +22,9 @@ xfire_n fire_n fire vddl vss sg13g2_inv_2
 
 * boost timer
 * The capacitor is charged during the change pulse and decays through the resistor, so it rests
-* at vss with no current and powers up empty. Tau is about 25 ns (56 kohm, 0.45 pF), for a window
-* that closes once the boosted arm has recharged, 17 to 27 ns over the corners.
+* at vss with no current and powers up empty. Tau is about 18 ns (41 kohm, 0.45 pF), for a window
+* of 13 to 21 ns over the corners. The open bypasses load the path by 1.6 to 2.5 dB, so the window
+* closes as soon as the boosted arm has recharged.
 * largest tri-state cell, fills 0.45 pF within the pulse at ss -40 C
 xboost_charge boost_rc vss fire_n vddl vss sg13g2_einvn_8
 xboost_resistor boost_rc vss vss rppd w=0.5u l=80u

@@ -11,14 +11,15 @@ xgbus_n gbus inb vss vss sg13_hv_nmos w=16u l=0.45u ng=2
 * high for a moment at every edge. The pull-up follows in and the vhalf gates follow inb, which
 * leaves cbus floating in that gap. The gn inverter has a weak pmos, so the vhalf nmos turns
 * on late and off early.
-xgn_n gn inb vss vss sg13_hv_nmos w=16u l=0.45u ng=2
+xgn_n gn inb vss vss sg13_hv_nmos w=40u l=0.45u ng=4
 xgn_p gn inb vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2
 
 * pull-up, 33 ohm at slow_cold for the boosted recharge through the arm's bypasses
 xpullup cbus in vdd vdd sg13_hv_pmos w=200u l=0.45u ng=20
 
-* vhalf transmission gate, 25 ohm at slow_cold
-* Both devices see only VDD/2 of gate drive at the end of the swing, hence the wide nmos.
+* vhalf transmission gate, 10 ohm at slow_cold
+* Both devices see only VDD/2 of gate drive at the end of the swing, hence the wide nmos. The boosted
+* channel charge of the arm turning on returns to vhalf through it within a few nanoseconds.
 xhalf_n cbus gn vhalf vss sg13_hv_nmos w=600u l=0.45u ng=60
 xhalf_p cbus inb vhalf vdd sg13_hv_pmos w=250u l=0.45u ng=25
 

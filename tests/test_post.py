@@ -52,7 +52,7 @@ def test_function_without_raw(tmp_path, monkeypatch):
         function.main()
 
 
-@pytest.mark.parametrize("bench", ["function", "switching", "p1db", "division", "startup"])
+@pytest.mark.parametrize("bench", ["function", "switching", "p1db", "division", "startup", "stress"])
 def test_missing_raw_fails(tmp_path, monkeypatch, bench):
     import importlib
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -74,3 +74,95 @@ def test_power_step_ends():
     assert ends == [1.0, 3.0, 5.0, 7.0]
     with pytest.raises(MeasureError, match="never starts"):
         p1db.step_ends(time, np.array([0, 0, 1, 1, 2, 2, 2, 2.0]))
+
+
+def stack_raw(path, arm, shares):
+    """Four stack nodes of one arm over eight cycles, the devices taking the given shares of 2 V."""
+    time = np.arange(0, 8 / F0, 1 / F0 / 128)
+    fractions = np.concatenate(([0.0], np.cumsum(shares)))
+    swing = 2.0 * np.sin(2 * np.pi * F0 * time)
+    columns = {f"v(xdut.{arm}.n{index})": 3.0 + fraction * swing for index, fraction in enumerate(fractions)}
+    rows = [(t, *(values[i] for values in columns.values())) for i, t in enumerate(time)]
+    path.write_text(ascii_plot(variables=("time time", *(f"{name} voltage" for name in columns)), rows=rows))
+
+
+@pytest.mark.parametrize("rx_mode, isolation", [((0.5, 0.3, 0.2), (0.4, 0.3, 0.3)), ((0.4, 0.3, 0.3), (0.2, 0.3, 0.5))])
+def test_division_takes_the_worse_tx_mode(tmp_path, monkeypatch, capsys, rx_mode, isolation):
+    from trswitch.post import division
+    stack_raw(tmp_path / "division.raw", "xarx", (0.3, 0.34, 0.36))
+    stack_raw(tmp_path / "division_rx.raw", "xatx", rx_mode)
+    stack_raw(tmp_path / "division_isolation.raw", "xatx", isolation)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    division.main()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["worst_share"] == pytest.approx(0.36, abs=1e-3)
+    assert figures["tx_rx_share_m1"] == pytest.approx(rx_mode[0], abs=1e-3)
+    assert figures["tx_worst_share"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_division_needs_every_mode(tmp_path, monkeypatch):
+    from trswitch.post import division
+    stack_raw(tmp_path / "division.raw", "xarx", (0.3, 0.34, 0.36))
+    stack_raw(tmp_path / "division_rx.raw", "xatx", (0.3, 0.34, 0.36))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(Exception, match="division_isolation.raw"):
+        division.main()
+
+
+def stress_raw(path, vdd, tx_gate_follow, rx_amplitude):
+    """Three arms at rest with a 2 V tx-side swing on the tx arm, and a tone at rx that grows after the edge."""
+    time = np.arange(0, 12 / F0, 1 / F0 / 128)
+    edge = 6 / F0
+    swing = np.sin(2 * np.pi * F0 * time)
+    columns = {"v(vdd)": np.full(time.size, vdd), "v(vddl)": np.full(time.size, 1.2),
+               "v(mode)": np.where(time > edge, 1.2, 0.0),
+               "v(rx)": rx_amplitude * np.where(time > edge, 1.0, 0.1) * swing, "v(tx_source)": 3.5566 * swing}
+    for arm in ("xatx", "xarx", "xash"):
+        level = 2.0 if arm == "xatx" else 0.0
+        fractions = np.concatenate(([0.0], np.cumsum((0.5, 0.3, 0.2))))
+        nodes = [vdd + level * (1 - fraction) * swing for fraction in fractions]
+        for index, node in enumerate(nodes):
+            columns[f"v(xdut.{arm}.n{index})"] = node
+        for index in (1, 2, 3):
+            columns[f"v(xdut.{arm}.g{index})"] = tx_gate_follow * (nodes[index - 1] - vdd) if arm == "xatx" else 0.0 * swing
+    rows = [(t, *(values[i] for values in columns.values())) for i, t in enumerate(time)]
+    path.write_text(ascii_plot(variables=("time time", *(f"{name} voltage" for name in columns)), rows=rows))
+
+
+@pytest.mark.parametrize("follow, ratio", [(1.0, (3.3 + 1.0) / (3.3 + 1.0)), (0.0, (3.3 + 2.0) / (3.3 + 1.0))])
+def test_stress_figures(tmp_path, monkeypatch, capsys, follow, ratio):
+    from trswitch.post import stress
+    stress_raw(tmp_path / "stress.raw", 3.3, follow, 0.2)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stress.main()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["atx_m1_vds_v"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["atx_m3_vds_v"] == pytest.approx(0.4, abs=2e-3)
+    assert figures["vds_max_v"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["gate_ratio"] == pytest.approx(ratio, abs=2e-3)
+    assert figures["min_node_v"] == pytest.approx(1.3, abs=2e-3)
+    assert figures["tx_available_dbm"] == pytest.approx(15.0, abs=0.01)
+    assert figures["rx_peak_dbm"] == pytest.approx(10 * np.log10(0.04 / 100 / 1e-3), abs=0.01)
+    assert figures["change_iso_db"] == pytest.approx(15.0 - 10 * np.log10(0.04 / 100 / 1e-3), abs=0.02)
+
+
+def test_stress_needs_one_edge(tmp_path, monkeypatch):
+    from trswitch.post import stress
+    from trswitch.measure.error import MeasureError
+    stress_raw(tmp_path / "stress.raw", 3.3, 1.0, 0.2)
+    text = (tmp_path / "stress.raw").read_text()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "stress.raw").write_text(text.replace("v(mode)", "v(other)"))
+    with pytest.raises(KeyError, match="v\\(mode\\)"):
+        stress.main()
+
+
+def test_stress_needs_rf(tmp_path, monkeypatch):
+    from trswitch.post import stress
+    from trswitch.measure.error import MeasureError
+    stress_raw(tmp_path / "stress.raw", 3.3, 1.0, 0.2)
+    text = (tmp_path / "stress.raw").read_text()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(stress, "RF_FLOOR", 5.0)
+    with pytest.raises(MeasureError, match="carries"):
+        stress.main()

@@ -16,10 +16,17 @@ FREQUENCY = 2.4e9
 VDD = 3.3
 
 
+def harness_coil():
+    """The coil inductance that benches/harness.sp sets, in henry."""
+    found = re.search(r"^\.param lcoil=([0-9.]+)n\s*$", (ROOT / "benches" / "harness.sp").read_text(), re.M)
+    assert found, "benches/harness.sp sets no lcoil in nH"
+    return float(found[1]) * 1e-9
+
+
 def stub_voltages(driven):
     """Node voltages of the stub top with the harness's coil and ports, 2 V emf at one port."""
     omega = 2 * np.pi * FREQUENCY
-    inductance = 2.7e-9
+    inductance = harness_coil()
     coil_resistance = 2 * 3.14159265 * FREQUENCY * inductance / 10
     nodes = ["ant", "tx", "rx", "rx_series", "coil"]
     index = {name: number for number, name in enumerate(nodes)}
@@ -88,7 +95,7 @@ def run_sparams(folder):
 def test_sparams_deck_reads_the_stub(tmp_path):
     figures = run_sparams(tmp_path)
     expected = expected_figures()
-    assert expected["rx_rx_rl_db"] == pytest.approx(4.81, abs=0.01)
+    assert expected["rx_rx_rl_db"] < 6, "the stub must mismatch the rx port clearly"
     for name, value in expected.items():
         assert name in figures, f"{name} not printed"
         assert figures[name] == pytest.approx(value, abs=0.01), name

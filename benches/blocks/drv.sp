@@ -6,13 +6,13 @@ arm driver testbench
 .include spice/trsw_arm_sh.sp
 
 * rx control path as in the top: the shifter feeds the rx driver and, reversed, the shunt driver
-.subckt path control boost vdd vddl vhalf
+.subckt path control boost boostb vdd vddl vhalf
 xgate rx_on control vddl vddl 0 sg13g2_and2_2
 xlvl rx_on rxh rxhb vdd vddl 0 trsw_lvl
 xdrx rxh rxhb boost bypass_rx grx crx vdd vhalf 0 trsw_drv
 xdsh rxhb rxh boost bypass_sh gsh csh vdd vhalf 0 trsw_drv
-xarx ant rx grx crx bypass_rx vdd 0 trsw_arm_rx
-xash rx_sh 0 gsh csh bypass_sh vdd 0 trsw_arm_sh
+xarx ant rx grx crx boostb bypass_rx vdd 0 trsw_arm_rx
+xash rx_sh 0 gsh csh boostb bypass_sh vdd 0 trsw_arm_sh
 rant ant 0 50
 rrx rx 0 50
 rsh rx_sh 0 50
@@ -24,14 +24,14 @@ vvddl_normal vddl_normal 0 pwl(0 0 2u 0 3u {vddl})
 vhalf_normal half_normal 0 pwl(0 0 1u {vdd/2})
 rhalf_normal half_normal vhalf_normal 3
 chalf_normal vhalf_normal 0 200p
-xnormal control_normal 0 vdd_normal vddl_normal vhalf_normal path
+xnormal control_normal 0 vdd_normal vdd_normal vddl_normal vhalf_normal path
 
 vvdd_fast vdd_fast 0 pwl(0 0 1u {vdd})
 vvddl_fast vddl_fast 0 pwl(0 0 2u 0 3u {vddl})
 vhalf_fast half_fast 0 pwl(0 0 1u {vdd/2})
 rhalf_fast half_fast vhalf_fast 3
 chalf_fast vhalf_fast 0 200p
-xfast control_fast vdd_fast vdd_fast vddl_fast vhalf_fast path
+xfast control_fast vdd_fast 0 vdd_fast vddl_fast vhalf_fast path
 
 * rx on at 5 us, off at 15 us, 100 ps edges
 vcontrol control_source 0 pwl(0 0 5u 0 5.0001u {vddl} 15u {vddl} 15.0001u 0)

@@ -4,7 +4,7 @@ import sys
 from .. import raw
 from ..measure.error import MeasureError
 
-BENCHES = ("function", "switching", "p1db", "division", "startup")
+BENCHES = ("function", "switching", "p1db", "division", "startup", "stress")
 
 if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
     sys.exit(f"usage: python3 -m trswitch.post {'|'.join(BENCHES)}")

@@ -1,18 +1,27 @@
 from ..measure import stack
 from . import F0, plot
 
-NODES = [f"v(xdut.xarx.n{index})" for index in range(4)]
-
 # last five cycles, long after the coil and the arm networks have taken the tone
 CYCLES = 5
 
 
-def main():
-    data = plot("division.raw")
-    time = data["time"]
-    nodes = [data[name] for name in NODES]
+def shares(name, arm):
+    data = plot(name)
+    nodes = [data[f"v(xdut.{arm}.n{index})"] for index in range(4)]
+    return stack.stack_shares(data["time"], nodes, F0, cycles=CYCLES)
 
-    shares = stack.stack_shares(time, nodes, F0, cycles=CYCLES)
-    for index, share in enumerate(shares, start=1):
+
+def main():
+    values = shares("division.raw", "xarx")
+    for index, share in enumerate(values, start=1):
         print(f"share_m{index} = {share:.4f}")
-    print(f"worst_share = {stack.worst_share(time, nodes, F0, cycles=CYCLES):.4f}")
+    print(f"worst_share = {max(values):.4f}")
+
+    # the tx arm takes the tone from its own port while off
+    worst = 0.0
+    for mode in ("rx", "isolation"):
+        values = shares(f"division_{mode}.raw", "xatx")
+        for index, share in enumerate(values, start=1):
+            print(f"tx_{mode}_share_m{index} = {share:.4f}")
+        worst = max(worst, max(values))
+    print(f"tx_worst_share = {worst:.4f}")

@@ -1,0 +1,39 @@
+trswitch device stress and isolation across an rx to tx change with 15 dBm at tx
+.include sg13g2_stdcell.spice
+.include spice/trsw_top.sp
+.include benches/harness.sp
+
+* 15 dBm available from the tx port, from the rx-mode operating point on
+.param emf={sqrt(8*50*1e-3*10**1.5)}
+.param t_edge=20n
+.param t_end={t_edge + (speed > 0.5 ? 80n : 300n)}
+
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+
+* controls from vddl logic, 100 ps edge
+vmode_source mode_source 0 pwl(0 0 {t_edge} 0 {t_edge+100p} {vddl})
+vspeed_source speed_source 0 {speed*vddl}
+vrst_source rst_source 0 {vddl}
+
+* port sources
+vtx tx_source 0 sin(0 {emf} 2.4g)
+vant ant_source 0 0
+vrx rx_source 0 0
+
+.csparam t_end={t_end}
+.control
+set arms = ( xatx xarx xash )
+set nodes = ( n0 n1 n2 n3 g1 g2 g3 )
+set vectors = ( v(vdd) v(vddl) v(mode) v(rx) v(tx_source) )
+foreach arm $arms
+  foreach node $nodes
+    set vectors = ( $vectors v(xdut.{$arm}.{$node}) )
+  end
+end
+save $vectors
+option trtol=1
+tran 10p $&t_end 0 10p
+write stress.raw $vectors
+.endc
+.end

@@ -1,0 +1,67 @@
+import numpy as np
+
+from ..measure import tones
+from ..measure.error import MeasureError
+from . import F0, plot
+from .switching import crossing
+
+ARMS = ("xatx", "xarx", "xash")
+
+# the first cycles after the tone starts are not judged
+START = 2e-9
+
+# a device with less rf across it holds only the specified bias, so its gate is not judged
+RF_FLOOR = 0.1
+
+
+def device_stress(data, arm, index, keep):
+    """Peak |VDS| and the larger of peak |VGS| and |VGD| of one stacked device."""
+    lower = data[f"v(xdut.{arm}.n{index - 1})"][keep]
+    upper = data[f"v(xdut.{arm}.n{index})"][keep]
+    gate = data[f"v(xdut.{arm}.g{index})"][keep]
+    vds = float(np.max(np.abs(upper - lower)))
+    vg = float(max(np.max(np.abs(gate - lower)), np.max(np.abs(gate - upper))))
+    return vds, vg
+
+
+def peak_dbm(time, values):
+    """Largest power of one whole cycle of the tone into 50 ohm, in dBm."""
+    _, amplitudes = tones.tone(time, values, F0)
+    return 10 * np.log10(np.max(np.abs(amplitudes)) ** 2 / 100 / 1e-3)
+
+
+def main():
+    data = plot("stress.raw")
+    time = data["time"]
+    marks = crossing(time, data["v(mode)"], data["v(vddl)"])
+    if len(marks) != 1:
+        raise MeasureError(f"expected one mode edge, found {len(marks)}")
+    keep = time >= START
+    if not np.any(time[keep] > marks[0]):
+        raise MeasureError("no samples after the mode edge")
+    vdd = float(np.max(data["v(vdd)"]))
+
+    vds_max, lowest = 0.0, np.inf
+    ratios = []
+    for arm in ARMS:
+        for index in (1, 2, 3):
+            vds, vg = device_stress(data, arm, index, keep)
+            print(f"{arm[1:]}_m{index}_vds_v = {vds:.4f}")
+            print(f"{arm[1:]}_m{index}_vg_v = {vg:.4f}")
+            vds_max = max(vds_max, vds)
+            if vds >= RF_FLOOR:
+                ratios.append(vg / (vdd + vds))
+        for index in range(4):
+            lowest = min(lowest, float(np.min(data[f"v(xdut.{arm}.n{index})"][keep])))
+    if not ratios:
+        raise MeasureError(f"no arm device carries {RF_FLOOR} V of rf")
+    print(f"vds_max_v = {vds_max:.4f}")
+    print(f"gate_ratio = {max(ratios):.4f}")
+    print(f"min_node_v = {lowest:.4f}")
+
+    # power available from the tx source against the largest cycle at the rx port
+    available = peak_dbm(time[keep], data["v(tx_source)"][keep]) - 10 * np.log10(4)
+    received = peak_dbm(time[keep], data["v(rx)"][keep])
+    print(f"tx_available_dbm = {available:.3f}")
+    print(f"rx_peak_dbm = {received:.3f}")
+    print(f"change_iso_db = {available - received:.3f}")
