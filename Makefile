@@ -7,10 +7,13 @@ SPEED ?= normal
 speed_value = $(if $(filter fast,$(SPEED)),1,0)
 temp_option = $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: sizing sim p1db switching test signoff layout model datasheet
+.PHONY: sizing breakdown sim p1db switching test signoff layout model datasheet
 
 sizing:
 	$(PYTHON) -m trswitch.sizing
+
+breakdown:
+	$(PYTHON) -m trswitch.breakdown
 
 sim_benches = $(if $(filter rx,$(MODE)),sparams noise,sparams)
 
