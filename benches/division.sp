@@ -17,8 +17,8 @@ vrst_source rst_source 0 {vddl}
 
 * port sources
 vtx tx_source 0 sin(0 {emf} 2.4g)
-vant ant_source 0 0
-vrx rx_source 0 0
+xharness ant tx rx mode speed rst_n 0 tx_source 0 mode_source speed_source rst_source harness
+xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 
 .save v(ant) v(xdut.xarx.n0) v(xdut.xarx.n1) v(xdut.xarx.n2) v(xdut.xarx.n3)
 + v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3)

@@ -25,7 +25,8 @@ vgate_ant gate_ant 0 pwl(0 0 {t_tx-lead} 0 {t_tx-lead+100p} 1 {t_tx} 1 {t_tx+100
 + {t_end-lead} 0 {t_end-lead+100p} 1)
 btx tx_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_tx)
 bant ant_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_ant)
-vrx rx_source 0 0
+xharness ant tx rx mode speed rst_n ant_source tx_source 0 mode_source speed_source rst_source harness
+xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 
 .save v(ant) v(rx) v(gate_tx) v(tx_source) v(ant_source) v(xdut.vhalf)
 .csparam t_end={t_end}

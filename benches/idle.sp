@@ -17,9 +17,8 @@ vspeed_source speed_source 0 0
 vrst_source rst_source 0 {vddl}
 
 * quiet ports
-vant ant_source 0 0
-vtx tx_source 0 0
-vrx rx_source 0 0
+xharness ant tx rx mode speed rst_n 0 0 0 mode_source speed_source rst_source harness
+xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 
 .save i(vvdd) i(vvddl) v(xdut.vhalf) v(xdut.kick)
 .csparam t_rx={t_rx}

@@ -11,10 +11,9 @@ vspeed_source speed_source 0 {speed*vddl}
 vrst_source rst_source 0 {vddl}
 
 * ports are noiseless, so the input noise is the switch's and the coil's alone
-.param noisy_ports=0
 vant ant_source 0 dc 0 ac 1
-vtx tx_source 0 0
-vrx rx_source 0 0
+xharness ant tx rx mode speed rst_n ant_source 0 0 mode_source speed_source rst_source harness noisy_ports=0
+xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 
 .control
 noise v(rx) vant lin 1 2.4g 2.4g 1

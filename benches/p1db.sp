@@ -36,8 +36,8 @@ vstep step 0 pwl(0 0 {t_start+dwell} 0 {t_start+dwell+ramp} 1 {t_start+2*dwell} 
 
 * tone into the tx port
 btx tx_source 0 v = v(amp)*sin(2*3.14159265*2.4e9*time)
-vant ant_source 0 0
-vrx rx_source 0 0
+xharness ant tx rx mode speed rst_n 0 tx_source 0 mode_source speed_source rst_source harness
+xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 
 .save v(ant) v(tx_source) v(step) v(xdut.vhalf)
 + v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3)

@@ -14,6 +14,8 @@ vrst_source rst_source 0 {vddl}
 vant ant_source 0 dc 0 ac 0
 vtx tx_source 0 dc 0 ac 0
 vrx rx_source 0 dc 0 ac 0
+xharness ant tx rx mode speed rst_n ant_source tx_source rx_source mode_source speed_source rst_source harness
+xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 
 .control
 * tx mode: tx to ant, then ant to rx and ant match

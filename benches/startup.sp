@@ -3,13 +3,15 @@ trswitch start-up, vdd first, vddl first and vdd alone
 .option rshunt=1e12
 .include sg13g2_stdcell.spice
 .include spice/trsw_top.sp
+.include benches/harness.sp
 
 .param ramp=10u
 .param t_end=230u
 
 * one macro in the harness, its ports quiet
-.subckt powered vdd vddl mode_source speed_source rst_source ant_source tx_source rx_source
-.include benches/harness.sp
+.subckt powered vdd vddl mode_source speed_source rst_source
+xharness ant tx rx mode speed rst_n 0 0 0 mode_source speed_source rst_source harness
+xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 .ends
 
 * supply ramps, the later one of each case starting as the earlier one ends
@@ -26,9 +28,9 @@ vspeed_source speed_source 0 0
 vrst_first rst_first 0 pwl(0 0 {ramp} 0 {2*ramp} {vddl})
 vrst_early rst_early 0 pwl(0 0 {ramp} {vddl})
 
-xvdd_first vdd_first vddl_first mode_source speed_source rst_first 0 0 0 powered
-xvddl_first vdd_late vddl_early mode_source speed_source rst_early 0 0 0 powered
-xvdd_alone vdd_alone vddl_absent mode_source speed_source mode_source 0 0 0 powered
+xvdd_first vdd_first vddl_first mode_source speed_source rst_first powered
+xvddl_first vdd_late vddl_early mode_source speed_source rst_early powered
+xvdd_alone vdd_alone vddl_absent mode_source speed_source mode_source powered
 
 .csparam t_end={t_end}
 .control
@@ -42,6 +44,8 @@ foreach case $cases
 end
 save $vectors
 * steps capped at 200 ns: with 1 us the shifters' switching as vddl ramps stalls at slow_cold
+* gear's truncation tolerance relaxed: at slow_cold and fast_hot the ramps otherwise stall on the arm gates
+option trtol=1
 tran 100n $&t_end 0 200n
 write startup.raw $vectors
 .endc

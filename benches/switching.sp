@@ -46,7 +46,8 @@ bgate_ant gate_ant 0 v = v(cont_ant) + v(sampled)*(time > {t_txrx} ? 1 : 0)
 * port sources
 btx tx_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_tx)
 bant ant_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_ant)
-vrx rx_source 0 0
+xharness ant tx rx mode speed rst_n ant_source tx_source 0 mode_source speed_source rst_source harness
+xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 
 .save v(ant) v(rx) v(mode) v(vddl) v(gate_tx) v(gate_ant)
 .csparam t_end={t_end}

@@ -134,13 +134,13 @@ def disconnect(arm):
 
 def ideal_blocks(netlist):
     for arm in ARMS:
-        netlist.arm(arm, r"^x(c[ab])\s+(\S+)\s+(\S+)\s+cap_cmim\b.*$", rf"c\1 \2 \3 {BLOCK}", 2)
+        netlist.arm(arm, r"^x(c[ab]\d)\s+(\S+)\s+(\S+)\s+cap_cmim\b.*$", rf"c\1 \2 \3 {BLOCK}", 4)
 
 
 def ideal_bias(netlist):
     for arm in ARMS:
         netlist.arm(arm, r"^x(r[cgd]\w*)\s+(\S+)\s+(\S+)\s+\S+\s+(rhigh|rppd)\b.*$", rf"\1 \2 \3 {OPEN_OHM} noisy=0", 9)
-        netlist.arm(arm, r"^x(p|rp)\w*\s.*\n", "", 9)
+        netlist.arm(arm, r"^x(p|rp)\w*\s.*\n", "", 15)
 
 
 def on_arm_and_coil(mode):
@@ -196,12 +196,12 @@ def compensation(arm, micron):
 
 
 def blocks(arm, end, picofarad):
-    """One DC block, at the port end or the antenna end of a series arm."""
+    """One DC block, at the port end or the antenna end of a series arm, as its two equal caps."""
     instance = {("tx", "port"): "xca", ("tx", "ant"): "xcb", ("rx", "ant"): "xca", ("rx", "port"): "xcb"}[(arm, end)]
-    side = cmim_side_um(picofarad * 1e-12)
+    side = cmim_side_um(picofarad * 1e-12 / 2)
 
     def edit(netlist):
-        netlist.arm(arm, rf"^({instance}\s+\S+\s+\S+\s+cap_cmim)\s.*$", rf"\1 w={side:.1f}u l={side:.1f}u", 1)
+        netlist.arm(arm, rf"^({instance}[12]\s+\S+\s+\S+\s+cap_cmim)\s.*$", rf"\1 w={side:.1f}u l={side:.1f}u", 2)
     return edit
 
 
@@ -209,11 +209,6 @@ def coil(nanohenry):
     def edit(netlist):
         netlist.harness = substitute(netlist.harness, r"^\.param lcoil=.*$", f".param lcoil={nanohenry:g}n", "harness", 1)
     return edit
-
-
-def rppd_feeds(netlist):
-    for arm in ARMS:
-        netlist.arm(arm, r"^(xrc[03]\s+\S+\s+\S+\s+\S+)\s+rhigh\s.*$", r"\1 rppd w=0.5u l=9.2u", 2)
 
 
 # runs
@@ -490,7 +485,7 @@ def report(merged_by_corner, variants):
 
 # worst-corner sizing
 
-PRESENT = {"tx": 700, "rx": 1000, "sh": 120, "tx_port": 12.0, "tx_ant": 12.0, "rx_ant": 10.0, "rx_port": 10.0, "coil": 2.7}
+PRESENT = {"tx": 840, "rx": 900, "sh": 40, "tx_port": 12.0, "tx_ant": 12.0, "rx_ant": 12.0, "rx_port": 12.0, "coil": 2.55}
 SIZING_CORNERS = ("typical", "slow_cold", "slow_hot", "fast_hot")
 FUNCTION_RUNS = (("typical", 0), ("typical", 1), ("slow_hot", 0))
 SEARCH_FIGURES = ("tx_il_db", "rx_il_db", "rx_nf_db", "ant_rl_tx_db", "ant_rl_rx_db", "tx_iso_db")
@@ -513,8 +508,8 @@ GRIDS = [
 
 
 def sized(point):
-    """rppd channel feeds, TX compensation and the widths, blocks and coil of one point."""
-    return [rppd_feeds, compensation("tx", point["tx"]), width("tx", point["tx"]), width("rx", point["rx"]),
+    """TX compensation and the widths, blocks and coil of one point."""
+    return [compensation("tx", point["tx"]), width("tx", point["tx"]), width("rx", point["rx"]),
             width("sh", point["sh"]), *[blocks(arm, end, point[f"{arm}_{end}"]) for arm in ("tx", "rx") for end in ("port", "ant")],
             coil(point["coil"])]
 
