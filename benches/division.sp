@@ -4,6 +4,8 @@ trswitch off-stack division at 15 dBm, rx arm in tx mode and tx arm in rx and is
 .include benches/harness.sp
 
 .param t_end=20n
+* the off tx arm has no coil in its loop and settles sooner
+.param t_tx_off=16n
 * 15 dBm available from the tx port
 .param emf={sqrt(8*50*1e-3*10**1.5)}
 
@@ -23,6 +25,7 @@ xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 .save v(ant) v(xdut.xarx.n0) v(xdut.xarx.n1) v(xdut.xarx.n2) v(xdut.xarx.n3)
 + v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3)
 .csparam t_end={t_end}
+.csparam t_tx_off={t_tx_off}
 .control
 option trtol=1
 tran 10p $&t_end 0 10p
@@ -30,10 +33,10 @@ write division.raw v(ant) v(xdut.xarx.n0) v(xdut.xarx.n1) v(xdut.xarx.n2) v(xdut
 
 * off tx arm, rx mode, then isolation
 alter vmode_source dc = 0
-tran 10p $&t_end 0 10p
+tran 10p $&t_tx_off 0 10p
 write division_rx.raw v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3)
 alter vrst_source dc = 0
-tran 10p $&t_end 0 10p
+tran 10p $&t_tx_off 0 10p
 write division_isolation.raw v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3)
 .endc
 .end

@@ -3,17 +3,21 @@ trswitch p1db, tx mode, tx to ant in power steps
 .include spice/trsw_top.sp
 .include benches/harness.sp
 
-* available power steps in dBm, each held for dwell
-* Above 15 dBm the gain takes up to about 100 ns to settle, because the gate and
-* channel nodes of the arms move with the rf swing.
+* available power steps in dBm
+* The small-signal step settles at once. Above 15 dBm the gain takes up to about 90 ns to settle,
+* because the gate and channel nodes of the arms move with the rf swing.
 .param p1=10
 .param p2=15
 .param p3=18
 .param p4=20
-.param dwell=100n
+.param first=30n
+.param dwell=90n
 .param ramp=1n
 .param t_start=10n
-.param t_end={t_start+4*dwell}
+.param t1={t_start+first}
+.param t2={t1+dwell}
+.param t3={t2+dwell}
+.param t_end={t3+dwell}
 
 * emf amplitude for an available power in dBm
 .func emf(p) {2*sqrt(0.1*pwr(10, p/10))}
@@ -28,11 +32,9 @@ vrst_source rst_source 0 {vddl}
 
 * tone amplitude, stepped
 vamp amp 0 pwl(0 0 {t_start} 0 {t_start+ramp} {emf(p1)}
-+ {t_start+dwell} {emf(p1)} {t_start+dwell+ramp} {emf(p2)}
-+ {t_start+2*dwell} {emf(p2)} {t_start+2*dwell+ramp} {emf(p3)}
-+ {t_start+3*dwell} {emf(p3)} {t_start+3*dwell+ramp} {emf(p4)})
-vstep step 0 pwl(0 0 {t_start+dwell} 0 {t_start+dwell+ramp} 1 {t_start+2*dwell} 1 {t_start+2*dwell+ramp} 2
-+ {t_start+3*dwell} 2 {t_start+3*dwell+ramp} 3)
++ {t1} {emf(p1)} {t1+ramp} {emf(p2)} {t2} {emf(p2)} {t2+ramp} {emf(p3)} {t3} {emf(p3)} {t3+ramp} {emf(p4)})
+* step index, -1 before the tone
+vstep step 0 pwl(0 -1 {t_start} -1 {t_start+ramp} 0 {t1} 0 {t1+ramp} 1 {t2} 1 {t2+ramp} 2 {t3} 2 {t3+ramp} 3)
 
 * tone into the tx port
 btx tx_source 0 v = v(amp)*sin(2*3.14159265*2.4e9*time)
@@ -40,10 +42,12 @@ xharness ant tx rx mode speed rst_n 0 tx_source 0 mode_source speed_source rst_s
 xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 
 .save v(ant) v(tx_source) v(step) v(xdut.vhalf)
-+ v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3)
-+ v(xdut.xatx.pcg0) v(xdut.xatx.pcg3) v(xdut.xatx.pcw0) v(xdut.xatx.pcw3) v(xdut.xatx.pgg) v(xdut.xatx.pgw)
-+ v(xdut.xarx.n0) v(xdut.xarx.n1) v(xdut.xarx.n2) v(xdut.xarx.n3)
-+ v(xdut.xarx.pcg0) v(xdut.xarx.pcg3) v(xdut.xarx.pcw0) v(xdut.xarx.pcw3) v(xdut.xarx.pgg) v(xdut.xarx.pgw)
++ v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3) v(xdut.xatx.pgg) v(xdut.xatx.pgw)
++ v(xdut.xatx.pcg0) v(xdut.xatx.pcg1) v(xdut.xatx.pcg2) v(xdut.xatx.pcg3)
++ v(xdut.xatx.pcw0) v(xdut.xatx.pcw1) v(xdut.xatx.pcw2) v(xdut.xatx.pcw3)
++ v(xdut.xarx.n0) v(xdut.xarx.n1) v(xdut.xarx.n2) v(xdut.xarx.n3) v(xdut.xarx.pgg) v(xdut.xarx.pgw)
++ v(xdut.xarx.pcg0) v(xdut.xarx.pcg1) v(xdut.xarx.pcg2) v(xdut.xarx.pcg3)
++ v(xdut.xarx.pcw0) v(xdut.xarx.pcw1) v(xdut.xarx.pcw2) v(xdut.xarx.pcw3)
 .csparam t_end={t_end}
 .control
 tran 20p $&t_end 0 1n

@@ -6,7 +6,8 @@ trswitch device stress and isolation across an rx to tx change with 15 dBm at tx
 * 15 dBm available from the tx port, from the rx-mode operating point on
 .param emf={sqrt(8*50*1e-3*10**1.5)}
 .param t_edge=20n
-.param t_end={t_edge + (speed > 0.5 ? 80n : 300n)}
+* the largest stress comes within 110 ns of a normal edge and 5 ns of a fast one
+.param t_end={t_edge + (speed > 0.5 ? 50n : 150n)}
 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}

@@ -91,8 +91,8 @@ Cases from the second review
    * - 2
      - A 7 ns boost time constant into 42 pF of TX arm needs 167 ohm to VHALF, which loads a 50-ohm path by 1.2 dB, so the envelope cannot settle inside the window.
      - high
-     - TX blocks are 12 pF. The first build showed the case in a new form: every arm's bypasses opened together, and those of the arms turning off tied the path to VDD, so the envelope sat 2 to 3 dB low until the 36 to 55 ns window closed (48 ns at typical). Each driver now opens the bypasses of its own arm only while that arm is on, the on arm's bypasses are twice as wide, and the window is 17 to 27 ns (boost bench at four corners). The window still covers a 12 to 18 ns delay before the arm conducts. Still open.
-     - ``switching`` at speed 1: 24.8 ns at typical and 31.7 ns at slow_hot and slow_cold against 30 ns, listed in signoff/pending.
+     - TX blocks are 12 pF. The first build showed the case in a new form: every arm's bypasses opened together, and those of the arms turning off tied the path to VDD, so the envelope sat 2 to 3 dB low until the window closed. Each driver opens the channel bypasses of its own arm only while that arm is on. The inner nodes have bypasses too, the driver's VHALF transmission gate is 2.5 times wider, and the window is 13 to 21 ns (boost bench at four corners), because the envelope settles only once it closes.
+     - ``switching`` at speed 1: 26.0 ns at slow_hot, the worst corner, against 30 ns.
    * - 3
      - No planned run holds the RF rows to the extracted arms, so a schematic noise figure of 1.75 dB could pass while the drawn switch has 1.90 dB.
      - high
@@ -103,3 +103,41 @@ Cases from the second review
      - high
      - trsw_boost raises kick for 1.6 to 2.2 us after every change at both speeds, which switches in a large follower pair. The holding pair keeps 1.3 uA at typical.
      - ``benches/blocks/bias.sp`` at four corners: worst error 43 mV after the settling times, static current 3.2 uA at typical.
+
+Findings on the built circuit
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 12
+     - The off TX arm had no compensation. With 15 dBm at TX in RX mode, its TX-side device held 93% of the stack's voltage and its gate-to-n0 voltage reached 5.2 V at typical and 3.0 V.
+     - high
+     - The TX arm carries cap_cmim across its TX-side and middle devices, scaled from the RX arm's by width. The gate of an off device is accumulated to the grounded substrate and follows only about a third of the TX port's swing, so its gate-to-n0 voltage stays above VDD plus its own share (4.59 V at slow_hot against 3.0 V plus 1.28 V). Listed in signoff/pending with the attempts made.
+     - ``division`` in RX and isolation modes, 20 mismatch samples: worst TX-arm share 0.360 against 0.45 (row tx_arm_share). ``stress`` rows stress_vds (met, 1.97 V worst) and stress_gate (1.07 against 1.0, unmet).
+   * - 13
+     - The gate edge pumped the inner stack nodes of the arm turning on above VDD (5.3 V at fast_hot), which delayed conduction by 12 to 18 ns and took M1's VDS to 4.22 V with 15 dBm at TX.
+     - high
+     - Every channel node (n0 to n3) has a pMOS bypass to the channel bus, opened on the arm turning on for the whole window, so n1 and n2 follow the bus while the gates rise.
+     - ``stress`` at every corner and both speeds: largest VDS 1.97 V against 3.0 V (row stress_vds). ``switching`` at both speeds.
+   * - 14
+     - At fast speed RX to TX made before it broke: both series arms conducted for about 20 ns and the RX port peaked at -3 dBm with 15 dBm at TX.
+     - medium
+     - The gate bypass of every arm opens for the whole window, from the boost shifter's complement output. It takes the old arm's gates to about 1.3 V, below its channel, within a few nanoseconds, while the new arm needs longer to charge its channel.
+     - ``stress``: the available power less the largest one-cycle RX power across the change is at least 35.2 dB at every corner and both speeds (row change_isolation, at least 25 dB).
+   * - 15
+     - Loss contributors: the Q = 10 coil, port mismatch, bypasses and compensation, and a wider TX arm raising TX loss at slow_hot because nothing resonates the TX port.
+     - note
+     - The arms were resized for slow_hot by a counted search (TX 840 um, RX 900 um, shunt 40 um, 12 pF series blocks, 2.55 nH coil). The rows stay unmet with three attempts, two of them recorded so far.
+     - ``make breakdown`` (loss by contributor at slow_hot and typical, in the arm sizing notes), ``sparams`` and ``noise`` in ``signoff run``.
+   * - 16
+     - An independent Bosma computation from the three-port S-matrix agreed with the noise bench (2.34 and 3.69 dB against 2.35 and 3.72 dB).
+     - note
+     - None needed.
+     - ``make breakdown`` also estimates the noise figure from the available gain of its three-port run: 3.69 dB against the noise bench's 3.72 dB at slow_hot on the earlier sizing.

@@ -23,15 +23,17 @@ def test_bypass_passes_and_fails_on_each_side():
     # 12 pF through 8 bypasses in 7 ns allows 4.67 kohm each
     passed, reasons = verdict("bypass", dict(BYPASS, r_on_ohm=9400.0))
     assert not passed and len(reasons) == 1 and "ns" in reasons[0]
-    passed, reasons = verdict("bypass", dict(BYPASS, r_off_mohm=4.0))
+    passed, reasons = verdict("bypass", dict(BYPASS, r_off_mohm=2.0))
     assert not passed and "channel feed" in reasons[0]
 
 
-@pytest.mark.parametrize("slower", ["rx_channel_on_ns_fast", "sh_channel_on_ns_fast"])
-def test_boost_window_against_the_slower_arm_at_the_same_crossing(slower):
+def test_boost_window_against_the_rx_arm_at_the_same_crossing():
     assert verdict("boost", BOOST, {"drv": DRV_TIMES}) == (True, [])
-    passed, reasons = verdict("boost", BOOST, {"drv": dict(DRV_TIMES, **{slower: 6.0})})
+    passed, reasons = verdict("boost", BOOST, {"drv": dict(DRV_TIMES, rx_channel_on_ns_fast=6.0)})
     assert not passed and len(reasons) == 1 and reasons[0].startswith("window")
+
+    # the shunt arm's boosted channel is not judged
+    assert verdict("boost", BOOST, {"drv": dict(DRV_TIMES, sh_channel_on_ns_fast=9.0)}) == (True, [])
 
 
 def test_missing_figure_fails():

@@ -67,13 +67,15 @@ def test_mode_crossings_interpolated():
     assert switching.crossing(time, mode, np.full(5, 1.2)) == pytest.approx([1.5, 3.5])
 
 
-def test_power_step_ends():
+def test_power_step_spans():
     from trswitch.post import p1db
-    time = np.arange(8.0)
-    ends = p1db.step_ends(time, np.array([0, 0, 1, 1, 2, 2, 3, 3.0]))
-    assert ends == [1.0, 3.0, 5.0, 7.0]
+    time = np.arange(12.0)
+    spans = p1db.step_spans(time, np.array([-1, -1, 0, 0, 1, 1, 1, 1, 2, 2, 3, 3.0]))
+    assert spans == [(2.0, 3.0), (4.0, 7.0), (8.0, 9.0), (10.0, 11.0)]
     with pytest.raises(MeasureError, match="never starts"):
-        p1db.step_ends(time, np.array([0, 0, 1, 1, 2, 2, 2, 2.0]))
+        p1db.step_spans(time, np.array([-1, -1, 0, 0, 1, 1, 1, 1, 2, 2, 2, 2.0]))
+    with pytest.raises(MeasureError, match="step 1 never starts"):
+        p1db.step_spans(time, np.full(12, -1.0))
 
 
 def stack_raw(path, arm, shares):

@@ -14,43 +14,47 @@ NODE_LIMIT_DBM = 15.0
 DRIFT_DB = 0.05
 
 
-def step_ends(time, step):
-    """End of each power step, where the step index starts to rise to the next one."""
-    ends = []
-    for index in range(1, STEPS):
+def step_spans(time, step):
+    """Start and end of each power step; the step index is -1 before the tone and k during step k."""
+    spans = []
+    for index in range(STEPS):
         later = np.flatnonzero(step > index - 1 + 1e-3)
         if later.size == 0:
             raise MeasureError(f"power step {index + 1} never starts")
-        ends.append(time[later[0] - 1])
-    ends.append(time[-1])
-    return ends
+        start = time[later[0]]
+        if index + 1 < STEPS:
+            after = np.flatnonzero(step > index + 1e-3)
+            if after.size == 0:
+                raise MeasureError(f"power step {index + 2} never starts")
+            end = time[after[0] - 1]
+        else:
+            end = time[-1]
+        spans.append((start, end))
+    return spans
 
 
 def main():
     data = plot("p1db.raw")
     time = data["time"]
-    ends = step_ends(time, data["v(step)"])
-    dwell = ends[1] - ends[0]
+    spans = step_spans(time, data["v(step)"])
 
     def gain(end):
         emf = level(time, data["v(tx_source)"], end)
         return emf, -loss.path_loss_db(emf, level(time, data["v(ant)"], end))
 
     nodes = [name for name in data.vectors if ".xatx." in name or ".xarx." in name]
-    if len(nodes) != 20:
-        raise MeasureError(f"expected 20 arm nodes in the raw file, found {len(nodes)}")
+    if len(nodes) != 28:
+        raise MeasureError(f"expected 28 arm nodes in the raw file, found {len(nodes)}")
     lowest = np.min([data[name] for name in nodes], axis=0)
 
     powers, gains, drifts, minima = [], [], [], []
-    start = time[0]
-    for end in ends:
+    for start, end in spans:
         emf, settled = gain(end)
-        _, earlier = gain(end - dwell / 3)
+        _, earlier = gain(end - (end - start) / 3)
         powers.append(10 * np.log10((emf / 2) ** 2 / 100 / 1e-3))
         gains.append(settled)
         drifts.append(abs(settled - earlier))
         minima.append(float(lowest[(time >= start) & (time <= end)].min()))
-        start = end
 
     for index, (power, value, drift, low) in enumerate(zip(powers, gains, drifts, minima), 1):
         print(f"step{index}_dbm = {power:.3f}")

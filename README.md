@@ -1,19 +1,22 @@
 # trswitch
 
-trswitch is a transmit/receive switch macro for a 2.4 GHz TDD transceiver on IHP SG13G2. It is a series-shunt SPDT at the antenna pad: a TX series arm joins TX to ANT, and an RX series arm with an RX shunt arm joins ANT to RX. Each arm stacks three sg13_hv_nmos devices with resistive gate bias and DC-biased channels, and every arm end is a cap_cmim block, so no diffusion touches the three RF ports. The bias is positive only. An on arm has its gates at VDD and its channel at VDD/2 (VHALF), and an off arm has its gates at 0 V and its channel at VDD. A 1.2 V to 3.3 V level shifter and an inverter driver set each arm's gate and channel buses in antiphase, a class-AB follower holds VHALF, and the SPEED pin selects a fast mode in which pMOS bypasses short the bias networks of the arm that turns on, for a short window after each mode change. The external shunt coil at ANT (Q = 10) resonates the pad and is its DC path to ground.
+trswitch is a transmit/receive switch macro for a 2.4 GHz TDD transceiver on IHP SG13G2. It is a series-shunt SPDT at the antenna pad: a TX series arm joins TX to ANT, and an RX series arm with an RX shunt arm joins ANT to RX. Each arm stacks three sg13_hv_nmos devices with resistive gate bias and DC-biased channels, and every arm end is a cap_cmim block, so no diffusion touches the three RF ports. The bias is positive only. An on arm has its gates at VDD and its channel at VDD/2 (VHALF), and an off arm has its gates at 0 V and its channel at VDD. A 1.2 V to 3.3 V level shifter and an inverter driver set each arm's gate and channel buses in antiphase, and a class-AB follower holds VHALF. The external shunt coil at ANT (Q = 10) resonates the pad and is its DC path to ground.
+
+The SPEED pin selects one of two switching speeds. At both speeds the arms keep their normal bias networks in steady state, so fast switching costs no loss. With SPEED = 1 a boost window of 13 to 21 ns opens after every mode change. During it the gate bypass of every arm shorts that arm's gate bus resistor, which lifts the gates of the arm turning on and takes those of the arm turning off below its channel, and the channel bypasses of the arm turning on hold all four of its channel nodes to the channel bus. The arm turning off is therefore off before the arm turning on conducts, and the gate edge cannot pump the inner stack nodes.
 
 ```
-            blk      TX series arm (3 x 700 um)      blk
+            blk      TX series arm (3 x 840 um)      blk
    TX o-----||----[M1]----[M2]----[M3]----||-----+
                                                  |
-                                                 +----o ANT ---- coil 2.7 nH, Q = 10 ---- VSS
-            blk      RX series arm (3 x 1000 um)  |  blk
+                                                 +----o ANT ---- coil 2.55 nH, Q = 10 ---- VSS
+            blk      RX series arm (3 x 900 um)   |  blk
    RX o--+--||----[M3]----[M2]----[M1]----||-----+
-         |  blk      RX shunt arm (3 x 120 um)      blk
+         |  blk      RX shunt arm (3 x 40 um)       blk
          +--||----[M1]----[M2]----[M3]----||----- VSS
 
    MODE, SPEED, RST_N (VDDL) -> trsw_ctrl -> tx_on, rx_on -> trsw_lvl x2 -> trsw_drv x3 -> gate and channel buses
-                                trsw_boost -> boost (SPEED = 1) -> trsw_lvl -> bypass gates
+                                                                                      -> channel bypass enables
+                                trsw_boost -> boost (SPEED = 1) -> trsw_lvl -> boost to the drivers, boostb to the gate bypasses
                                            -> kick (both speeds) -> trsw_bias follower current
    trsw_bias: rhigh divider -> class-AB followers -> VHALF
 ```
@@ -24,22 +27,28 @@ All figures come from the schematic (no layout has been drawn yet) with the kit'
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
-| function (loss at the end of each TDD slot) | at most 3.0 dB | 2.97 dB | 4.11 dB, slow_hot | met at typical, unmet at slow corners |
-| RX noise figure | at most 1.8 dB | 2.35 dB | 3.72 dB, slow_hot | unmet |
-| TX insertion loss | at most 1.5 dB | 2.92 dB | 4.11 dB, slow_hot | unmet |
-| TX isolation | at least 25 dB | 41.0 dB | 39.6 dB, slow_hot | met |
-| ANT return loss, worse mode | at least 10 dB | 16.0 dB | 15.2 dB, slow_cold | met |
-| input P1dB, normal and fast | at least 15 and 12 dBm | 18.0 dBm | 17.1 dBm, slow_hot | met |
-| switching, fast | at most 30 ns | 24.8 ns | 31.7 ns, slow_hot | met at typical and fast_hot only |
-| switching, normal | at most 400 ns | 394 ns | 677 ns, slow_cold | met at typical and fast_hot only |
-| static current | at most 10 uA | 3.4 uA | typical only | met |
-| off-stack share, 20 mismatch samples | at most 0.45 | 0.349 | 0.349 | met |
-| start-up | at most 200 us | 33.0 us | 55.2 us, slow_cold | met |
+| function (loss at the end of each TDD slot) | at most 3.0 dB | 2.98 dB | 4.09 dB, slow_hot | met at typical and fast_hot, unmet at the slow corners |
+| RX noise figure | at most 1.8 dB | 2.54 dB | 3.96 dB, slow_hot | unmet |
+| TX insertion loss | at most 1.5 dB | 2.96 dB | 4.09 dB, slow_hot | unmet |
+| TX isolation | at least 25 dB | 39.5 dB | 38.6 dB, slow_cold | met |
+| ANT return loss, worse mode | at least 10 dB | 15.2 dB | 14.3 dB, slow_cold | met |
+| input P1dB, normal and fast | at least 15 and 12 dBm | 18.2 dBm | 17.7 dBm, slow_cold | met |
+| switching, fast | at most 30 ns | 20.0 ns | 26.0 ns, slow_hot | met |
+| switching, normal | at most 400 ns | 232 ns | 318 ns, slow_hot | met |
+| static current | at most 10 uA | 3.42 uA | typical only | met |
+| off RX arm share, 20 mismatch samples | at most 0.45 | 0.352 | 0.353 | met |
+| start-up | at most 200 us | 33.0 us | 55.3 us, slow_cold | met |
+| off TX arm share, RX and isolation modes, 20 samples (project row) | at most 0.45 | 0.360 | 0.360 | met |
+| isolation across an RX-to-TX change with 15 dBm at TX (project row) | at least 25 dB | 35.2 dB | 35.2 dB, fast_hot, fast | met |
+| largest VDS of a stacked device across that change (project row) | at most 3.0 V | 1.92 V | 1.97 V, fast_hot, normal | met |
+| largest gate-to-channel voltage over VDD plus own VDS (project row) | at most 1.0 | 1.05 | 1.07, slow_hot, fast | unmet |
 | model agreement, logic bench and flow | | | | not built |
 
-The lowest arm node voltage in the P1dB run up to 15 dBm is +0.05 V at typical and -0.14 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.14 V at 15 dBm and 3.0 V. The specified bias cannot avoid this (doc/design_review.rst, finding 10).
+The lowest arm node voltage in the P1dB run up to 15 dBm is +0.13 V at typical and -0.06 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.06 V at 15 dBm and 3.0 V. The specified bias cannot avoid this (doc/design_review.rst, finding 10). Across a normal-speed RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 about 25 ns after the edge while the arm does not yet conduct, so its TX-side node carries the whole open-port swing and reaches -0.58 V at slow_cold (stress bench). The transmit power should therefore follow the switching time.
 
-The receive noise figure and the TX insertion loss miss their rows at every corner. `make sizing` shows that the on arm and the coil alone exceed both rows at slow_hot with the specified bias (doc/sizing.md). Every unmet row is listed in signoff/pending with its figure and reason.
+The off device's gate is accumulated to the grounded substrate and follows only about a third of its channel's RF. With 15 dBm at TX in RX mode, the TX-side device of the off TX arm sees VDD + 1.6 V from gate to n0 (4.59 V at slow_hot), against VDD plus its own 1.3 V share. The specified off-arm bias alone already exceeds the model card's 3.0 V above VDD = 3.0 V, which is a conflict in the specification beside finding 10.
+
+The receive noise figure, the TX insertion loss and the function row at the slow corners miss at every sizing tried. `make sizing` shows that the on arm and the coil alone exceed the noise figure and TX loss rows at slow_hot with the specified bias, and `make breakdown` splits the rest of the loss by contributor (doc/sizing.md). Every unmet row is listed in signoff/pending with its figure and reason.
 
 ## Ports
 
@@ -83,6 +92,7 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | `make crossings` | every block bench once at each crossing of process, passives, supply and temperature, outside CI, into doc/crossings.md |
 | `make test` | the measurement tests |
 | `make signoff` | `signoff run signoff/trswitch.toml` |
+| `make breakdown` | the loss at slow_hot and typical with one contributor made ideal at a time, written into doc/sizing.md |
 | `make layout`, `make model`, `make datasheet` | not built yet, and fail |
 
 ## Layout of the project
@@ -90,8 +100,8 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | path | contents |
 |---|---|
 | spice/ | one block a file: trsw_arm_tx, trsw_arm_rx, trsw_arm_sh, trsw_lvl, trsw_drv, trsw_boost, trsw_bias, trsw_ctrl and trsw_top |
-| benches/ | the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup), the block benches under blocks/ and the sizing decks under sizing/ |
-| trswitch/ | the runner (`python3 -m trswitch.sim`), the sizing, the raw-file reader, the measurements and the post scripts of the benches |
+| benches/ | the shared harness (coil, ports, control resistors), the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup, stress), the block benches under blocks/ and the sizing decks under sizing/ |
+| trswitch/ | the runner (`python3 -m trswitch.sim`), the sizing, the loss breakdown, the crossings run, the raw-file reader, the measurements and the post scripts of the benches |
 | tests/ | pytest tests, their ngspice cases under cases/ and the planted faults under faults/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | sizing, design review and design failures |
+| doc/ | sizing and loss breakdown, crossings, design review and design failures |

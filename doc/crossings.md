@@ -40,36 +40,36 @@ A run that does not simulate, or that lacks a figure named here, fails.
 
 | block | crossing | key figures | result |
 |---|---|---|---|
-| lvl_default | slow_cold_low | out_vdd_alone_v_slow 1.60e-13, vddl_release_v_slow 0.914, out_vddl_high_v_slow 3, out_vddl_lost_v_fast 4.36e-11 | pass |
-| lvl_default | slow_cold_high | out_vdd_alone_v_slow 1.04e-12, vddl_release_v_slow 0.924, out_vddl_high_v_slow 3.6, out_vddl_lost_v_fast 4.19e-11 | pass |
+| lvl_default | slow_cold_low | out_vdd_alone_v_slow 1.56e-13, vddl_release_v_slow 0.914, out_vddl_high_v_slow 3, out_vddl_lost_v_fast 4.35e-11 | pass |
+| lvl_default | slow_cold_high | out_vdd_alone_v_slow 1.04e-12, vddl_release_v_slow 0.924, out_vddl_high_v_slow 3.6, out_vddl_lost_v_fast 4.18e-11 | pass |
 | lvl_default | fast_hot_low | out_vdd_alone_v_slow 6.12e-08, vddl_release_v_slow 0.72, out_vddl_high_v_slow 3, out_vddl_lost_v_fast 6.13e-08 | pass |
-| lvl_default | slow_fast_passives | out_vdd_alone_v_slow 1.63e-13, vddl_release_v_slow 0.914, out_vddl_high_v_slow 3, out_vddl_lost_v_fast 4.34e-11 | pass |
+| lvl_default | slow_fast_passives | out_vdd_alone_v_slow 1.57e-13, vddl_release_v_slow 0.914, out_vddl_high_v_slow 3, out_vddl_lost_v_fast 4.33e-11 | pass |
 | lvl_default | fast_slow_passives | out_vdd_alone_v_slow 8.20e-08, vddl_release_v_slow 0.75, out_vddl_high_v_slow 3.6, out_vddl_lost_v_fast 8.20e-08 | pass |
-| boost | slow_cold_low | boost_width_min_ns 26.7, boost_width_max_ns 26.9, kick_width_min_us 2.15, boost_quiet_peak_v 8.13e-08 | pass |
-| boost | slow_cold_high | boost_width_min_ns 24.4, boost_width_max_ns 24.6, kick_width_min_us 2.17, boost_quiet_peak_v 5.07e-08 | pass |
-| boost | fast_hot_low | boost_width_min_ns 17.7, boost_width_max_ns 17.8, kick_width_min_us 1.51, boost_quiet_peak_v 4.95e-06 | pass |
-| boost | slow_fast_passives | boost_width_min_ns 19.4, boost_width_max_ns 19.6, kick_width_min_us 1.43, boost_quiet_peak_v 8.13e-08 | pass |
-| boost | fast_slow_passives | boost_width_min_ns 24.6, boost_width_max_ns 24.6, kick_width_min_us 2.3, boost_quiet_peak_v 4.80e-06 | pass |
+| boost | slow_cold_low | boost_width_min_ns 20.5, boost_width_max_ns 20.7, kick_width_min_us 2.05, boost_quiet_peak_v 8.13e-08 | fail |
+| boost | slow_cold_high | boost_width_min_ns 18.4, boost_width_max_ns 18.5, kick_width_min_us 2.15, boost_quiet_peak_v 5.07e-08 | pass |
+| boost | fast_hot_low | boost_width_min_ns 13.6, boost_width_max_ns 13.6, kick_width_min_us 1.48, boost_quiet_peak_v 4.96e-06 | fail |
+| boost | slow_fast_passives | boost_width_min_ns 15.1, boost_width_max_ns 15.3, kick_width_min_us 1.33, boost_quiet_peak_v 8.13e-08 | fail |
+| boost | fast_slow_passives | boost_width_min_ns 18.5, boost_width_max_ns 18.5, kick_width_min_us 2.3, boost_quiet_peak_v 4.80e-06 | pass |
 | ctrl | slow_cold_low | wrong_states 0, delay_max_ns 0.21, edge_max_ns 0.296 | pass |
 | ctrl | slow_cold_high | wrong_states 0, delay_max_ns 0.138, edge_max_ns 0.251 | pass |
 | ctrl | fast_hot_low | wrong_states 0, delay_max_ns 0.145, edge_max_ns 0.245 | pass |
 | ctrl | slow_fast_passives | wrong_states 0, delay_max_ns 0.21, edge_max_ns 0.296 | pass |
 | ctrl | fast_slow_passives | wrong_states 0, delay_max_ns 0.11, edge_max_ns 0.225 | pass |
-| drv | slow_cold_low | rx_channel_on_ns_fast 6.28, sh_channel_on_ns_fast 6.27, rx_channel_on_ns_normal 255, cross_rx_ma_normal 0.00187 | pass |
-| drv | slow_cold_high | rx_channel_on_ns_fast 5.13, sh_channel_on_ns_fast 5.15, rx_channel_on_ns_normal 252, cross_rx_ma_normal 0.0131 | pass |
-| drv | fast_hot_low | rx_channel_on_ns_fast 4.08, sh_channel_on_ns_fast 4.54, rx_channel_on_ns_normal 101, cross_rx_ma_normal 0.0444 | pass |
-| drv | slow_fast_passives | rx_channel_on_ns_fast 4.76, sh_channel_on_ns_fast 5.07, rx_channel_on_ns_normal 135, cross_rx_ma_normal 0.00105 | pass |
-| drv | fast_slow_passives | rx_channel_on_ns_fast 4.57, sh_channel_on_ns_fast 4.8, rx_channel_on_ns_normal 194, cross_rx_ma_normal 0.105 | pass |
-| lvl | slow_cold_low | out_alone_v 1.66e-13, outb_alone_v 3, overlap_in_rise_ns 0.341, overlap_in_fall_ns 0.326 | pass |
-| lvl | slow_cold_high | out_alone_v 1.05e-12, outb_alone_v 3.6, overlap_in_rise_ns 0.295, overlap_in_fall_ns 0.288 | pass |
-| lvl | fast_hot_low | out_alone_v 6.12e-08, outb_alone_v 3, overlap_in_rise_ns 0.343, overlap_in_fall_ns 0.335 | pass |
-| lvl | slow_fast_passives | out_alone_v 1.73e-13, outb_alone_v 3, overlap_in_rise_ns 0.341, overlap_in_fall_ns 0.326 | pass |
-| lvl | fast_slow_passives | out_alone_v 8.20e-08, outb_alone_v 3.6, overlap_in_rise_ns 0.286, overlap_in_fall_ns 0.281 | pass |
-| bias | slow_cold_low | startup_us 54.6, static_error_mv -4.1, fast_rt_20ns_mv 46.7, fast_rt_300ns_mv -9.52, normal_rt_300ns_mv -5.73 | pass |
-| bias | slow_cold_high | startup_us 46.5, static_error_mv 2.39, fast_rt_20ns_mv 39.4, fast_rt_300ns_mv -5.68, normal_rt_300ns_mv -2.17 | pass |
-| bias | fast_hot_low | startup_us 21, static_error_mv -1.18, fast_rt_20ns_mv 17.5, fast_rt_300ns_mv -1.68, normal_rt_300ns_mv -0.224 | pass |
-| bias | slow_fast_passives | startup_us 26.7, static_error_mv -1.44, fast_rt_20ns_mv 23.3, fast_rt_300ns_mv -0.541, normal_rt_300ns_mv 0.94 | pass |
-| bias | fast_slow_passives | startup_us 37.8, static_error_mv 3.9, fast_rt_20ns_mv 28.2, fast_rt_300ns_mv -4.72, normal_rt_300ns_mv -2.17 | pass |
+| drv | slow_cold_low | rx_channel_on_ns_fast 6.2, sh_channel_on_ns_fast 7.45, rx_channel_on_ns_normal 89.6, cross_rx_ma_normal 6.34e-06 | fail |
+| drv | slow_cold_high | rx_channel_on_ns_fast 5.13, sh_channel_on_ns_fast 5.8, rx_channel_on_ns_normal 88.2, cross_rx_ma_normal 2.74e-04 | pass |
+| drv | fast_hot_low | rx_channel_on_ns_fast 4.05, sh_channel_on_ns_fast 5.45, rx_channel_on_ns_normal 63.8, cross_rx_ma_normal 0.024 | pass |
+| drv | slow_fast_passives | rx_channel_on_ns_fast 4.69, sh_channel_on_ns_fast 6.35, rx_channel_on_ns_normal 63.2, cross_rx_ma_normal 5.83e-06 | pass |
+| drv | fast_slow_passives | rx_channel_on_ns_fast 4.56, sh_channel_on_ns_fast 5.19, rx_channel_on_ns_normal 88.9, cross_rx_ma_normal 0.0897 | pass |
+| lvl | slow_cold_low | out_alone_v 1.57e-13, outb_alone_v 3, overlap_in_rise_ns 0.347, overlap_in_fall_ns 0.332 | pass |
+| lvl | slow_cold_high | out_alone_v 1.04e-12, outb_alone_v 3.6, overlap_in_rise_ns 0.3, overlap_in_fall_ns 0.293 | pass |
+| lvl | fast_hot_low | out_alone_v 6.12e-08, outb_alone_v 3, overlap_in_rise_ns 0.346, overlap_in_fall_ns 0.338 | pass |
+| lvl | slow_fast_passives | out_alone_v 1.59e-13, outb_alone_v 3, overlap_in_rise_ns 0.347, overlap_in_fall_ns 0.332 | pass |
+| lvl | fast_slow_passives | out_alone_v 8.20e-08, outb_alone_v 3.6, overlap_in_rise_ns 0.288, overlap_in_fall_ns 0.283 | pass |
+| bias | slow_cold_low | startup_us 54.6, static_error_mv -4.1, fast_rt_20ns_mv 46.9, fast_rt_300ns_mv -9.52, normal_rt_300ns_mv -5.73 | pass |
+| bias | slow_cold_high | startup_us 46.5, static_error_mv 2.39, fast_rt_20ns_mv 39.6, fast_rt_300ns_mv -5.68, normal_rt_300ns_mv -2.17 | pass |
+| bias | fast_hot_low | startup_us 21, static_error_mv -1.12, fast_rt_20ns_mv 17.5, fast_rt_300ns_mv -1.7, normal_rt_300ns_mv -0.239 | pass |
+| bias | slow_fast_passives | startup_us 26.7, static_error_mv -1.44, fast_rt_20ns_mv 23.2, fast_rt_300ns_mv -0.541, normal_rt_300ns_mv 0.94 | pass |
+| bias | fast_slow_passives | startup_us 37.7, static_error_mv 3.97, fast_rt_20ns_mv 28.5, fast_rt_300ns_mv -4.73, normal_rt_300ns_mv -2.18 | pass |
 | bypass | slow_cold_low | r_on_ohm 2.13e+03, r_off_mohm 1.07e+09 | pass |
 | bypass | slow_cold_high | r_on_ohm 1.16e+03, r_off_mohm 1.09e+09 | pass |
 | bypass | fast_hot_low | r_on_ohm 1.27e+03, r_off_mohm 2.57e+03 | pass |
@@ -78,4 +78,10 @@ A run that does not simulate, or that lacks a figure named here, fails.
 
 ## Failures
 
-None.
+boost at slow_cold_low misses: window at least three boosted channel time constants (drv at the same crossing). The cause has not been analysed.
+
+boost at fast_hot_low misses: window at least three boosted channel time constants (drv at the same crossing). The cause has not been analysed.
+
+boost at slow_fast_passives misses: window at least three boosted channel time constants (drv at the same crossing). The cause has not been analysed.
+
+drv at slow_cold_low misses: boosted channel time constant within 7 ns. The cause has not been analysed.

@@ -54,10 +54,6 @@ The start-up bench stopped with a timestep too small while VDDL ramped at slow_c
 
 At slow_hot the 20 dBm step, 2.2 dB into compression, still moved 0.1 dB over the last third of its 100 ns dwell, and the P1dB post refused the figure. Only the steps up to the first one past 1 dB enter the interpolation, so only they must settle now.
 
-## Internal stack nodes pumped by the gate edge
-
-When an arm turns on, its gates rise before its channel has fallen, and the gate capacitance lifts the inner nodes n1 and n2 to about 4.9 V at 3.3 V. The middle device stays off until the end nodes have fallen below the gate by a threshold. This delays every turn-on, most at normal speed, and the inner nodes exceed VDD for some nanoseconds. Not fixed yet.
-
 ## Boost bypasses loading the path
 
 The pMOS bypasses of all three arms opened together during the boost window. Those of the arms turning off tied their end nodes to VDD with about 100 ohm, and the path lost 2 to 3 dB more while the window was open, so the fast switching time was the window length (48 ns at typical). An 800 ohm resistor in series with each bypass cut the loading to 0.75 dB but delayed turn-on to 108 ns, and a shorter window alone left the arms uncharged at slow_hot (81 ns). Each driver now opens only its own arm's bypasses, and only while that arm is on. The on arm's bypasses are 640 um, because an 80 um pMOS with its channel at VDD/2 is about 1.2 kohm, and the window is 17 to 27 ns (boost bench at four corners). Fast switching is now 24.8 ns at typical and 31.7 ns at the slow corners.
@@ -66,6 +62,42 @@ The pMOS bypasses of all three arms opened together during the boost window. Tho
 
 After the bypass change the start-up bench stopped with a timestep too small at typical as VDDL ramped, on nodes that have no DC path before the supplies rise. A 1 Tohm shunt from every node to ground (`rshunt`) lets the ramps through and moves no settling time by more than 0.02 us.
 
-## Start-up stalled on a 0 V port source
+## Quiet ports through a 0 V source
 
-When the benches moved to one shared harness, the start-up deck first grounded each port through a 0 V source in series with the harness's 50-ohm resistor. The transient stopped with a timestep too small at the antenna node at 16 us. The start-up subcircuit now takes the port source nodes as ports and the deck ties them to ground, which is the circuit it had before, and the settling time is unchanged (33.0 us at typical).
+When the benches moved to one shared harness, each quiet port was first grounded through a 0 V source in series with the harness's 50-ohm resistor. The start-up and idle transients then stopped with a timestep too small at the antenna node (idle at 5.8 us, after the TX-to-RX change), where the same circuit with the resistor tied to ground runs through. The harness is now a subcircuit whose port source nodes are its pins, and a deck ties a quiet port's source node to ground. The idle current and start-up times are unchanged (3.42 uA, 33.0 us at typical).
+
+## Channel fed at one end only
+
+A single channel feed at the port end of the TX arm, and at the grounded end of the shunt arm, would have taken the feeds off the antenna and RX nodes. The far block then kept its charge for 130 ns at slow_cold, because the arm is barely on until its channel is close to VDD/2 (about 0.3 V of overdrive at slow_cold), so it cannot carry the far block's charge. Every arm keeps a feed at each end.
+
+## Inner nodes pumped by the gate edge
+
+When an arm turned on, its gates rose before its channel had fallen and lifted the inner nodes n1 and n2 above VDD (5.3 V at fast_hot). The middle device then conducted 12 to 18 ns late, and with RF present the outer devices were overstressed. Every channel node now has a pMOS bypass to the channel bus, opened with the end ones, so n1 and n2 follow the bus from the start of the window.
+
+## nMOS channel bypasses and the VHALF bump
+
+nMOS channel bypasses, whose gate keeps VDD/2 of drive to the end of the swing, discharged the arm's channel within a few nanoseconds. The charge arrived at VHALF faster than the bias generator's followers sink it, VHALF rose 0.25 V, and with the bypass sources at the raised bus the nMOS lost most of their drive. Fast switching at slow_hot became 49.7 ns. The bypasses are pMOS again, at 160 um per end.
+
+## Drop across the VHALF transmission gate
+
+With the boosted charge returning through it, the driver's VHALF transmission gate (240 um nMOS, 100 um pMOS) held the channel bus 0.3 V above VHALF for 10 ns at slow_hot. It is now 600 um and 250 um, and fast switching at slow_hot went from 30.3 ns to 26.9 ns. An ideal VHALF source would save another 1.4 ns.
+
+## Open bypasses load the path
+
+The envelope cannot settle while the channel bypasses are open, because they tie the arm's nodes to the channel bus with a few hundred ohms (1.6 dB of TX loss at slow_hot, 2.5 dB at typical). The fast switching time is therefore the window length plus what is left once it closes. The window was shortened to 13 to 21 ns, and a window closing at 24 to 26 ns left the envelope 1.2 dB low at slow_hot, so it cannot be much shorter.
+
+## Gate network against the path
+
+A 3 kohm gate bus resistor made the gates fast enough for both speeds but cost 0.05 dB on both paths at typical, which took the function row at typical over 3.0 dB. All the on arm's gates carry its channel's RF, so only the bus resistor (plus a third of a gate resistor) loads the path, while the boosted gate edge sees only the gate resistor. The gate resistors are now 1 kohm and the bus resistor 10.7 kohm. The loss returned to its 10 kohm value and fast switching at slow_hot stayed at 26 ns.
+
+## Start-up ramps at slow_cold and fast_hot
+
+After the arm changes the start-up bench stopped with a timestep too small at slow_cold (4.0 us, on a TX arm gate) and fast_hot (15.2 us, at the antenna node). With gear's truncation tolerance relaxed (trtol = 1) it runs at every corner, and the settling times agree with a run whose step is capped at 50 ns (53.31 us at slow_hot both ways).
+
+## Normal switching at slow_cold
+
+Normal switching took 677 ns at slow_cold against 400 ns. The channel feeds were rhigh written as 9 and 10 kohm, which is 11 kohm at typical and 15.9 kohm at slow_cold, and the arm conducts only once its channel has fallen within about 0.3 V of VDD/2. The feeds are now 5 kohm of rppd at each end of both series arms (about 10% spread over the corners), the gates move through 1 kohm and 10.7 kohm, and normal switching is 318 ns at the worst corner.
+
+## Make before break at fast speed
+
+Only the arm turning on had its bypasses opened, so at fast speed the RX arm turning off kept its gates on the normal network while the TX arm turned on, and both series arms conducted for about 20 ns with the RX port at -3 dBm for 15 dBm at TX. The gate bypass of every arm now opens for the whole window, which takes the old arm's gates below its channel within a few nanoseconds, and the stress bench reads at least 35 dB from TX to RX across the change.

@@ -28,30 +28,36 @@ At slow_hot the bound alone exceeds both the 1.8 dB noise figure row and the 1.5
 
 ## Widths
 
-`make sizing` then chooses widths from a lumped ladder (blocks, three on-resistances, substrate capacitance, the off arms and the coil). At typical it proposes RX 1200 um, TX 700 um, shunt 1300 um and a 3.9 nH coil, for 1.94 dB noise figure and 2.59 dB TX loss in the lumped model.
+`make sizing` then chooses widths from a lumped ladder (blocks, three on-resistances, substrate capacitance, the off arms and the coil). At typical it proposes RX 1200 um, TX 700 um, shunt 1300 um and a 3.9 nH coil, for 1.94 dB noise figure and 2.59 dB TX loss in the lumped model. The whole macro on transistors moved the widths away from that choice, because the off shunt arm's junctions load the RX node through their substrate resistance (0.6 dB of RX loss at 1300 um), while the off RX series arm alone gives over 36 dB of TX isolation.
 
-The whole macro on transistors was then run with the `sparams` and `noise` benches at typical, with the arm widths and the coil edited point by point (about twenty points, not scripted in the project). Two results moved the widths away from the lumped choice:
-
-- The off shunt arm's junctions load the RX node through their substrate resistance. At 1300 um they cost 0.6 dB of RX loss, against 0.15 dB budgeted for all off arms together. The off RX series arm alone already gives 36 dB of TX isolation, so the shunt is 120 um. Isolation is then 41 dB at typical.
-- With the shunt small, the RX arm at 1000 um and the coil at 2.7 nH give the lowest loss in both paths with ANT return loss above 10 dB in both modes. A 1200 um RX arm with a 3.9 to 5 nH coil gives a lower noise figure (2.07 dB) but leaves ANT return loss at 6 to 7 dB.
+The first macro was sized at typical (TX 700 um, RX 1000 um, shunt 120 um, a 2.7 nH coil). It was then resized for the worst corner with `python3 -m trswitch.breakdown --search`, which runs `sparams` and `noise` at slow_hot on 205 fixed grid points of the three widths, the four series-arm blocks and the coil, and keeps the point with the least worse loss that holds ANT return loss at 10 dB and TX isolation at 25 dB there. The chosen point was then checked at all four corners and with the function bench at typical. The search ran on the previous sizing with 5 kohm rppd channel feeds and the TX arm's compensation applied, and the sizing below is its best point.
 
 | arm | width | blocks | channel feed |
 |---|---|---|---|
-| TX series | 3 × 700 um | 2 × 12 pF | 9 kohm each end |
-| RX series | 3 × 1000 um | 2 × 10 pF | 10 kohm each end |
-| RX shunt | 3 × 120 um | 2 × 10 pF | 6 kohm each end |
+| TX series | 3 × 840 um | 2 × 12 pF | 5 kohm each end |
+| RX series | 3 × 900 um | 2 × 12 pF | 5 kohm each end |
+| RX shunt | 3 × 40 um | 2 × 10 pF | 9.5 kohm each end |
 
-At typical, with the 2.7 nH coil, the schematic gives an RX noise figure of 2.35 dB, RX loss of 2.95 dB, TX loss of 2.92 dB, TX isolation of 41 dB and ANT return loss of 16.0 dB (`sparams` and `noise` in `signoff run`). The wider boost bypasses added later cost about 0.03 dB of both losses.
+The external coil is 2.55 nH. The search lowers loss mostly by a better match at the ports, which costs noise figure, because the noise figure follows the dissipative loss and not the mismatch. Points that lower the noise figure (a wider RX arm or a larger coil) raise the TX loss at typical, and the function row at typical, which is met, has only 0.02 dB to spare. Points checked by hand at typical and slow_hot (`sparams` and `noise`, schematic):
 
-## Attempts on the noise figure row
+| RX width | TX width | coil | TX loss, typical | noise figure, typical | noise figure, slow_hot |
+|---|---|---|---|---|---|
+| 900 um | 840 um | 2.55 nH | 2.96 dB | 2.54 dB | 3.96 dB |
+| 1000 um | 840 um | 2.55 nH | 3.01 dB | 2.43 dB | 3.79 dB |
+| 1000 um | 760 um | 2.55 nH | 3.00 dB | 2.43 dB | 3.80 dB |
+| 1000 um | 840 um | 2.7 nH | 3.05 dB | 2.37 dB | 3.72 dB |
 
-| attempt | run | best figure |
-|---|---|---|
-| optimum width | `make sizing` | 2.90 dB bound at slow_hot, on arm and coil alone |
-| block and coil sizing | whole-macro `sparams` and `noise` at typical, widths and coil edited | 2.07 dB at typical, with ANT return loss failing |
-| shared diffusion between stacked devices | not tried yet, because it needs the arm layout | none |
+Only the first keeps the function row at typical under 3.0 dB (2.98 dB in `signoff run`), so it is the one built.
 
-Two of the plan's three attempts are recorded, so the row stays in signoff/pending rather than out of reach.
+## Attempts on the loss rows
+
+The noise figure, TX insertion loss and function rows miss at slow_hot with every sizing tried. The device-and-coil bound of `make sizing` is 2.90 dB of noise figure and 2.47 dB of loss there, and the breakdown below shows what the rest of the loss is.
+
+| attempt | run | noise figure, slow_hot | TX loss, slow_hot | function, slow_hot |
+|---|---|---|---|---|
+| sized at typical (TX 700 um, RX 1000 um, shunt 120 um, 2.7 nH, 10 kohm rhigh feeds) | `signoff run`, schematic, before the switching changes | 3.72 dB | 4.11 dB | 4.11 dB |
+| sized at slow_hot by the search above, with the faster networks that the switching rows need | `signoff run`, schematic | 3.96 dB | 4.09 dB | 4.09 dB |
+| drawn stack with uncontacted shared diffusion between stacked devices | extracted arms | not run yet | not run yet | not run yet |
 
 ## Loss breakdown
 
@@ -68,33 +74,33 @@ The loss at slow_hot is split by contributor on copies of the macro's netlists, 
 | ideal bias | channel feeds, gate resistors and drain-source resistors are noiseless 100 Mohm resistors, and the pMOS bypasses are removed with their resistors |
 | on arm and coil alone | all of the above except the on arm's devices and the coil |
 
-Every copy holds the operating point of the macro within 5.2 mV on every arm node and on VHALF in both modes. The change against the macro is given in parentheses.
+Every copy holds the operating point of the macro within 4.7 mV on every arm node and on VHALF in both modes. The change against the macro is given in parentheses.
 
 ### slow_hot (ss, 3 V, 85 C, wcs passives)
 
 | copy | TX loss (dB) | RX loss (dB) | RX noise figure (dB) | TX return loss, TX mode (dB) | RX return loss, RX mode (dB) | ANT return loss, TX mode (dB) | ANT return loss, RX mode (dB) |
 |---|---|---|---|---|---|---|---|
-| macro | 4.11 | 4.06 | 3.72 | 9.02 | 7.41 | 15.38 | 18.09 |
-| lossless coil | 3.51 (-0.60) | 3.47 (-0.60) | 3.07 (-0.65) | 8.75 (-0.27) | 7.45 (+0.04) | 12.81 (-2.56) | 14.57 (-3.52) |
-| on arm's channel shorted | 1.41 (-2.70) | 1.60 (-2.46) | 1.05 (-2.67) | 9.04 (+0.02) | 8.08 (+0.68) | 10.51 (-4.87) | 10.40 (-7.69) |
-| no junctions | 3.45 (-0.66) | 3.09 (-0.97) | 3.55 (-0.17) | 16.80 (+7.78) | 18.95 (+11.54) | 11.80 (-3.57) | 10.92 (-7.17) |
-| off arms open | 4.14 (+0.03) | 3.87 (-0.19) | 3.82 (+0.10) | 12.74 (+3.72) | 8.97 (+1.56) | 11.97 (-3.41) | 18.66 (+0.56) |
-| ideal blocks | 3.84 (-0.27) | 3.66 (-0.40) | 3.50 (-0.22) | 9.99 (+0.97) | 8.42 (+1.02) | 16.42 (+1.04) | 19.94 (+1.85) |
-| ideal bias | 3.95 (-0.16) | 3.87 (-0.19) | 3.60 (-0.12) | 9.38 (+0.36) | 7.77 (+0.37) | 16.13 (+0.76) | 18.81 (+0.72) |
-| on arm and coil alone | 3.79 (-0.32) | 3.36 (-0.70) | 3.53 (-0.19) | 15.08 (+6.06) | 11.12 (+3.72) | 11.77 (-3.60) | 23.24 (+5.15) |
+| macro | 4.09 | 4.06 | 3.96 | 8.18 | 8.57 | 14.93 | 22.57 |
+| lossless coil | 3.48 (-0.61) | 3.44 (-0.62) | 3.29 (-0.68) | 8.02 (-0.16) | 8.64 (+0.07) | 12.92 (-2.02) | 16.36 (-6.22) |
+| on arm's channel shorted | 1.62 (-2.47) | 1.40 (-2.66) | 1.10 (-2.86) | 8.27 (+0.10) | 9.75 (+1.17) | 9.83 (-5.10) | 12.85 (-9.73) |
+| no junctions | 3.25 (-0.85) | 3.40 (-0.65) | 3.93 (-0.03) | 18.22 (+10.04) | 22.44 (+13.86) | 12.53 (-2.40) | 9.70 (-12.87) |
+| off arms open | 3.96 (-0.13) | 3.99 (-0.06) | 4.15 (+0.19) | 11.39 (+3.21) | 10.41 (+1.83) | 14.76 (-0.17) | 15.31 (-7.26) |
+| ideal blocks | 3.81 (-0.28) | 3.74 (-0.31) | 3.78 (-0.18) | 9.08 (+0.90) | 9.62 (+1.05) | 15.31 (+0.38) | 31.82 (+9.25) |
+| ideal bias | 3.85 (-0.24) | 3.82 (-0.24) | 3.78 (-0.18) | 8.56 (+0.38) | 9.06 (+0.49) | 15.94 (+1.01) | 20.88 (-1.70) |
+| on arm and coil alone | 3.52 (-0.57) | 3.54 (-0.52) | 3.86 (-0.10) | 13.99 (+5.81) | 12.95 (+4.38) | 14.79 (-0.14) | 15.43 (-7.14) |
 
 ### typical (tt, 3.3 V, 27 C, typ passives)
 
 | copy | TX loss (dB) | RX loss (dB) | RX noise figure (dB) | TX return loss, TX mode (dB) | RX return loss, RX mode (dB) | ANT return loss, TX mode (dB) | ANT return loss, RX mode (dB) |
 |---|---|---|---|---|---|---|---|
-| macro | 2.92 | 2.95 | 2.35 | 10.21 | 8.38 | 16.05 | 16.95 |
-| lossless coil | 2.34 (-0.58) | 2.36 (-0.59) | 1.79 (-0.56) | 10.13 (-0.08) | 8.64 (+0.26) | 13.73 (-2.31) | 14.14 (-2.81) |
-| on arm's channel shorted | 1.26 (-1.65) | 1.47 (-1.49) | 0.86 (-1.49) | 9.91 (-0.30) | 8.65 (+0.27) | 11.98 (-4.07) | 11.70 (-5.25) |
-| no junctions | 2.45 (-0.47) | 2.27 (-0.69) | 2.28 (-0.07) | 25.17 (+14.96) | 18.60 (+10.21) | 13.70 (-2.35) | 12.49 (-4.46) |
-| off arms open | 2.89 (-0.03) | 2.74 (-0.21) | 2.40 (+0.05) | 16.04 (+5.84) | 10.34 (+1.95) | 13.80 (-2.25) | 20.56 (+3.60) |
-| ideal blocks | 2.66 (-0.26) | 2.58 (-0.37) | 2.21 (-0.14) | 11.86 (+1.65) | 10.14 (+1.75) | 17.47 (+1.42) | 17.64 (+0.68) |
-| ideal bias | 2.77 (-0.15) | 2.77 (-0.19) | 2.24 (-0.11) | 10.77 (+0.56) | 8.88 (+0.50) | 17.14 (+1.09) | 17.99 (+1.03) |
-| on arm and coil alone | 2.60 (-0.32) | 2.29 (-0.66) | 2.20 (-0.15) | 24.30 (+14.09) | 14.36 (+5.97) | 13.04 (-3.01) | 25.17 (+8.22) |
+| macro | 2.96 | 2.92 | 2.54 | 9.32 | 9.95 | 15.20 | 23.16 |
+| lossless coil | 2.36 (-0.60) | 2.31 (-0.61) | 1.95 (-0.58) | 9.37 (+0.05) | 10.32 (+0.37) | 13.39 (-1.81) | 17.39 (-5.76) |
+| on arm's channel shorted | 1.47 (-1.50) | 1.30 (-1.62) | 0.91 (-1.62) | 9.10 (-0.23) | 10.38 (+0.43) | 11.28 (-3.91) | 14.71 (-8.44) |
+| no junctions | 2.37 (-0.59) | 2.52 (-0.41) | 2.56 (+0.02) | 22.75 (+13.42) | 20.61 (+10.66) | 14.13 (-1.07) | 11.03 (-12.12) |
+| off arms open | 2.79 (-0.17) | 2.82 (-0.11) | 2.64 (+0.10) | 13.78 (+4.46) | 12.37 (+2.42) | 16.58 (+1.38) | 17.89 (-5.26) |
+| ideal blocks | 2.69 (-0.27) | 2.64 (-0.28) | 2.43 (-0.11) | 10.86 (+1.53) | 11.88 (+1.94) | 15.62 (+0.43) | 23.60 (+0.44) |
+| ideal bias | 2.72 (-0.24) | 2.68 (-0.24) | 2.37 (-0.16) | 9.93 (+0.61) | 10.69 (+0.75) | 16.42 (+1.22) | 23.05 (-0.10) |
+| on arm and coil alone | 2.42 (-0.54) | 2.42 (-0.50) | 2.43 (-0.11) | 20.92 (+11.59) | 17.93 (+7.98) | 15.83 (+0.63) | 17.03 (-6.13) |
 
 ### Mismatch and dissipation
 
@@ -102,11 +108,11 @@ Each path's transducer loss is split into the reflection at its two ports, 10 lo
 
 | corner | path | copy | transducer loss (dB) | mismatch at input (dB) | mismatch at output (dB) | loss after input mismatch (dB) | loss of available gain (dB) | noise figure from available gain (dB) |
 |---|---|---|---|---|---|---|---|---|
-| slow_hot | TX to ANT | macro | 4.11 | 0.58 | 0.13 | 3.53 | 3.98 |  |
-| slow_hot | TX to ANT | on arm and coil alone | 3.79 | 0.14 | 0.30 | 3.66 | 3.50 |  |
-| slow_hot | ANT to RX | macro | 4.06 | 0.07 | 0.87 | 3.99 | 3.19 | 3.69 |
-| slow_hot | ANT to RX | on arm and coil alone | 3.36 | 0.02 | 0.35 | 3.34 | 3.02 | 3.50 |
-| typical | TX to ANT | macro | 2.92 | 0.44 | 0.11 | 2.48 | 2.81 |  |
-| typical | TX to ANT | on arm and coil alone | 2.60 | 0.02 | 0.22 | 2.58 | 2.38 |  |
-| typical | ANT to RX | macro | 2.95 | 0.09 | 0.68 | 2.87 | 2.27 | 2.34 |
-| typical | ANT to RX | on arm and coil alone | 2.29 | 0.01 | 0.16 | 2.28 | 2.13 | 2.19 |
+| slow_hot | TX to ANT | macro | 4.09 | 0.72 | 0.14 | 3.38 | 3.95 |  |
+| slow_hot | TX to ANT | on arm and coil alone | 3.52 | 0.18 | 0.15 | 3.34 | 3.37 |  |
+| slow_hot | ANT to RX | macro | 4.06 | 0.02 | 0.65 | 4.03 | 3.41 | 3.93 |
+| slow_hot | ANT to RX | on arm and coil alone | 3.54 | 0.13 | 0.23 | 3.42 | 3.32 | 3.83 |
+| typical | TX to ANT | macro | 2.96 | 0.54 | 0.13 | 2.42 | 2.83 |  |
+| typical | TX to ANT | on arm and coil alone | 2.42 | 0.04 | 0.12 | 2.38 | 2.30 |  |
+| typical | ANT to RX | macro | 2.92 | 0.02 | 0.46 | 2.90 | 2.46 | 2.52 |
+| typical | ANT to RX | on arm and coil alone | 2.42 | 0.09 | 0.07 | 2.33 | 2.35 | 2.41 |
