@@ -129,7 +129,7 @@ Findings on the built circuit
    * - 14
      - At fast speed RX to TX made before it broke: both series arms conducted for about 20 ns and the RX port peaked at -3 dBm with 15 dBm at TX.
      - medium
-     - The gate bypass of every arm opens for the whole window, from the boost shifter's complement output. It takes the old arm's gates to about 1.3 V, below its channel, within a few nanoseconds, while the new arm needs longer to charge its channel.
+     - The gate bypass of every arm opens for the whole window, from the boost shifter's complement output. It takes the old arm's gates below its channel about 7 ns after the edge, while the new arm needs longer to charge its channel.
      - ``stress``: the available power less the largest one-cycle RX power across the change is at least 35.2 dB at every corner and both speeds (row change_isolation, at least 25 dB).
    * - 15
      - Loss contributors: the Q = 10 coil, port mismatch, bypasses and compensation, and a wider TX arm raising TX loss at slow_hot because nothing resonates the TX port.
@@ -141,3 +141,45 @@ Findings on the built circuit
      - note
      - None needed.
      - ``make breakdown`` also estimates the noise figure from the available gain of its three-port run: 3.69 dB against the noise bench's 3.72 dB at slow_hot on the earlier sizing.
+
+Review of the switching sequence
+--------------------------------
+
+The change to the switching sequence (gate bypass on both arms, channel bypasses on every channel node of the arm turning on, rppd feeds, a wider VHALF transmission gate, a shorter window and the TX arm's compensation) was read and simulated on a copy by a reviewer who had no part in it, before it was committed to the main line. The reviewed version had a 3 kohm gate bus and 6 to 9.5 kohm feeds, and its first two findings were mended in the version that landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The function row at typical read 3.04 to 3.05 dB against 3.0 dB, because the faster feeds and gate bus load both paths.
+     - high
+     - 1 kohm gate resistors with a 10.7 kohm bus resistor, 5 kohm feeds, and the arms resized for slow_hot with a 2.55 nH coil.
+     - ``function_typical`` in ``signoff run``: 2.98 dB.
+   * - S2
+     - The start-up bench stopped with a timestep too small at slow_cold (18.1 us, antenna node), while the circuit settles in 55.3 us with a 20 ns step.
+     - medium
+     - The start-up bench relaxes gear's truncation tolerance (trtol = 1), and the quiet ports are tied to ground instead of a 0 V source.
+     - ``startup`` at every corner: 55.3 us worst.
+   * - S3
+     - RX mode with 15 dBm at TX, slow_cold: the drain-to-well junctions of the off TX arm's channel bypasses are forward-biased on every cycle (0.84 V at n0, 0.63 V at n1), and the channel settles at 2.57 V instead of 3.0 V. The parasitic vertical PNP is not in the model.
+     - medium
+     - None yet. No pMOS between a node that swings about 3 V around VDD and the quiet channel bus can keep both junctions reverse-biased from one well. An nMOS bypass on the substrate is junction-safe but was too weak with the raised bus (see doc/failures.md, nMOS channel bypasses). Listed in signoff/pending. The division still holds (0.36 against 0.45).
+     - steady RX-mode run at slow_cold with 15 dBm at TX, on a copy; ``division`` in RX and isolation modes.
+   * - S4
+     - Mode changes with 15 dBm at TX take the TX arm's n0 below ground (-0.65 V at slow_cold, fast speed, TX to RX; -0.51 V at normal speed, RX to TX), less than before the change (-0.89 V).
+     - low
+     - None. It is the specification's bias conflict (plan finding 10) during the change, and the transmit power should follow the switching time.
+     - ``stress`` prints min_node_v at every corner (-0.58 V worst).
+   * - S5
+     - The TX arm's compensation lowers RX-mode isolation from ANT to TX from 64.9 to 40.4 dB at typical, so with 15 dBm at TX in RX mode the RX port sees -28.7 dBm instead of -47.8 dBm at slow_cold.
+     - note
+     - None needed. No row covers it, and -28.7 dBm is far below any LNA damage level.
+     - ``sparams`` prints rx_iso_tx_db.
+
+Checked and found sound by the reviewer: make before break in both directions at both speeds at fast_hot and slow_cold with 15 dBm at TX (RX port at most -20.0 dBm, against -12.4 dBm before); the largest VDS across those changes (2.15 V, against 4.48 V before); the rppd spread (6.08 kohm typical, 6.74 kohm slow_hot); four changes 10 ns apart and a 1 ns mode pulse; RST_N to isolation and back and SPEED changed inside a window at fast_hot with 15 dBm at TX; identical sparams and noise at both speeds at slow_hot. The reviewer also found the gates of the arm turning off below its channel only 7 ns after a fast edge, not within a few nanoseconds as proposed, with isolation held throughout, and two stale comments in trsw_boost and trsw_drv, which were mended.

@@ -36,8 +36,8 @@ xrc0 n0 cbus vss rppd w=0.5u l=9.6u
 xrc3 n3 cbus vss rppd w=0.5u l=9.6u
 
 * gate bypass, pmos: gate and well ride the rf behind rhigh
-* It lifts the gates of an arm turning on to vdd, and takes those of an arm turning off to about 1.3 V,
-* which is below the channel, so the old arm is off before the new one conducts.
+* It lifts the gates of an arm turning on to vdd, and takes those of an arm turning off below the channel
+* within about 7 ns, so the old arm is off before the new one conducts.
 xpg xg pgg gbus pgw sg13_hv_pmos w=10u l=0.45u ng=2 m=2
 xrpgg pgg gbypassb vss rhigh w=0.5u l=7.4u
 xrpgw pgw vdd vss rhigh w=0.5u l=36.8u
