@@ -1,8 +1,11 @@
 .subckt trsw_arm_rx a b gbus cbus bypassb vdd vss
 
 * dc blocks, 10 pF each: 6.6 ohm at 2.4 GHz
-xca a n0 cap_cmim w=81.6u l=81.6u
-xcb n3 b cap_cmim w=81.6u l=81.6u
+* Each block is two caps, because one cap_cmim may not pass 75 x 75 um.
+xca1 a n0 cap_cmim w=57.7u l=57.7u
+xca2 a n0 cap_cmim w=57.7u l=57.7u
+xcb1 n3 b cap_cmim w=57.7u l=57.7u
+xcb2 n3 b cap_cmim w=57.7u l=57.7u
 
 * stack from the antenna side, 1 mm each: least rx loss with the off arms and coil in place
 xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=50
@@ -41,10 +44,4 @@ xrpcg0 pcg0 bypassb vss rhigh w=0.5u l=7.4u
 xrpcg3 pcg3 bypassb vss rhigh w=0.5u l=7.4u
 xrpcw0 pcw0 vdd vss rhigh w=0.5u l=36.8u
 xrpcw3 pcw3 vdd vss rhigh w=0.5u l=36.8u
-
-* wire load est
-cw0 n0 vss 20f
-cw3 n3 vss 20f
-cwg gbus vss 30f
-cwc cbus vss 30f
 .ends

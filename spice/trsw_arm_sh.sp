@@ -1,8 +1,11 @@
 .subckt trsw_arm_sh a b gbus cbus bypassb vdd vss
 
 * dc blocks, 10 pF each: small beside the stack's 94 ohm
-xca a n0 cap_cmim w=81.6u l=81.6u
-xcb n3 b cap_cmim w=81.6u l=81.6u
+* Each block is two caps, because one cap_cmim may not pass 75 x 75 um.
+xca1 a n0 cap_cmim w=57.7u l=57.7u
+xca2 a n0 cap_cmim w=57.7u l=57.7u
+xcb1 n3 b cap_cmim w=57.7u l=57.7u
+xcb2 n3 b cap_cmim w=57.7u l=57.7u
 
 * stack from the rx side, 120 um each
 * The off shunt's junctions load the rx node, and at 1.3 mm they cost 0.6 dB of rx loss.
@@ -38,10 +41,4 @@ xrpcg0 pcg0 bypassb vss rhigh w=0.5u l=7.4u
 xrpcg3 pcg3 bypassb vss rhigh w=0.5u l=7.4u
 xrpcw0 pcw0 vdd vss rhigh w=0.5u l=36.8u
 xrpcw3 pcw3 vdd vss rhigh w=0.5u l=36.8u
-
-* wire load est
-cw0 n0 vss 20f
-cw3 n3 vss 20f
-cwg gbus vss 30f
-cwc cbus vss 30f
 .ends

@@ -1,8 +1,11 @@
 .subckt trsw_arm_tx a b gbus cbus bypassb vdd vss
 
 * dc blocks, 12 pF each: small enough for a 7 ns boost through the bypasses
-xca a n0 cap_cmim w=89.4u l=89.4u
-xcb n3 b cap_cmim w=89.4u l=89.4u
+* Each block is two caps, because one cap_cmim may not pass 75 x 75 um.
+xca1 a n0 cap_cmim w=63.215u l=63.215u
+xca2 a n0 cap_cmim w=63.215u l=63.215u
+xcb1 n3 b cap_cmim w=63.215u l=63.215u
+xcb2 n3 b cap_cmim w=63.215u l=63.215u
 
 * stack from the tx side, 0.7 mm each: least tx loss with the rx arm's noise figure
 xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=35
@@ -37,10 +40,4 @@ xrpcg0 pcg0 bypassb vss rhigh w=0.5u l=7.4u
 xrpcg3 pcg3 bypassb vss rhigh w=0.5u l=7.4u
 xrpcw0 pcw0 vdd vss rhigh w=0.5u l=36.8u
 xrpcw3 pcw3 vdd vss rhigh w=0.5u l=36.8u
-
-* wire load est
-cw0 n0 vss 20f
-cw3 n3 vss 20f
-cwg gbus vss 30f
-cwc cbus vss 30f
 .ends
