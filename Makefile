@@ -29,5 +29,8 @@ test:
 signoff:
 	signoff run signoff/trswitch.toml
 
-layout model datasheet:
+layout:
+	$(PYTHON) layout/arms.py
+
+model datasheet:
 	@echo "make $@: not built yet" >&2; exit 1

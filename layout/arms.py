@@ -1,0 +1,525 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+# every size of the three arms, in um
+# A period holds two fingers of each stacked device. Blocks and compensation caps are square cap_cmim sides,
+# resistors are lengths at w = 0.5 um, and the bypasses are total width and fingers at l = 0.45 um.
+# shared = False draws the stack from abutted nmosHV PCells, with every inner strip contacted.
+ARMS = {
+    "trsw_arm_rx": {
+        "finger": 10.0,
+        "periods": 50,
+        "shared": True,
+        "block": 57.7,
+        "compensation": [32.9, 19.2],
+        "drain_source": 18.4,
+        "gate": 3.85,
+        "gate_bus": 19.2,
+        "feed": 3.7,
+        "bypass_gate": 7.4,
+        "bypass_well": 36.8,
+        "gate_bypass": (20.0, 4),
+        "feed_bypass": (160.0, 32),
+    },
+    "trsw_arm_tx": {
+        "finger": 10.0,
+        "periods": 35,
+        "shared": True,
+        "block": 63.215,
+        "compensation": [],
+        "drain_source": 18.4,
+        "gate": 3.85,
+        "gate_bus": 19.2,
+        "feed": 3.3,
+        "bypass_gate": 7.4,
+        "bypass_well": 36.8,
+        "gate_bypass": (20.0, 4),
+        "feed_bypass": (160.0, 32),
+    },
+    "trsw_arm_sh": {
+        "finger": 10.0,
+        "periods": 6,
+        "shared": True,
+        "block": 57.7,
+        "compensation": [],
+        "drain_source": 18.4,
+        "gate": 3.85,
+        "gate_bus": 19.2,
+        "feed": 2.2,
+        "bypass_gate": 7.4,
+        "bypass_well": 36.8,
+        "gate_bypass": (20.0, 4),
+        "feed_bypass": (40.0, 8),
+    },
+}
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "gds"
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
+    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0),
+    "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "nwell": (31, 0), "thickgateox": (44, 0),
+}
+PIN = 2
+TEXT = 25
+
+# cut, size, space, space inside arrays of more than three by three, enclosure
+VIAS = {
+    "cont": ("cont", 0.16, 0.18, 0.20, 0.07),
+    "via1": ("via1", 0.19, 0.22, 0.29, 0.05),
+    "via2": ("via2", 0.19, 0.22, 0.29, 0.05),
+    "via3": ("via3", 0.19, 0.22, 0.29, 0.05),
+    "via4": ("via4", 0.19, 0.22, 0.29, 0.05),
+    "topvia1": ("topvia1", 0.42, 0.42, 0.42, 0.42),
+}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
+
+GRID = 0.005
+GATE_LENGTH = 0.45
+CONTACTED_GAP = 0.38
+# Gat.d keeps the island's neck 0.07 from both gate end caps, and the neck is at least 0.15 wide.
+SHARED_GAP = 0.29
+TRACK_PITCH = 0.7
+TRUNK_PITCH = 0.8
+BUS_HEIGHT = 5.0
+BLOCK_GAP = 1.0
+RING_WIDTH = 1.0
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYERS[layer]
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+    def cuts(self, kind, x0, y0, x1, y1, margin=None):
+        layer, size, space, wide_space, enclosure = VIAS[kind]
+        margin = enclosure if margin is None else margin
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+
+        def count(length, gap):
+            return max(1, int((length - 2 * margin + gap) / (size + gap) + 1e-6))
+
+        columns, rows = count(x1 - x0, space), count(y1 - y0, space)
+        if columns > 3 and rows > 3:
+            space = wide_space
+            columns, rows = count(x1 - x0, space), count(y1 - y0, space)
+        pitch = size + space
+        left = snap((x0 + x1) / 2 - (columns * pitch - space) / 2)
+        bottom = snap((y0 + y1) / 2 - (rows * pitch - space) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def stack_vias(self, lower, upper, x0, y0, x1, y1):
+        first, last = METALS.index(lower), METALS.index(upper)
+        for index in range(first, last + 1):
+            self.box(METALS[index], x0, y0, x1, y1)
+        for index in range(first, last):
+            self.cuts(CUTS[index], x0, y0, x1, y1)
+
+    def label(self, layer, text, x0, y0, x1, y1):
+        number, _ = LAYERS[layer]
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=PIN))
+        self.cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=TEXT))
+
+    def place(self, name, x, y):
+        self.cell.add(gdstk.Reference(name, (snap(x), snap(y))))
+
+
+class Kit:
+    """the kit's PCells that a drawing asks for, drawn later in KLayout."""
+
+    def __init__(self):
+        self.requests = {}
+
+    def cell(self, device, **parameters):
+        values = "_".join(f"{key}{value}" for key, value in parameters.items())
+        name = f"{device}_{values}".replace(".", "p")
+        self.requests[name] = (device, {key: f"{value}u" if key in ("w", "l") else str(value)
+                                        for key, value in parameters.items()})
+        return name
+
+    def build(self, path):
+        python = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+        sys.path += [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
+        os.environ["TMPDIR"] = str(path.parent)
+        import klayout.db as db
+        sys.modules["pya"] = db
+        import sg13g2_pycell_lib  # noqa: F401
+
+        layout = db.Layout()
+        layout.dbu = 0.001
+        for name, (device, parameters) in sorted(self.requests.items()):
+            variant = layout.create_cell(device, "SG13_dev", parameters)
+            static = layout.convert_cell_to_static(variant.cell_index())
+            layout.cell(static).name = name
+            layout.delete_cell(variant.cell_index())
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        layout.write(str(path), options)
+        return gdstk.read_gds(str(path), unit=1e-6).cells
+
+
+# stack of three
+
+def stack_order(periods):
+    order = [("strip", "n0")]
+    for _ in range(periods):
+        order += [("gate", "g1"), ("island", "n1"), ("gate", "g2"), ("island", "n2"), ("gate", "g3"), ("strip", "n3"),
+                  ("gate", "g3"), ("island", "n2"), ("gate", "g2"), ("island", "n1"), ("gate", "g1"), ("strip", "n0")]
+    return order
+
+
+def draw_stack(drawing, kit, periods, finger, shared):
+    """fingers from x = 0 (the first n0 contact) to the right, active area from y = 0 to the finger width."""
+    order = stack_order(periods)
+    island = SHARED_GAP if shared else CONTACTED_GAP
+    top = finger
+
+    places = []
+    cursor = -CONTACTED_GAP / 2
+    for kind, net in order:
+        width = GATE_LENGTH if kind == "gate" else island if kind == "island" else CONTACTED_GAP
+        places.append((kind, net, cursor, cursor + width))
+        cursor += width
+    right = cursor - CONTACTED_GAP / 2
+
+    gate_lines = {"g1": top + 0.75, "g2": top + 1.75, "g3": top + 2.75}
+    # the island lines are 2 um apart, as a closer pair couples n1 to n2 by several fF per 100 um
+    island_lines = {"n2": -1.05, "n1": -3.05}
+    pads = {"n0": top + 3.45, "n3": -4.05}
+
+    # The kit's nmosHV contacts every strip, so the shared islands are drawn here from the kit's layers.
+    # Every island keeps a DC path through a contact tab below the row, because an off stack biases its
+    # inner nodes only through the drain-source resistors.
+    if shared:
+        drawing.box("activ", -0.15, 0, right + 0.15, top)
+        for kind, net, left, end in places:
+            if kind == "gate":
+                drawing.box("gatpoly", left, -0.18, end, top + 0.37)
+    else:
+        device = kit.cell("nmosHV", w=finger, l=GATE_LENGTH, ng=1)
+        for kind, net, left, end in places:
+            if kind == "gate":
+                drawing.place(device, left - 0.34, 0)
+                drawing.box("gatpoly", left, top, end, top + 0.37)
+    drawing.box("thickgateox", -0.42, -0.83, right + 0.42, top + 0.52)
+
+    strips = {"n0": [], "n3": []}
+    for kind, net, left, end in places:
+        middle = (left + end) / 2
+        if kind == "gate":
+            line = gate_lines[net]
+            drawing.box("cont", middle - 0.08, top + 0.14, middle + 0.08, top + 0.30)
+            drawing.box("metal1", middle - 0.105, top + 0.09, middle + 0.105, line + 0.145)
+            drawing.box("via1", middle - 0.095, line - 0.095, middle + 0.095, line + 0.095)
+        elif kind == "island":
+            line = island_lines[net]
+            if shared:
+                drawing.box("activ", middle - 0.075, -0.26, middle + 0.075, 0)
+                drawing.box("activ", middle - 0.15, -0.56, middle + 0.15, -0.26)
+                drawing.box("cont", middle - 0.08, -0.49, middle + 0.08, -0.33)
+                drawing.box("metal1", middle - 0.105, line - 0.145, middle + 0.105, -0.28)
+            else:
+                drawing.box("metal1", middle - 0.105, line - 0.145, middle + 0.105, 0.5)
+            drawing.box("via1", middle - 0.095, line - 0.095, middle + 0.095, line + 0.095)
+        else:
+            # Strips leave the row on Metal1 alone and meet Metal2 and Metal3 beyond the lines, because
+            # interleaved n0 and n3 straps over the row would add tens of fF across the off arm.
+            strips[net].append(middle)
+            pad = pads[net]
+            if shared:
+                drawing.cuts("cont", middle - 0.08, 0, middle + 0.08, top)
+            drawing.box("metal1", middle - 0.105, min(0.02, pad - 0.25), middle + 0.105, max(top - 0.02, pad + 0.25))
+            drawing.box("metal2", middle - 0.15, pad - 0.25, middle + 0.15, pad + 0.25)
+            drawing.box("via1", middle - 0.095, pad - 0.095, middle + 0.095, pad + 0.095)
+            drawing.box("via2", middle - 0.095, pad - 0.095, middle + 0.095, pad + 0.095)
+
+    for centre in [*gate_lines.values(), *island_lines.values()]:
+        drawing.box("metal2", -0.5, centre - 0.15, right + 0.5, centre + 0.15)
+    return {"strips": strips, "lines": {**gate_lines, **island_lines}, "pads": pads, "right": right}
+
+
+def draw_ring(drawing, kit, x0, y0, x1, y1):
+    """a ptap ring whose inner edge is the box given."""
+    across = kit.cell("ptap1", w=round(x1 - x0 + 2 * RING_WIDTH, 3), l=RING_WIDTH)
+    # the sides stop short of the corners, where the PCells' contact grids would clash
+    side = kit.cell("ptap1", w=RING_WIDTH, l=round(y1 - y0 - 0.6, 3))
+    drawing.place(across, x0 - RING_WIDTH, y0 - RING_WIDTH)
+    drawing.place(across, x0 - RING_WIDTH, y1)
+    drawing.place(side, x0 - RING_WIDTH, y0 + 0.3)
+    drawing.place(side, x1, y0 + 0.3)
+    for a, b, c, d in ((x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y0), (x0 - RING_WIDTH, y1, x1 + RING_WIDTH, y1 + RING_WIDTH),
+                       (x0 - RING_WIDTH, y0, x0, y1), (x1, y0, x1 + RING_WIDTH, y1)):
+        drawing.box("psd", a - 0.03, b - 0.03, c + 0.03, d + 0.03)
+    outer = (x0 - RING_WIDTH + 0.08, y0 - RING_WIDTH + 0.08, x1 + RING_WIDTH - 0.08, y1 + RING_WIDTH - 0.08)
+    drawing.box("metal1", outer[0], outer[1], outer[2], y0 - 0.08)
+    drawing.box("metal1", outer[0], y1 + 0.08, outer[2], outer[3])
+    drawing.box("metal1", outer[0], outer[1], x0 - 0.08, outer[3])
+    drawing.box("metal1", x1 + 0.08, outer[1], outer[2], outer[3])
+
+
+def draw_block(drawing, kit, side, x, y):
+    """two cap_cmim in parallel, side by side from (x, y), with their plates joined."""
+    # The PCell insets its top plate on large caps, so both plates are covered here to take a feed from outside.
+    cap = kit.cell("cmim", w=side, l=side)
+    drawing.place(cap, x, y)
+    drawing.place(cap, x + side + BLOCK_GAP, y)
+    right = x + 2 * side + BLOCK_GAP
+    drawing.box("topmetal1", x - 0.04, y - 0.04, right + 0.04, y + side + 0.04)
+    drawing.box("metal5", x - 0.6, y - 0.6, right + 0.6, y + side + 0.6)
+    return right
+
+
+# bias devices, each with its terminals as (net, side, x, y) from the device's origin
+
+def resistor(kit, kind, length, top, bottom):
+    name = kit.cell(kind, w=0.5, l=length, b=0)
+
+    def draw(drawing, x, y):
+        drawing.place(name, x, y)
+    return {"draw": draw, "box": (-0.2, -0.61, 0.7, length + 0.61),
+            "terminals": [(top, "top", 0.25, length + 0.28), (bottom, "bottom", 0.25, -0.28)]}
+
+
+def bypass(kit, width, fingers, drain, gate, source, well, flipped=False):
+    """a pMOS bypass in its own well: drain and gate terminals above, source and well below, or mirrored."""
+    finger = width / fingers
+    name = kit.cell("pmosHV", w=width, l=GATE_LENGTH, ng=fingers)
+    strips = [0.15 + 0.83 * k for k in range(fingers + 1)]
+    active = 0.3 + 0.83 * fingers
+    end = active + 1.0
+    contact = active + 0.65
+    tap = kit.cell("ntap1", w=round(end - 0.9, 3), l=1.0)
+    sign = -1 if flipped else 1
+
+    def draw(drawing, x, y):
+        def box(layer, x0, y0, x1, y1):
+            drawing.box(layer, x + x0, y + sign * y0, x + x1, y + sign * y1)
+
+        drawing.cell.add(gdstk.Reference(name, (snap(x), snap(y)), x_reflection=flipped))
+        box("gatpoly", 0.34, finger + 0.10, end, finger + 0.50)
+        box("cont", contact - 0.08, finger + 0.22, contact + 0.08, finger + 0.38)
+        box("metal1", contact - 0.105, finger + 0.17, contact + 0.105, finger + 0.43)
+        for k, centre in enumerate(strips):
+            if k % 2:
+                box("metal1", centre - 0.08, finger - 0.1, centre + 0.08, finger + 0.8)
+            else:
+                box("metal1", centre - 0.08, -0.5, centre + 0.08, 0.1)
+        box("metal1", strips[1] - 0.08, finger + 0.75, strips[-2] + 0.08, finger + 1.05)
+        box("metal1", strips[0] - 0.08, -0.75, strips[-1] + 0.08, -0.45)
+        box("nwell", -0.62, -2.62, end + 0.62, finger + 0.62)
+        if flipped:
+            drawing.cell.add(gdstk.Reference(tap, (snap(x + 0.9), snap(y + 2.0)), x_reflection=True))
+        else:
+            drawing.place(tap, x + 0.9, y - 2.0)
+
+    middle = strips[2 * (fingers // 4) + 1]
+    terminals = [(drain, "top", middle, finger + 0.9), (gate, "top", contact, finger + 0.3),
+                 (source, "bottom", strips[0], -0.6), (well, "bottom", end - 0.5, -1.5)]
+    if flipped:
+        flip = {"top": "bottom", "bottom": "top"}
+        terminals = [(net, flip[side], tx, -ty) for net, side, tx, ty in terminals]
+        return {"draw": draw, "box": (-0.62, -finger - 1.05, end + 0.62, 2.62), "terminals": terminals}
+    return {"draw": draw, "box": (-0.62, -2.62, end + 0.62, finger + 1.05), "terminals": terminals}
+
+
+def compensation(kit, side, top, bottom):
+    name = kit.cell("cmim", w=side, l=side)
+    middle = side / 2
+
+    def draw(drawing, x, y):
+        drawing.place(name, x, y)
+        drawing.box("topmetal1", x - 0.04, y - 0.04, x + side + 0.04, y + side + 0.04)
+        drawing.box("topmetal1", x + middle - 1.0, y + side, x + middle + 1.0, y + side + 3.4)
+        drawing.stack_vias("metal1", "topmetal1", x + middle - 1.0, y + side + 1.4, x + middle + 1.0, y + side + 3.4)
+        drawing.box("metal5", x + middle - 1.0, y - 3.4, x + middle + 1.0, y - 0.6)
+        drawing.stack_vias("metal1", "metal5", x + middle - 1.0, y - 3.4, x + middle + 1.0, y - 1.4)
+    return {"draw": draw, "box": (-0.6, -3.4, side + 0.6, side + 3.4),
+            "terminals": [(top, "top", middle, side + 2.4), (bottom, "bottom", middle, -2.4)]}
+
+
+def bias_devices(kit, sizes):
+    devices = [
+        resistor(kit, "rhigh", sizes["drain_source"], "n0", "n1"),
+        resistor(kit, "rhigh", sizes["drain_source"], "n1", "n2"),
+        resistor(kit, "rhigh", sizes["drain_source"], "n2", "n3"),
+        resistor(kit, "rppd", sizes["gate"], "xg", "g1"),
+        resistor(kit, "rppd", sizes["gate"], "xg", "g2"),
+        resistor(kit, "rppd", sizes["gate"], "xg", "g3"),
+        resistor(kit, "rppd", sizes["gate_bus"], "xg", "gbus"),
+        resistor(kit, "rhigh", sizes["bypass_gate"], "pgg", "bypassb"),
+        bypass(kit, *sizes["gate_bypass"], "xg", "pgg", "gbus", "pgw"),
+        resistor(kit, "rhigh", sizes["bypass_well"], "vdd", "pgw"),
+    ]
+    # the n3 side is mirrored, so that n0 is routed above the devices and n3 below them
+    devices += [
+        resistor(kit, "rhigh", sizes["feed"], "n0", "cbus"),
+        resistor(kit, "rhigh", sizes["bypass_gate"], "pcg0", "bypassb"),
+        bypass(kit, *sizes["feed_bypass"], "n0", "pcg0", "cbus", "pcw0"),
+        resistor(kit, "rhigh", sizes["bypass_well"], "vdd", "pcw0"),
+        resistor(kit, "rhigh", sizes["feed"], "cbus", "n3"),
+        resistor(kit, "rhigh", sizes["bypass_gate"], "bypassb", "pcg3"),
+        bypass(kit, *sizes["feed_bypass"], "n3", "pcg3", "cbus", "pcw3", flipped=True),
+        resistor(kit, "rhigh", sizes["bypass_well"], "pcw3", "vdd"),
+    ]
+    nets = ["n0", "n1", "n2"]
+    for side, top, bottom in zip(sizes["compensation"], nets, nets[1:]):
+        devices.append(compensation(kit, side, top, bottom))
+    return devices
+
+
+def draw_bank(drawing, devices, x, top, bottom):
+    """devices in a row from x with their tops at top, and a channel of tracks above and below them."""
+    stubs = {"top": [], "bottom": []}
+    low = bottom
+    for device in devices:
+        x0, y0, x1, y1 = device["box"]
+        origin_x, origin_y = x - x0, top - y1
+        device["draw"](drawing, origin_x, origin_y)
+        low = min(low, origin_y + y0)
+        for net, side, tx, ty in device["terminals"]:
+            stubs[side].append((net, origin_x + tx, origin_y + ty))
+        x = origin_x + x1 + 1.6
+
+    tracks = {}
+    for side, start, step in (("top", top + 0.8, TRACK_PITCH), ("bottom", low - 0.8, -TRACK_PITCH)):
+        nets = sorted({net for net, _, _ in stubs[side]}, key=lambda net: (TRACKS + [net]).index(net))
+        tracks[side] = {net: [start + step * index, None, None] for index, net in enumerate(nets)}
+        for net, sx, sy in stubs[side]:
+            entry = tracks[side][net]
+            entry[1] = sx if entry[1] is None else min(entry[1], sx)
+            entry[2] = sx if entry[2] is None else max(entry[2], sx)
+            line = entry[0]
+            drawing.box("metal1", sx - 0.105, min(sy, line - 0.145), sx + 0.105, max(sy, line + 0.145))
+            drawing.box("via1", sx - 0.095, line - 0.095, sx + 0.095, line + 0.095)
+    return tracks, x
+
+
+# the arm
+
+PORTS = ["gbus", "cbus", "bypassb", "vdd"]
+# The channel nodes are kept apart by bias nets, which are quiet at 2.4 GHz, because wiring across the off
+# stack adds to its off capacitance. n0 and n3 may share a side, since their trunks never overlap in height.
+TRUNKS = ["n3", "n0", "cbus", "n1", "gbus", "n2", "bypassb", "g1", "g2", "g3", "vdd"]
+TRACKS = ["n0", "n3", "cbus", "n1", "gbus", "n2", "bypassb", "vdd", "g1", "g2", "g3"]
+
+
+def draw_arm(name, sizes, kit):
+    cell = gdstk.Cell(name)
+    drawing = Drawing(cell)
+    finger = sizes["finger"]
+
+    # stack, ring and series buses
+    stack = draw_stack(drawing, kit, sizes["periods"], finger, sizes["shared"])
+    right = stack["right"]
+    inner = (-1.6, -4.8, right + 1.6, finger + 4.2)
+    draw_ring(drawing, kit, *inner)
+    ring_right = inner[2] + RING_WIDTH
+    drawing.label("metal1", "vss", inner[0] - 0.9, inner[1] - 0.9, inner[2] + 0.9, inner[1] - 0.1)
+
+    above = inner[3] + RING_WIDTH + 1.0
+    below = inner[1] - RING_WIDTH - 1.0
+    for xm in stack["strips"]["n0"]:
+        drawing.box("metal3", xm - 0.3, stack["pads"]["n0"] - 0.25, xm + 0.3, above + 1.0)
+    for xm in stack["strips"]["n3"]:
+        drawing.box("metal3", xm - 0.3, below - 1.0, xm + 0.3, stack["pads"]["n3"] + 0.25)
+
+    # dc blocks, pulled left where they would pass the ring
+    side = sizes["block"]
+    width = 2 * side + BLOCK_GAP
+    left = min(right / 2 - width / 2, ring_right - width)
+    bus_left, bus_right = min(-0.5, left - 0.6), max(right + 0.5, left + width + 0.6)
+    drawing.stack_vias("metal3", "metal5", bus_left, above, bus_right, above + BUS_HEIGHT)
+    drawing.stack_vias("metal3", "topmetal1", bus_left, below - BUS_HEIGHT, bus_right, below)
+
+    top_block = above + BUS_HEIGHT + 0.1
+    draw_block(drawing, kit, side, left, top_block)
+    drawing.label("topmetal1", "a", left + side / 2 - 2, top_block + side / 2 - 2, left + side / 2 + 2, top_block + side / 2 + 2)
+    bottom_block = below - BUS_HEIGHT - 1.6 - side
+    draw_block(drawing, kit, side, left, bottom_block)
+    drawing.box("topmetal1", left - 0.04, bottom_block + side, left + width + 0.04, below - BUS_HEIGHT + 1.0)
+    drawing.label("metal5", "b", left - 0.6, bottom_block - 0.6, left + 3, bottom_block + 3)
+
+    # bias devices to the right of the trunks
+    trunk_x = {net: ring_right + 1.5 + TRUNK_PITCH * index for index, net in enumerate(TRUNKS)}
+    bank_x = ring_right + 1.5 + TRUNK_PITCH * len(TRUNKS) + 1.5
+    devices = bias_devices(kit, sizes)
+    tallest = max(device["box"][3] - device["box"][1] for device in devices)
+    bank_top = max(finger / 2 + tallest / 2, finger + 3.0)
+    tracks, _ = draw_bank(drawing, devices, bank_x, bank_top, -3.0)
+
+    # trunks, with the stack lines, buses and bank tracks brought to them
+    reach = {net: [] for net in TRUNKS}
+    ends = {net: [] for net in TRUNKS}
+    for net, line in stack["lines"].items():
+        drawing.box("metal2", right + 0.5, line - 0.15, trunk_x[net] + 0.2, line + 0.15)
+        reach[net].append(line)
+    for net, low, high in (("n0", above, above + BUS_HEIGHT), ("n3", below - BUS_HEIGHT, below)):
+        centre = (low + high) / 2
+        drawing.box("metal4", right + 0.5, centre - 1.0, trunk_x[net] + 0.2, centre + 1.0)
+        drawing.cuts("via3", trunk_x[net] - 0.2, centre - 1.0, trunk_x[net] + 0.2, centre + 1.0)
+        ends[net] += [centre - 0.8, centre + 0.8]
+    for channel in tracks.values():
+        for net, (line, first, last) in channel.items():
+            if net in reach:
+                first = trunk_x[net] - 0.2
+                reach[net].append(line)
+            drawing.box("metal2", first - 0.105, line - 0.15, last + 0.105, line + 0.15)
+    for net, lines in reach.items():
+        xt = trunk_x[net]
+        low, high = min(lines + ends[net]), max(lines + ends[net])
+        if net in PORTS:
+            high += 3.0
+            drawing.label("metal3", net, xt - 0.2, high - 1.0, xt + 0.2, high)
+        drawing.box("metal3", xt - 0.2, low - 0.3, xt + 0.2, high + 0.3)
+        for line in lines:
+            drawing.box("via2", xt - 0.095, line - 0.095, xt + 0.095, line + 0.095)
+    return cell
+
+
+def main():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    names = sys.argv[1:] or list(ARMS)
+    kit = Kit()
+    cells = {name: draw_arm(name, ARMS[name], kit) for name in names}
+    kit_cells = {cell.name: cell for cell in kit.build(BUILD / "kit_cells.gds")}
+    for name, cell in cells.items():
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        for reference in cell.references:
+            if reference.cell_name in kit_cells and kit_cells[reference.cell_name] not in library.cells:
+                library.add(kit_cells[reference.cell_name])
+        library.write_gds(str(BUILD / f"{name}.gds"))
+
+    failed = []
+    for name in names:
+        run = subprocess.run(["signoff", "run", f"signoff/{name}.toml", "--only", "drc,lvs,pex"], cwd=ROOT)
+        if run.returncode:
+            failed.append(name)
+    if failed:
+        sys.exit(f"layout checks failed: {', '.join(failed)}")
+
+
+if __name__ == "__main__":
+    main()

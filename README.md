@@ -20,7 +20,7 @@ trswitch is a transmit/receive switch macro for a 2.4 GHz TDD transceiver on IHP
 
 ## Results
 
-All figures come from the schematic (no layout has been drawn yet) with the kit's models, estimated wire loads and the external coil, from `signoff run signoff/trswitch.toml` unless another run is named. Typical is tt, 3.3 V, 27 C. The worst corner is the worst of typical, slow_cold, slow_hot and fast_hot at both speeds.
+All figures come from the schematic with the kit's models, estimated wire loads and the external coil, from `signoff run signoff/trswitch.toml` unless another run is named. The three arms are drawn, DRC clean and LVS matched, and their own rows on the extracted layouts are in Arm layout, Results, but the macro's benches still simulate the arm schematics. The figures below were run before the arms' estimated wire loads were taken out of their schematics, which LVS requires. Typical is tt, 3.3 V, 27 C. The worst corner is the worst of typical, slow_cold, slow_hot and fast_hot at both speeds.
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
@@ -82,15 +82,17 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | `make switching SPEED=fast` | the switching bench at typical |
 | `make test` | the measurement tests |
 | `make signoff` | `signoff run signoff/trswitch.toml` |
-| `make layout`, `make model`, `make datasheet` | not built yet, and fail |
+| `make layout` | draws the three arms into build/gds and runs DRC, LVS and extraction on each |
+| `make model`, `make datasheet` | not built yet, and fail |
 
 ## Layout of the project
 
 | path | contents |
 |---|---|
 | spice/ | one block a file: trsw_arm_tx, trsw_arm_rx, trsw_arm_sh, trsw_lvl, trsw_drv, trsw_boost, trsw_bias, trsw_ctrl and trsw_top |
-| benches/ | the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup), the block benches under blocks/ and the sizing decks under sizing/ |
+| benches/ | the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup), the arm benches (arm_rx, arm_tx, arm_sh), the block benches under blocks/ and the sizing decks under sizing/ |
 | trswitch/ | the runner (`python3 -m trswitch.sim`), the sizing, the raw-file reader, the measurements and the post scripts of the benches |
 | tests/ | pytest tests, their ngspice cases under cases/ and the planted faults under faults/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | sizing, design review and design failures |
+| layout/ | the arm layout script |
+| signoff/ | the sign-off configuration, one configuration per drawn arm, the copy of the locked limits and the pending list |
+| doc/ | sizing, arm layout, design review and design failures |
