@@ -1,6 +1,6 @@
 trsw_arm_tx on-resistance and off capacitance at 2.4 GHz
 * each state twice, driven once from a and once from b, for the transfer admittance y21
-* bypasses held open with bypassb at vdd
+* bypasses held off with gbypassb and cbypassb at vdd
 vvdd vdd 0 {vdd}
 
 * on: gates at vdd, channel at vdd/2
@@ -9,11 +9,11 @@ vcon con 0 {vdd/2}
 vona sona 0 dc 0 ac 1
 rona1 sona ona1 50
 rona2 ona2 0 50
-xona ona1 ona2 gon con vdd vdd 0 trsw_arm_tx
+xona ona1 ona2 gon con vdd vdd vdd 0 trsw_arm_tx
 ronb1 onb1 0 50
 ronb2 sonb onb2 50
 vonb sonb 0 dc 0 ac 1
-xonb onb1 onb2 gon con vdd vdd 0 trsw_arm_tx
+xonb onb1 onb2 gon con vdd vdd vdd 0 trsw_arm_tx
 
 * off: gates at 0, channel at vdd
 vgoff goff 0 0
@@ -21,11 +21,11 @@ vcoff coff 0 {vdd}
 voffa soffa 0 dc 0 ac 1
 roffa1 soffa offa1 50
 roffa2 offa2 0 50
-xoffa offa1 offa2 goff coff vdd vdd 0 trsw_arm_tx
+xoffa offa1 offa2 goff coff vdd vdd vdd 0 trsw_arm_tx
 roffb1 offb1 0 50
 roffb2 soffb offb2 50
 voffb soffb 0 dc 0 ac 1
-xoffb offb1 offb2 goff coff vdd vdd 0 trsw_arm_tx
+xoffb offb1 offb2 goff coff vdd vdd vdd 0 trsw_arm_tx
 
 .control
 ac lin 1 2.4e9 2.4e9

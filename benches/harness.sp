@@ -2,7 +2,7 @@
 + noisy_ports=1
 
 * external coil, q = 10 at 2.4 GHz
-.param lcoil=2.55n
+.param lcoil=2.2n
 .param rcoil={2*3.14159265*2.4g*lcoil/10}
 lcoil ant coil {lcoil}
 rcoil coil 0 {rcoil}

@@ -12,48 +12,51 @@ import gdstk
 ARMS = {
     "trsw_arm_rx": {
         "finger": 10.0,
-        "periods": 50,
+        "periods": 45,
         "shared": True,
-        "block": 57.7,
-        "compensation": [32.9, 19.2],
+        "block": 63.2,
+        "compensation": [31.2, 18.2],
         "drain_source": 18.4,
-        "gate": 3.85,
-        "gate_bus": 19.2,
-        "feed": 3.7,
+        "gate": 1.7,
+        "gate_bus": 20.8,
+        "feed": 10.6,
         "bypass_gate": 7.4,
         "bypass_well": 36.8,
         "gate_bypass": (20.0, 4),
         "feed_bypass": (160.0, 32),
+        "inner_bypass": (20.0, 4),
     },
     "trsw_arm_tx": {
         "finger": 10.0,
-        "periods": 35,
+        "periods": 42,
         "shared": True,
-        "block": 63.215,
-        "compensation": [],
+        "block": 63.2,
+        "compensation": [30.1, 17.6],
         "drain_source": 18.4,
-        "gate": 3.85,
-        "gate_bus": 19.2,
-        "feed": 3.3,
+        "gate": 1.7,
+        "gate_bus": 20.8,
+        "feed": 10.6,
         "bypass_gate": 7.4,
         "bypass_well": 36.8,
         "gate_bypass": (20.0, 4),
         "feed_bypass": (160.0, 32),
+        "inner_bypass": (20.0, 4),
     },
     "trsw_arm_sh": {
         "finger": 10.0,
-        "periods": 6,
+        "periods": 2,
         "shared": True,
         "block": 57.7,
         "compensation": [],
         "drain_source": 18.4,
-        "gate": 3.85,
-        "gate_bus": 19.2,
-        "feed": 2.2,
+        "gate": 1.7,
+        "gate_bus": 20.8,
+        "feed": 18.4,
         "bypass_gate": 7.4,
         "bypass_well": 36.8,
         "gate_bypass": (20.0, 4),
-        "feed_bypass": (40.0, 8),
+        "feed_bypass": (20.0, 4),
+        "inner_bypass": (20.0, 4),
     },
 }
 
@@ -368,18 +371,25 @@ def bias_devices(kit, sizes):
         resistor(kit, "rppd", sizes["gate"], "xg", "g2"),
         resistor(kit, "rppd", sizes["gate"], "xg", "g3"),
         resistor(kit, "rppd", sizes["gate_bus"], "xg", "gbus"),
-        resistor(kit, "rhigh", sizes["bypass_gate"], "pgg", "bypassb"),
+        resistor(kit, "rhigh", sizes["bypass_gate"], "pgg", "gbypassb"),
         bypass(kit, *sizes["gate_bypass"], "xg", "pgg", "gbus", "pgw"),
         resistor(kit, "rhigh", sizes["bypass_well"], "vdd", "pgw"),
     ]
+    for node in ("n1", "n2"):
+        index = node[1]
+        devices += [
+            resistor(kit, "rhigh", sizes["bypass_gate"], f"pcg{index}", "cbypassb"),
+            bypass(kit, *sizes["inner_bypass"], node, f"pcg{index}", "cbus", f"pcw{index}"),
+            resistor(kit, "rhigh", sizes["bypass_well"], "vdd", f"pcw{index}"),
+        ]
     # the n3 side is mirrored, so that n0 is routed above the devices and n3 below them
     devices += [
-        resistor(kit, "rhigh", sizes["feed"], "n0", "cbus"),
-        resistor(kit, "rhigh", sizes["bypass_gate"], "pcg0", "bypassb"),
+        resistor(kit, "rppd", sizes["feed"], "n0", "cbus"),
+        resistor(kit, "rhigh", sizes["bypass_gate"], "pcg0", "cbypassb"),
         bypass(kit, *sizes["feed_bypass"], "n0", "pcg0", "cbus", "pcw0"),
         resistor(kit, "rhigh", sizes["bypass_well"], "vdd", "pcw0"),
-        resistor(kit, "rhigh", sizes["feed"], "cbus", "n3"),
-        resistor(kit, "rhigh", sizes["bypass_gate"], "bypassb", "pcg3"),
+        resistor(kit, "rppd", sizes["feed"], "cbus", "n3"),
+        resistor(kit, "rhigh", sizes["bypass_gate"], "cbypassb", "pcg3"),
         bypass(kit, *sizes["feed_bypass"], "n3", "pcg3", "cbus", "pcw3", flipped=True),
         resistor(kit, "rhigh", sizes["bypass_well"], "pcw3", "vdd"),
     ]
@@ -418,11 +428,11 @@ def draw_bank(drawing, devices, x, top, bottom):
 
 # the arm
 
-PORTS = ["gbus", "cbus", "bypassb", "vdd"]
+PORTS = ["gbus", "cbus", "gbypassb", "cbypassb", "vdd"]
 # The channel nodes are kept apart by bias nets, which are quiet at 2.4 GHz, because wiring across the off
 # stack adds to its off capacitance. n0 and n3 may share a side, since their trunks never overlap in height.
-TRUNKS = ["n3", "n0", "cbus", "n1", "gbus", "n2", "bypassb", "g1", "g2", "g3", "vdd"]
-TRACKS = ["n0", "n3", "cbus", "n1", "gbus", "n2", "bypassb", "vdd", "g1", "g2", "g3"]
+TRUNKS = ["n3", "n0", "cbus", "n1", "gbus", "n2", "gbypassb", "cbypassb", "g1", "g2", "g3", "vdd"]
+TRACKS = ["n0", "n3", "cbus", "n1", "gbus", "n2", "gbypassb", "cbypassb", "vdd", "g1", "g2", "g3"]
 
 
 def draw_arm(name, sizes, kit):
@@ -500,7 +510,9 @@ def draw_arm(name, sizes, kit):
 
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
-    names = sys.argv[1:] or list(ARMS)
+    arguments = sys.argv[1:]
+    draw_only = "--draw-only" in arguments
+    names = [name for name in arguments if name != "--draw-only"] or list(ARMS)
     kit = Kit()
     cells = {name: draw_arm(name, ARMS[name], kit) for name in names}
     kit_cells = {cell.name: cell for cell in kit.build(BUILD / "kit_cells.gds")}
@@ -511,6 +523,8 @@ def main():
             if reference.cell_name in kit_cells and kit_cells[reference.cell_name] not in library.cells:
                 library.add(kit_cells[reference.cell_name])
         library.write_gds(str(BUILD / f"{name}.gds"))
+    if draw_only:
+        return
 
     failed = []
     for name in names:
@@ -519,6 +533,13 @@ def main():
             failed.append(name)
     if failed:
         sys.exit(f"layout checks failed: {', '.join(failed)}")
+
+    # the macro's benches simulate this netlist, with Magic's parallel fingers joined
+    for name in names:
+        for command in (["signoff", "extract", f"signoff/{name}.toml", name],
+                        [sys.executable, "-m", "trswitch.fingers", f"build/extracted/{name}.spice", f"build/merged/{name}.spice"]):
+            if subprocess.run(command, cwd=ROOT).returncode:
+                sys.exit(f"extraction of {name} failed: {' '.join(command)}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ xca2 a n0 cap_cmim w=63.2u l=63.2u
 xcb1 n3 b cap_cmim w=63.2u l=63.2u
 xcb2 n3 b cap_cmim w=63.2u l=63.2u
 
-* stack from the antenna side, 0.9 mm each: least loss on both paths at slow_hot with the 2.55 nH coil
+* stack from the antenna side, 0.9 mm each: least loss on both paths at slow_hot (sizing search, schematic)
 xm1 n0 g1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=45
 xm2 n1 g2 n2 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=45
 xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=45
@@ -30,10 +30,10 @@ xrg2 g2 xg vss rppd w=0.5u l=1.7u
 xrg3 g3 xg vss rppd w=0.5u l=1.7u
 xrgb xg gbus vss rppd w=0.5u l=20.8u
 
-* channel feed at both ends, 5 kohm: about 90 ns at slow_cold
+* channel feed at both ends, 5.5 kohm: about 100 ns at slow_cold
 * Each end needs its own feed, because the arm is barely on until its channel nears vhalf.
-xrc0 n0 cbus vss rppd w=0.5u l=9.6u
-xrc3 n3 cbus vss rppd w=0.5u l=9.6u
+xrc0 n0 cbus vss rppd w=0.5u l=10.6u
+xrc3 n3 cbus vss rppd w=0.5u l=10.6u
 
 * gate bypass, pmos: gate and well ride the rf behind rhigh
 * It lifts the gates of an arm turning on to vdd, and takes those of an arm turning off below the channel
@@ -48,8 +48,8 @@ xrpgw pgw vdd vss rhigh w=0.5u l=36.8u
 * The inner ones hold n1 and n2 to the bus while the gates rise, so the gate edge cannot pump them.
 * Each has its own gate and well resistors, so the bypasses add no path across the off stack.
 xpc0 n0 pcg0 cbus pcw0 sg13_hv_pmos w=20u l=0.45u ng=4 m=8
-xpc1 n1 pcg1 cbus pcw1 sg13_hv_pmos w=20u l=0.45u ng=4 m=2
-xpc2 n2 pcg2 cbus pcw2 sg13_hv_pmos w=20u l=0.45u ng=4 m=2
+xpc1 n1 pcg1 cbus pcw1 sg13_hv_pmos w=20u l=0.45u ng=4 m=1
+xpc2 n2 pcg2 cbus pcw2 sg13_hv_pmos w=20u l=0.45u ng=4 m=1
 xpc3 n3 pcg3 cbus pcw3 sg13_hv_pmos w=20u l=0.45u ng=4 m=8
 xrpcg0 pcg0 cbypassb vss rhigh w=0.5u l=7.4u
 xrpcg1 pcg1 cbypassb vss rhigh w=0.5u l=7.4u
@@ -60,9 +60,4 @@ xrpcw1 pcw1 vdd vss rhigh w=0.5u l=36.8u
 xrpcw2 pcw2 vdd vss rhigh w=0.5u l=36.8u
 xrpcw3 pcw3 vdd vss rhigh w=0.5u l=36.8u
 
-* wire load est
-cw0 n0 vss 20f
-cw3 n3 vss 20f
-cwg gbus vss 30f
-cwc cbus vss 30f
 .ends

@@ -55,9 +55,4 @@ xrpcw1 pcw1 vdd vss rhigh w=0.5u l=36.8u
 xrpcw2 pcw2 vdd vss rhigh w=0.5u l=36.8u
 xrpcw3 pcw3 vdd vss rhigh w=0.5u l=36.8u
 
-* wire load est
-cw0 n0 vss 20f
-cw3 n3 vss 20f
-cwg gbus vss 30f
-cwc cbus vss 30f
 .ends

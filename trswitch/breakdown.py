@@ -485,7 +485,7 @@ def report(merged_by_corner, variants):
 
 # worst-corner sizing
 
-PRESENT = {"tx": 840, "rx": 900, "sh": 40, "tx_port": 12.0, "tx_ant": 12.0, "rx_ant": 12.0, "rx_port": 12.0, "coil": 2.55}
+PRESENT = {"tx": 840, "rx": 900, "sh": 40, "tx_port": 12.0, "tx_ant": 12.0, "rx_ant": 12.0, "rx_port": 12.0, "coil": 2.2}
 SIZING_CORNERS = ("typical", "slow_cold", "slow_hot", "fast_hot")
 FUNCTION_RUNS = (("typical", 0), ("typical", 1), ("slow_hot", 0))
 SEARCH_FIGURES = ("tx_il_db", "rx_il_db", "rx_nf_db", "ant_rl_tx_db", "ant_rl_rx_db", "tx_iso_db")

@@ -93,7 +93,7 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | `make test` | the measurement tests |
 | `make signoff` | `signoff run signoff/trswitch.toml` |
 | `make breakdown` | the loss at slow_hot and typical with one contributor made ideal at a time, written into doc/sizing.md |
-| `make layout` | draws the three arms into build/gds and runs DRC, LVS and extraction on each |
+| `make layout` | draws the three arms into build/gds, runs DRC, LVS and extraction on each, and writes the extracted netlists with their parallel fingers joined into build/merged, which the macro's benches simulate |
 | `make model`, `make datasheet` | not built yet, and fail |
 
 ## Layout of the project
