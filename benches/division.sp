@@ -27,7 +27,8 @@ xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 .csparam t_end={t_end}
 .csparam t_tx_off={t_tx_off}
 .control
-option trtol=1
+* the 10 ps step cap holds the accuracy, so reltol is looser than the global 1e-4
+option trtol=1 reltol=1e-3
 tran 10p $&t_end 0 10p
 write division.raw v(ant) v(xdut.xarx.n0) v(xdut.xarx.n1) v(xdut.xarx.n2) v(xdut.xarx.n3)
 

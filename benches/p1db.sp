@@ -50,7 +50,9 @@ xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 + v(xdut.xarx.pcw0) v(xdut.xarx.pcw1) v(xdut.xarx.pcw2) v(xdut.xarx.pcw3)
 .csparam t_end={t_end}
 .control
-tran 20p $&t_end 0 1n
+* the 10 ps step cap holds the accuracy, so reltol is looser than the global 1e-4
+option reltol=1e-3
+tran 10p $&t_end 0 10p
 write p1db.raw
 .endc
 .end

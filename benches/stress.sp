@@ -33,7 +33,8 @@ foreach arm $arms
   end
 end
 save $vectors
-option trtol=1
+* the 10 ps step cap holds the accuracy, so reltol is looser than the global 1e-4
+option trtol=1 reltol=1e-3
 tran 10p $&t_end 0 10p
 write stress.raw $vectors
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second set of cases was raised later on the plan and the specification. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from the schematic at typical unless a corner is named.
+The plan was reviewed before design work, and a second set of cases was raised later on the plan and the specification. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from the schematic at typical unless a corner is named or they are marked as from the extracted arms, which every bench of ``signoff run signoff/trswitch.toml`` simulates since the arms were drawn.
 
 Plan findings
 -------------
@@ -49,7 +49,7 @@ Plan findings
      - A noise budget kept in loss units at 290 K understates the noise figure at 85 C.
      - medium
      - The noise bench computes the figure with every resistor at the corner temperature and the source referred to 290 K.
-     - ``noise`` and ``sparams`` at every corner. The noise figure is 3.72 dB at slow_hot and 2.11 dB at slow_cold. The suggested comparison with the RX insertion loss does not test the finding, because that loss includes the port mismatch and reads above the noise figure at both corners (4.03 and 3.22 dB).
+     - ``noise`` and ``sparams`` at every corner. On the first sizing the noise figure was 3.72 dB at slow_hot and 2.11 dB at slow_cold (3.83 and 2.21 dB on the extracted arms). The suggested comparison with the RX insertion loss does not test the finding, because that loss includes the port mismatch and reads above the noise figure at both corners (4.03 and 3.22 dB).
    * - 8
      - A 5 pF shunt block alone exceeds the shunt arm's 12-ohm allocation, so isolation falls short.
      - high
@@ -64,7 +64,7 @@ Plan findings
      - At 3.0 V and 15 dBm the on arm's nodes swing about 0.3 V below ground, which the specification does not allow.
      - medium
      - None without easing a requirement or changing the specified bias. The datasheet will state the reverse-bias limit.
-     - ``p1db`` prints min_node_v, the lowest arm node up to 15 dBm: +0.05 V at typical, -0.06 V at slow_cold and -0.14 V at slow_hot. The finding holds.
+     - ``p1db`` prints min_node_v, the lowest arm node up to 15 dBm: +0.14 V at typical, +0.02 V at slow_cold and -0.05 V at slow_hot on the extracted arms (-0.14 V at slow_hot on the first sizing). The finding holds.
    * - 11
      - Benches that wait for a divider-fed VHALF would need millions of time points per power step.
      - medium
@@ -87,17 +87,17 @@ Cases from the second review
      - An open boost transmission gate clamps the on arm's gate swing above VDD + 0.7 V and takes the off arm's diffusion below ground at 15 dBm.
      - high
      - The bypasses are pMOS only, with their gates and n-wells fed through rhigh so that they follow the RF.
-     - ``p1db`` includes the bypass gate and well nodes of both the on TX arm and the off RX arm in min_node_v. P1dB is 17.1 dBm or more at every corner, so the bypasses do not compress the arm early.
+     - ``p1db`` includes the bypass gate and well nodes of both the on TX arm and the off RX arm in min_node_v. P1dB is 16.5 dBm or more at every corner on the extracted arms, so the bypasses do not compress the arm early.
    * - 2
      - A 7 ns boost time constant into 42 pF of TX arm needs 167 ohm to VHALF, which loads a 50-ohm path by 1.2 dB, so the envelope cannot settle inside the window.
      - high
      - TX blocks are 12 pF. The first build showed the case in a new form: every arm's bypasses opened together, and those of the arms turning off tied the path to VDD, so the envelope sat 2 to 3 dB low until the window closed. Each driver opens the channel bypasses of its own arm only while that arm is on. The inner nodes have bypasses too, the driver's VHALF transmission gate is 2.5 times wider, and the window is 13 to 21 ns (boost bench at four corners), because the envelope settles only once it closes.
-     - ``switching`` at speed 1: 26.0 ns at slow_hot, the worst corner, against 30 ns.
+     - ``switching`` at speed 1: 25.4 ns at slow_hot, the worst corner, against 30 ns (extracted arms; 26.0 ns on the schematic).
    * - 3
      - No planned run holds the RF rows to the extracted arms, so a schematic noise figure of 1.75 dB could pass while the drawn switch has 1.90 dB.
      - high
-     - A configuration of kind analog that runs ``sparams``, ``noise``, ``p1db`` and ``switching`` on trsw_top with the extracted arms, against the same limits. It comes with the arm layout.
-     - Not built yet, and listed in signoff/pending.
+     - The three arms are drawn, and signoff/trswitch.toml names their extracted netlists, so every bench of the macro's configuration, against the same limits, runs on the extracted arms and the other blocks' schematics.
+     - ``signoff run signoff/trswitch.toml``: noise figure 3.83 dB and TX loss 4.04 dB at slow_hot on the extracted arms (3.96 and 4.09 dB on the schematic). The wiring across the off stacks lowers the worst TX isolation from 38.6 to 31.5 dB, still met.
    * - 4
      - A follower with 1.5 uA quiescent sinks only about 7 uA at 50 mV of error, so VHALF stays over 100 mV high after a mode change.
      - high
@@ -119,22 +119,22 @@ Findings on the built circuit
    * - 12
      - The off TX arm had no compensation. With 15 dBm at TX in RX mode, its TX-side device held 93% of the stack's voltage and its gate-to-n0 voltage reached 5.2 V at typical and 3.0 V.
      - high
-     - The TX arm carries cap_cmim across its TX-side and middle devices, scaled from the RX arm's by width. The gate of an off device is accumulated to the grounded substrate and follows only about a third of the TX port's swing, so its gate-to-n0 voltage stays above VDD plus its own share (4.59 V at slow_hot against 3.0 V plus 1.28 V). Listed in signoff/pending with the attempts made.
-     - ``division`` in RX and isolation modes, 20 mismatch samples: worst TX-arm share 0.360 against 0.45 (row tx_arm_share). ``stress`` rows stress_vds (met, 1.97 V worst) and stress_gate (1.07 against 1.0, unmet).
+     - The TX arm carries cap_cmim across its TX-side and middle devices, scaled from the RX arm's by width. The gate of an off device is accumulated to the grounded substrate and follows only about a third of the TX port's swing, so its gate-to-n0 voltage stays above VDD plus its own share (4.80 V at slow_hot against 3.0 V plus 1.23 V, extracted arms). Listed in signoff/pending with the attempts made.
+     - ``division`` in RX and isolation modes, 20 mismatch samples: worst TX-arm share 0.381 against 0.45 (row tx_arm_share). ``stress`` rows stress_vds (met, 2.13 V worst) and stress_gate (1.13 against 1.0, unmet), extracted arms.
    * - 13
      - The gate edge pumped the inner stack nodes of the arm turning on above VDD (5.3 V at fast_hot), which delayed conduction by 12 to 18 ns and took M1's VDS to 4.22 V with 15 dBm at TX.
      - high
      - Every channel node (n0 to n3) has a pMOS bypass to the channel bus, opened on the arm turning on for the whole window, so n1 and n2 follow the bus while the gates rise.
-     - ``stress`` at every corner and both speeds: largest VDS 1.97 V against 3.0 V (row stress_vds). ``switching`` at both speeds.
+     - ``stress`` at every corner and both speeds: largest VDS 2.13 V against 3.0 V (row stress_vds, extracted arms). ``switching`` at both speeds.
    * - 14
      - At fast speed RX to TX made before it broke: both series arms conducted for about 20 ns and the RX port peaked at -3 dBm with 15 dBm at TX.
      - medium
      - The gate bypass of every arm opens for the whole window, from the boost shifter's complement output. It takes the old arm's gates below its channel about 7 ns after the edge, while the new arm needs longer to charge its channel.
-     - ``stress``: the available power less the largest one-cycle RX power across the change is at least 35.2 dB at every corner and both speeds (row change_isolation, at least 25 dB).
+     - ``stress``: the available power less the largest one-cycle RX power across the change is at least 30.7 dB at every corner and both speeds (row change_isolation, at least 25 dB, extracted arms; 35.2 dB on the schematic).
    * - 15
      - Loss contributors: the Q = 10 coil, port mismatch, bypasses and compensation, and a wider TX arm raising TX loss at slow_hot because nothing resonates the TX port.
      - note
-     - The arms were resized for slow_hot by a counted search (TX 840 um, RX 900 um, shunt 40 um, 12 pF series blocks, 2.55 nH coil). The rows stay unmet with three attempts, two of them recorded so far.
+     - The arms were resized for slow_hot by a counted search (TX 840 um, RX 900 um, shunt 40 um, 12 pF series blocks, a 2.55 nH coil on the schematic and 2.2 nH on the extracted arms). The rows stay unmet with three attempts, all recorded in the arm sizing notes; the third, the drawn stack after extraction, reads 3.83 dB of noise figure and 4.04 dB of TX loss at slow_hot.
      - ``make breakdown`` (loss by contributor at slow_hot and typical, in the arm sizing notes), ``sparams`` and ``noise`` in ``signoff run``.
    * - 16
      - An independent Bosma computation from the three-port S-matrix agreed with the noise bench (2.34 and 3.69 dB against 2.35 and 3.72 dB).
@@ -160,7 +160,7 @@ The change to the switching sequence (gate bypass on both arms, channel bypasses
      - The function row at typical read 3.04 to 3.05 dB against 3.0 dB, because the faster feeds and gate bus load both paths.
      - high
      - 1 kohm gate resistors with a 10.7 kohm bus resistor, 5 kohm feeds, and the arms resized for slow_hot with a 2.55 nH coil.
-     - ``function_typical`` in ``signoff run``: 2.98 dB.
+     - ``function_typical`` in ``signoff run``: 2.99 dB on the extracted arms (2.98 dB on the schematic).
    * - S2
      - The start-up bench stopped with a timestep too small at slow_cold (18.1 us, antenna node), while the circuit settles in 55.3 us with a 20 ns step.
      - medium
@@ -169,13 +169,13 @@ The change to the switching sequence (gate bypass on both arms, channel bypasses
    * - S3
      - RX mode with 15 dBm at TX, slow_cold: the drain-to-well junctions of the off TX arm's channel bypasses are forward-biased on every cycle (0.84 V at n0, 0.63 V at n1), and the channel settles at 2.57 V instead of 3.0 V. The parasitic vertical PNP is not in the model.
      - medium
-     - None yet. No pMOS between a node that swings about 3 V around VDD and the quiet channel bus can keep both junctions reverse-biased from one well. An nMOS bypass on the substrate is junction-safe but was too weak with the raised bus (see doc/failures.md, nMOS channel bypasses). Listed in signoff/pending. The division still holds (0.36 against 0.45).
+     - None yet. No pMOS between a node that swings about 3 V around VDD and the quiet channel bus can keep both junctions reverse-biased from one well. An nMOS bypass on the substrate is junction-safe but was too weak with the raised bus (Design failures, nMOS channel bypasses). Listed in signoff/pending. The division still holds (0.381 against 0.45, extracted arms).
      - steady RX-mode run at slow_cold with 15 dBm at TX, on a copy; ``division`` in RX and isolation modes.
    * - S4
      - Mode changes with 15 dBm at TX take the TX arm's n0 below ground (-0.65 V at slow_cold, fast speed, TX to RX; -0.51 V at normal speed, RX to TX), less than before the change (-0.89 V).
      - low
      - None. It is the specification's bias conflict (plan finding 10) during the change, and the transmit power should follow the switching time.
-     - ``stress`` prints min_node_v at every corner (-0.58 V worst).
+     - ``stress`` prints min_node_v at every corner (-0.42 V worst on the extracted arms, -0.58 V on the schematic).
    * - S5
      - The TX arm's compensation lowers RX-mode isolation from ANT to TX from 64.9 to 40.4 dB at typical, so with 15 dBm at TX in RX mode the RX port sees -28.7 dBm instead of -47.8 dBm at slow_cold.
      - note

@@ -27,6 +27,7 @@ ARMS = {"tx": "trsw_arm_tx", "rx": "trsw_arm_rx", "sh": "trsw_arm_sh"}
 INSTANCES = {"tx": "xatx", "rx": "xarx", "sh": "xash"}
 PORTS = ("ant", "tx", "rx")
 NODES = ("n0", "n1", "n2", "n3", "g1", "g2", "g3")
+STACK = {frozenset(("n0", "n1")), frozenset(("n1", "n2")), frozenset(("n2", "n3"))}
 
 # ideal stand-ins
 SHORT_OHM = "1m"
@@ -62,8 +63,14 @@ def substitute(text, pattern, replacement, where, count=None):
 class Netlist:
     """The arms, the top cell and the bench harness as text, edited on a copy."""
 
-    def __init__(self):
-        self.arms = {arm: (ROOT / "spice" / f"{cell}.sp").read_text() for arm, cell in ARMS.items()}
+    def __init__(self, extracted=False):
+        # extracted: the arms as drawn, from make layout; otherwise their schematics
+        paths = {arm: ROOT / "build" / "merged" / f"{cell}.spice" if extracted else ROOT / "spice" / f"{cell}.sp"
+                 for arm, cell in ARMS.items()}
+        for path in paths.values():
+            if not path.exists():
+                raise BreakdownError(f"{path} is missing; make layout writes it")
+        self.arms = {arm: path.read_text() for arm, path in paths.items()}
         self.top = (ROOT / "spice" / "trsw_top.sp").read_text()
         self.harness = (ROOT / "benches" / "harness.sp").read_text()
 
@@ -91,8 +98,9 @@ class Netlist:
         (folder / "benches" / "harness.sp").write_text(self.harness)
 
 
+# instance names differ between schematic and extracted arms, so devices are found by model and nets
 def device_pattern():
-    return r"^(xm\d)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_hv_nmos\b(.*)$"
+    return r"^([xX]\w*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_hv_nmos\b(.*)$"
 
 
 # ideal contributors
@@ -103,20 +111,27 @@ def lossless_coil(netlist):
 
 def short_channel(arm):
     def edit(netlist):
-        netlist.arm(arm, device_pattern(), lambda found: f"{found[0]}\nr{found[1]}_short {found[2]} {found[4]} "
-                    f"{SHORT_OHM} noisy=0", 3)
+        pairs = set()
+
+        def bridge(found):
+            pairs.add(frozenset((found[2], found[4])))
+            return f"{found[0]}\nr{found[1]}_short {found[2]} {found[4]} {SHORT_OHM} noisy=0"
+        netlist.arm(arm, device_pattern(), bridge)
+        if pairs != STACK:
+            raise BreakdownError(f"{ARMS[arm]}: devices bridge {sorted(map(sorted, pairs))}, not the three stack positions")
     return edit
-
-
-def no_wire_loads(netlist):
-    for arm in ARMS:
-        netlist.arm(arm, r"^cw[03]\s.*\n", "", 2)
 
 
 def no_junctions(netlist):
     for arm in ARMS:
-        netlist.arm(arm, device_pattern(), lambda found: f"{found[0]} {JUNCTION}", 3)
-    no_wire_loads(netlist)
+        netlist.arm(arm, device_pattern(),
+                    lambda found: re.sub(r"\s(as|ad|ps|pd)=\S+", "", found[0]) + f" {JUNCTION}")
+
+
+def no_wiring(netlist):
+    # the extraction names its wiring capacitors cw
+    for arm in ARMS:
+        netlist.arm(arm, r"^Cw\d+\s.*\n", "")
 
 
 def disconnect(arm):
@@ -134,18 +149,18 @@ def disconnect(arm):
 
 def ideal_blocks(netlist):
     for arm in ARMS:
-        netlist.arm(arm, r"^x(c[ab]\d)\s+(\S+)\s+(\S+)\s+cap_cmim\b.*$", rf"c\1 \2 \3 {BLOCK}", 4)
+        netlist.arm(arm, r"^([xX]\w*)\s+(a\s+n0|n0\s+a|n3\s+b|b\s+n3)\s+cap_cmim\b.*$", rf"c\1 \2 {BLOCK}", 4)
 
 
 def ideal_bias(netlist):
     for arm in ARMS:
-        netlist.arm(arm, r"^x(r[cgd]\w*)\s+(\S+)\s+(\S+)\s+\S+\s+(rhigh|rppd)\b.*$", rf"\1 \2 \3 {OPEN_OHM} noisy=0", 9)
-        netlist.arm(arm, r"^x(p|rp)\w*\s.*\n", "", 15)
+        netlist.arm(arm, r"^[xX](\w*)\s+(\S+)\s+(\S+)\s+\S+\s+(rhigh|rppd)\b.*$", rf"r\1 \2 \3 {OPEN_OHM} noisy=0")
+        netlist.arm(arm, r"^[xX]\w*\s.*\bsg13_hv_pmos\b.*\n", "")
 
 
 def on_arm_and_coil(mode):
     off = ("rx",) if mode == "tx" else ("tx", "sh")
-    return [ideal_blocks, ideal_bias, no_wire_loads, *[disconnect(arm) for arm in off]]
+    return [ideal_blocks, ideal_bias, no_wiring, *[disconnect(arm) for arm in off]]
 
 
 # copies: one edit list for both modes, or one for each
@@ -157,6 +172,7 @@ VARIANTS = [
     ("off", "off arms open", {"tx": [disconnect("rx")], "rx": [disconnect("tx"), disconnect("sh")]}),
     ("blocks", "ideal blocks", [ideal_blocks]),
     ("bias", "ideal bias", [ideal_bias]),
+    ("wiring", "no wiring capacitance", [no_wiring]),
     ("bound", "on arm and coil alone", {"tx": on_arm_and_coil("tx"), "rx": on_arm_and_coil("rx")}),
 ]
 
@@ -435,20 +451,23 @@ def section(merged_by_corner, variants):
              "made ideal. `make breakdown` writes this section. It runs the `sparams` and `noise` benches on the macro and "
              "on every copy at slow_hot and at typical, together with an AC run that drives each port in turn and gives "
              "the three-port S-matrix of each mode. The RX return loss comes from that run, and the figures that both "
-             "runs make agree within 0.01 dB. All figures come from the schematic at normal speed.", "",
+             "runs make agree within 0.01 dB. All figures come from the extracted arms (make layout), the other blocks' "
+             "schematics and the 2.2 nH coil, at normal speed.", "",
              "| copy | what is ideal |", "|---|---|",
              "| macro | nothing |",
              "| lossless coil | the coil's series resistance is 1 uohm |",
              "| on arm's channel shorted | each device of the on arm is bridged drain to source by 1 mohm and keeps its "
              "capacitances (the TX arm for the TX figures, the RX arm for the RX figures) |",
-             "| no junctions | every arm device has as, ad, ps and pd near zero, and the wire loads at the arm ends are removed. "
+             "| no junctions | every arm device has as, ad, ps and pd near zero. "
              "The gate-edge junction and the channel's own depletion capacitance remain. |",
              "| off arms open | the arms that are off are disconnected from ANT or RX (the RX arm for the TX figures, the TX "
              "and shunt arms for the RX figures) |",
              "| ideal blocks | every DC block is an ideal 1 uF capacitor |",
              "| ideal bias | channel feeds, gate resistors and drain-source resistors are noiseless 100 Mohm resistors, and "
-             "the pMOS bypasses are removed with their resistors |",
-             "| on arm and coil alone | all of the above except the on arm's devices and the coil |", "",
+             "the pMOS bypasses are removed |",
+             "| no wiring capacitance | Magic's wiring capacitors in the three arms are removed |",
+             "| on arm and coil alone | ideal blocks and bias, no wiring capacitance and the off arms open: all that is "
+             "left is the on arm's devices and the coil |", "",
              f"Every copy holds the operating point of the macro within {drift * 1000:.1f} mV on every arm node and on "
              "VHALF in both modes. The change against the macro is given in parentheses.", ""]
     for name, merged in merged_by_corner.items():
@@ -619,7 +638,7 @@ def main(argv=None):
     names = args.corner or list(CORNERS)
     folder = ROOT / "build" / "breakdown"
     try:
-        built = copies(Netlist(), VARIANTS)
+        built = copies(Netlist(extracted=True), VARIANTS)
         results = measure_copies(built, names, folder)
         merged_by_corner = {name: rows(results, name, VARIANTS) for name in names}
     except (sim.SimError, BreakdownError, raw.RawError, MeasureError) as error:

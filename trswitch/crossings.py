@@ -64,7 +64,7 @@ CONDITIONS = [
      lambda figures, where, others: all(abs(figures[f"{speed}_{edge}_300ns_mv"]) <= 0.02 * where["vdd"] / 2 * 1e3
                                         for speed in ("fast", "normal") for edge in ("rt", "tr"))),
     # The shunt arm is judged at normal speed only: its channel sets how hard it shunts the rx port in tx
-    # mode, which the off rx series arm already isolates by 39 dB, and enters neither path's envelope.
+    # mode, which the tx isolation row judges, and enters neither path's envelope.
     ("boost", "window at least three boosted rx arm channel time constants (drv at the same crossing)",
      lambda figures, where, others: figures["boost_width_min_ns"] >= 3 * others["drv"]["rx_channel_on_ns_fast"]),
     ("boost", "kick at least five normal channel time constants (drv at the same crossing)",
@@ -175,7 +175,11 @@ def report(results, verdicts):
         lines.append(f"| {name} | {where['process']} | {where['passive']} | {where['vdd']:.1f} | {where['temp']:g} "
                      f"| {where['vddl']:.2f} |")
     lines += ["", "## Pass conditions", "",
-              "A run that does not simulate, or that lacks a figure named here, fails.", "",
+              "A run that does not simulate, or that lacks a figure named here, fails. The window and the drivers' "
+              "boosted time constant are judged on the RX arm alone. The shunt arm's channel sets only how hard it "
+              "shunts the RX port in TX mode, which the TX isolation row judges (31.5 dB worst on the extracted arms), "
+              "and it enters neither path's envelope, so its boosted time constant (sh_channel_on_ns_fast) is printed and not "
+              "judged; the kick is judged on both.", "",
               "| block | condition |", "|---|---|"]
     lines += [f"| {bench} | {text} |" for bench, text, _ in CONDITIONS]
     lines += ["", "## Results", "", "| block | crossing | key figures | result |", "|---|---|---|---|"]

@@ -8,7 +8,7 @@ The SPEED pin selects one of two switching speeds. At both speeds the arms keep 
             blk      TX series arm (3 x 840 um)      blk
    TX o-----||----[M1]----[M2]----[M3]----||-----+
                                                  |
-                                                 +----o ANT ---- coil 2.55 nH, Q = 10 ---- VSS
+                                                 +----o ANT ---- coil 2.2 nH, Q = 10 ---- VSS
             blk      RX series arm (3 x 900 um)   |  blk
    RX o--+--||----[M3]----[M2]----[M1]----||-----+
          |  blk      RX shunt arm (3 x 40 um)       blk
@@ -23,32 +23,34 @@ The SPEED pin selects one of two switching speeds. At both speeds the arms keep 
 
 ## Results
 
-All figures come from the schematic with the kit's models, estimated wire loads and the external coil, from `signoff run signoff/trswitch.toml` unless another run is named. The three arms are drawn, DRC clean and LVS matched, and their own rows on the extracted layouts are in Arm layout, Results, but the macro's benches still simulate the arm schematics. The figures below were run before the arms' estimated wire loads were taken out of their schematics, which LVS requires. Typical is tt, 3.3 V, 27 C. The worst corner is the worst of typical, slow_cold, slow_hot and fast_hot at both speeds.
+All figures come from `signoff run signoff/trswitch.toml` on the extracted arms (Magic's netlists with the parallel fingers joined, Arm layout, Extracted netlist), the schematics of the other blocks, the kit's models and the external coil, unless another run is named. Typical is tt, 3.3 V, 27 C. The worst corner is the worst of typical, slow_cold, slow_hot and fast_hot at both speeds.
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
-| function (loss at the end of each TDD slot) | at most 3.0 dB | 2.98 dB | 4.09 dB, slow_hot | met at typical and fast_hot, unmet at the slow corners |
-| RX noise figure | at most 1.8 dB | 2.54 dB | 3.96 dB, slow_hot | unmet |
-| TX insertion loss | at most 1.5 dB | 2.96 dB | 4.09 dB, slow_hot | unmet |
-| TX isolation | at least 25 dB | 39.5 dB | 38.6 dB, slow_cold | met |
-| ANT return loss, worse mode | at least 10 dB | 15.2 dB | 14.3 dB, slow_cold | met |
-| input P1dB, normal and fast | at least 15 and 12 dBm | 18.2 dBm | 17.7 dBm, slow_cold | met |
-| switching, fast | at most 30 ns | 20.0 ns | 26.0 ns, slow_hot | met |
-| switching, normal | at most 400 ns | 232 ns | 318 ns, slow_hot | met |
+| function (loss at the end of each TDD slot) | at most 3.0 dB | 2.99 dB | 4.07 dB, slow_hot | met at typical (2.993 dB) and fast_hot, unmet at the slow corners |
+| RX noise figure | at most 1.8 dB | 2.47 dB | 3.83 dB, slow_hot | unmet |
+| TX insertion loss | at most 1.5 dB | 2.96 dB | 4.04 dB, slow_hot | unmet |
+| TX isolation | at least 25 dB | 32.3 dB | 31.5 dB, slow_hot | met |
+| ANT return loss, worse mode | at least 10 dB | 15.6 dB | 15.2 dB, slow_cold | met |
+| input P1dB, normal and fast | at least 15 and 12 dBm | 16.8 dBm | 16.5 dBm, slow_cold | met |
+| switching, fast | at most 30 ns | 19.6 ns | 25.4 ns, slow_hot | met |
+| switching, normal | at most 400 ns | 231 ns | 320 ns, slow_hot | met |
 | static current | at most 10 uA | 3.42 uA | typical only | met |
-| off RX arm share, 20 mismatch samples | at most 0.45 | 0.352 | 0.353 | met |
+| off RX arm share, 20 mismatch samples | at most 0.45 | 0.380 | 0.380 | met |
 | start-up | at most 200 us | 33.0 us | 55.3 us, slow_cold | met |
-| off TX arm share, RX and isolation modes, 20 samples (project row) | at most 0.45 | 0.360 | 0.360 | met |
-| isolation across an RX-to-TX change with 15 dBm at TX (project row) | at least 25 dB | 35.2 dB | 35.2 dB, fast_hot, fast | met |
-| largest VDS of a stacked device across that change (project row) | at most 3.0 V | 1.92 V | 1.97 V, fast_hot, normal | met |
-| largest gate-to-channel voltage over VDD plus own VDS (project row) | at most 1.0 | 1.05 | 1.07, slow_hot, fast | unmet |
+| off TX arm share, RX and isolation modes, 20 samples (project row) | at most 0.45 | 0.381 | 0.381 | met |
+| isolation across an RX-to-TX change with 15 dBm at TX (project row) | at least 25 dB | 30.7 dB | 30.7 dB, typical, fast | met |
+| largest VDS of a stacked device across that change (project row) | at most 3.0 V | 2.09 V | 2.13 V, slow_cold, normal | met |
+| largest gate-to-channel voltage over VDD plus own VDS (project row) | at most 1.0 | 1.11 | 1.13, slow_hot, fast | unmet |
 | model agreement, logic bench and flow | | | | not built |
 
-The lowest arm node voltage in the P1dB run up to 15 dBm is +0.13 V at typical and -0.06 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.06 V at 15 dBm and 3.0 V. The specified bias cannot avoid this (doc/design_review.rst, finding 10). Across a normal-speed RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 about 25 ns after the edge while the arm does not yet conduct, so its TX-side node carries the whole open-port swing and reaches -0.58 V at slow_cold (stress bench). The transmit power should therefore follow the switching time.
+The function row at typical has only 0.007 dB of margin. Against the arm schematics (the same run before the arms were drawn, with estimated wire loads and a 2.55 nH coil) the extracted arms cost isolation (38.6 to 31.5 dB worst) and raise the off arms' largest device share (0.353 to 0.380), because the wiring between neighbouring n0 and n3 strips more than doubles the off arm's capacitance (Arm layout, Results). They lower the noise figure and TX loss at slow_hot by 0.13 and 0.05 dB, with the coil retuned to 2.2 nH for the smaller node capacitance of the uncontacted islands.
 
-The off device's gate is accumulated to the grounded substrate and follows only about a third of its channel's RF. With 15 dBm at TX in RX mode, the TX-side device of the off TX arm sees VDD + 1.6 V from gate to n0 (4.59 V at slow_hot), against VDD plus its own 1.3 V share. The specified off-arm bias alone already exceeds the model card's 3.0 V above VDD = 3.0 V, which is a conflict in the specification beside finding 10.
+The lowest arm node voltage in the P1dB run up to 15 dBm is +0.14 V at typical and -0.05 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.05 V at 15 dBm and 3.0 V. The specified bias cannot avoid this (Design review, finding 10). Across a normal-speed RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 while the arm does not yet conduct, so its TX-side node carries the whole open-port swing and reaches -0.42 V at slow_cold (stress bench). The transmit power should therefore follow the switching time.
 
-The receive noise figure, the TX insertion loss and the function row at the slow corners miss at every sizing tried. `make sizing` shows that the on arm and the coil alone exceed the noise figure and TX loss rows at slow_hot with the specified bias, and `make breakdown` splits the rest of the loss by contributor (doc/sizing.md). Every unmet row is listed in signoff/pending with its figure and reason.
+The off device's gate is accumulated to the grounded substrate and follows only about a third of its channel's RF. With 15 dBm at TX in RX mode, the TX-side device of the off TX arm sees 4.80 V from gate to n0 at slow_hot (VDD + 1.8 V), against VDD plus its own 1.23 V share. The specified off-arm bias alone already exceeds the model card's 3.0 V above VDD = 3.0 V, which is a conflict in the specification beside finding 10.
+
+The receive noise figure, the TX insertion loss and the function row at the slow corners miss at every sizing tried, the drawn arms included. `make sizing` shows that the on arm and the coil alone exceed the noise figure and TX loss rows at slow_hot with the specified bias, and `make breakdown` splits the rest of the loss by contributor (Arm sizing, Loss breakdown). Every unmet row is listed in signoff/pending with its figure and reason.
 
 ## Ports
 
@@ -86,13 +88,13 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | target | runs |
 |---|---|
 | `make sizing` | device figures, gm/ID tables, the loss bound and the arm widths at every corner |
-| `make sim MODE=rx CORNER=slow TEMP=-40` | `sparams` (and `noise` for RX) at one corner; CORNER is typical, slow, fast or a sign-off corner name |
-| `make p1db SPEED=normal` | the P1dB bench at typical |
-| `make switching SPEED=fast` | the switching bench at typical |
+| `make sim MODE=rx CORNER=slow TEMP=-40` | `sparams` (and `noise` for RX) at one corner on the arm schematics; CORNER is typical, slow, fast or a sign-off corner name |
+| `make p1db SPEED=normal` | the P1dB bench at typical, on the arm schematics |
+| `make switching SPEED=fast` | the switching bench at typical, on the arm schematics |
 | `make crossings` | every block bench once at each crossing of process, passives, supply and temperature, outside CI, into doc/crossings.md |
 | `make test` | the measurement tests |
 | `make signoff` | `signoff run signoff/trswitch.toml` |
-| `make breakdown` | the loss at slow_hot and typical with one contributor made ideal at a time, written into doc/sizing.md |
+| `make breakdown` | the loss at slow_hot and typical on the extracted arms (after `make layout`) with one contributor made ideal at a time, written into doc/sizing.md |
 | `make layout` | draws the three arms into build/gds, runs DRC, LVS and extraction on each, and writes the extracted netlists with their parallel fingers joined into build/merged, which the macro's benches simulate |
 | `make model`, `make datasheet` | not built yet, and fail |
 
@@ -104,6 +106,6 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | benches/ | the shared harness (coil, ports, control resistors), the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup, stress), the arm benches (arm_rx, arm_tx, arm_sh), the block benches under blocks/ and the sizing decks under sizing/ |
 | trswitch/ | the runner (`python3 -m trswitch.sim`), the sizing, the loss breakdown, the crossings run, the raw-file reader, the measurements and the post scripts of the benches |
 | tests/ | pytest tests, their ngspice cases under cases/ and the planted faults under faults/ |
-| layout/ | the arm layout script |
+| layout/ | the arm layout script and the script that draws doc/arms.png |
 | signoff/ | the sign-off configuration, one configuration per drawn arm, the copy of the locked limits and the pending list |
 | doc/ | sizing and loss breakdown, crossings, arm layout, design review and design failures |

@@ -101,3 +101,11 @@ Normal switching took 677 ns at slow_cold against 400 ns. The channel feeds were
 ## Make before break at fast speed
 
 Only the arm turning on had its bypasses opened, so at fast speed the RX arm turning off kept its gates on the normal network while the TX arm turned on, and both series arms conducted for about 20 ns with the RX port at -3 dBm for 15 dBm at TX. The gate bypass of every arm now opens for the whole window, which takes the old arm's gates below its channel within a few nanoseconds, and the stress bench reads at least 35 dB from TX to RX across the change.
+
+## Idle bench on the extracted arms
+
+On the extracted arms the idle bench stopped with a timestep too small at typical, 1.77 us after the change to RX mode, at the antenna node. It is a quiet transient with a 50 ns step cap, and the other long benches already relax gear's truncation tolerance for the same reason (start-up ramps, above). With trtol = 1 it runs and reads 3.42 uA in TX mode and 3.41 uA in RX mode (`signoff sim signoff/trswitch.toml idle --corner typical`), as on the schematic.
+
+## Sign-off time on the extracted arms
+
+With the extracted arms the macro's sign-off run took 212 CPU minutes, which a 2-core machine cannot finish well inside CI's limit. Magic's 318 wiring capacitors per series arm make each Newton iteration about 30% dearer (function bench at typical, 107 s against 81 s without them), and the division, stress and P1dB benches took up to 500 s a run at the global reltol of 1e-4, which drives gear to steps of about 4 ps. These three benches cap the step at 10 ps and run at reltol 1e-3. At typical the division shares agree to 0.0001, the largest VDS to 0.007 V and the RX peak across the change to 0.01 dB; the P1dB bench's small-signal gain moves from -3.083 to -3.068 dB and P1dB from 16.92 to 16.84 dBm. A looser reltol without the step cap is not usable: at 1e-3 with a 1 ns cap gear damps the tone by 0.5 dB (switching bench, steady TX level), so the switching and function benches keep the global 1e-4.

@@ -38,7 +38,7 @@ The first macro was sized at typical (TX 700 um, RX 1000 um, shunt 120 um, a 2.7
 | RX series | 3 × 900 um | 2 × 12 pF | 5 kohm each end |
 | RX shunt | 3 × 40 um | 2 × 10 pF | 9.5 kohm each end |
 
-The external coil is 2.55 nH. The search lowers loss mostly by a better match at the ports, which costs noise figure, because the noise figure follows the dissipative loss and not the mismatch. Points that lower the noise figure (a wider RX arm or a larger coil) raise the TX loss at typical, and the function row at typical, which is met, has only 0.02 dB to spare. Points checked by hand at typical and slow_hot (`sparams` and `noise`, schematic):
+On the schematic the external coil is 2.55 nH. The search lowers loss mostly by a better match at the ports, which costs noise figure, because the noise figure follows the dissipative loss and not the mismatch. Points that lower the noise figure (a wider RX arm or a larger coil) raise the TX loss at typical, and the function row at typical, which is met, has only 0.02 dB to spare. Points checked by hand at typical and slow_hot (`sparams` and `noise`, schematic):
 
 | RX width | TX width | coil | TX loss, typical | noise figure, typical | noise figure, slow_hot |
 |---|---|---|---|---|---|
@@ -49,6 +49,17 @@ The external coil is 2.55 nH. The search lowers loss mostly by a better match at
 
 Only the first keeps the function row at typical under 3.0 dB (2.98 dB in `signoff run`), so it is the one built.
 
+On the extracted arms the coil is 2.2 nH. The uncontacted islands take 14 to 21% off the inner nodes' capacitance (Arm layout, Stack diffusion), so less inductance resonates ANT. The coil was stepped on copies of the project with only the harness changed (`signoff sim signoff/trswitch.toml sparams` and `noise`, extracted arms, normal speed):
+
+| coil | TX loss, typical | RX loss, typical | noise figure, typical | TX loss, slow_hot | noise figure, slow_hot | ANT return loss, slow_hot |
+|---|---|---|---|---|---|---|
+| 2.0 nH | 2.95 dB | 3.04 dB | 2.65 dB | 4.05 dB | 4.07 dB | 18.9 dB |
+| 2.2 nH | 2.96 dB | 2.98 dB | 2.47 dB | 4.04 dB | 3.83 dB | 16.2 dB |
+| 2.4 nH | 3.01 dB | 2.96 dB | 2.35 dB | 4.08 dB | 3.67 dB | 13.3 dB |
+| 2.55 nH | 3.06 dB | 2.98 dB | 2.28 dB | 4.13 dB | 3.59 dB | 11.8 dB |
+
+A larger coil lowers the noise figure but raises the TX loss, and only 2.2 nH keeps the worse path at typical, which the function row at typical judges, under 3.0 dB.
+
 ## Attempts on the loss rows
 
 The noise figure, TX insertion loss and function rows miss at slow_hot with every sizing tried. The device-and-coil bound of `make sizing` is 2.90 dB of noise figure and 2.47 dB of loss there, and the breakdown below shows what the rest of the loss is.
@@ -57,50 +68,57 @@ The noise figure, TX insertion loss and function rows miss at slow_hot with ever
 |---|---|---|---|---|
 | sized at typical (TX 700 um, RX 1000 um, shunt 120 um, 2.7 nH, 10 kohm rhigh feeds) | `signoff run`, schematic, before the switching changes | 3.72 dB | 4.11 dB | 4.11 dB |
 | sized at slow_hot by the search above, with the faster networks that the switching rows need | `signoff run`, schematic | 3.96 dB | 4.09 dB | 4.09 dB |
-| drawn stack with uncontacted shared diffusion between stacked devices | extracted arms | not run yet | not run yet | not run yet |
+| drawn stack with uncontacted shared diffusion between stacked devices, coil retuned to 2.2 nH | `signoff run`, extracted arms | 3.83 dB | 4.04 dB | 4.07 dB |
+
+In the drawn stack the diffusion between stacked devices is one uncontacted island wherever the drain-source resistors allow. That saved 89 and 133 fF on n1 and n2 of the RX arm (632 fF each on the schematic, 543 and 499 fF extracted) and 79 and 122 fF on the TX arm (591 fF, 512 and 469 fF), at typical with the compensation caps taken out (Arm layout, Stack diffusion). The third attempt gains 0.13 dB of noise figure and 0.05 dB of TX loss at slow_hot over the second, and all three rows stay unmet.
+
+The breakdown below, run on the extracted arms, shows what the specified bias leaves at slow_hot. The on arm's channel is the largest contributor: with it shorted, the noise figure falls from 3.83 to 0.98 dB and the TX loss from 4.04 to 1.50 dB, so the overdrive that VDD/2 on the channel leaves at slow_hot, about 0.56 V over the 0.94 V threshold with body effect (Device figures), is what holds both rows out of reach. The coil's Q of 10 comes next (0.73 dB of TX loss, 0.80 dB of noise figure), then the blocks (0.32 dB) and the bias networks (0.19 dB). Junctions, wiring and the off arms mostly move the match: taking any of them away lowers the transducer loss but raises the noise figure, because the coil and the blocks were tuned with them in place.
 
 ## Loss breakdown
 
-The loss at slow_hot is split by contributor on copies of the macro's netlists, each with one contributor made ideal. `make breakdown` writes this section. It runs the `sparams` and `noise` benches on the macro and on every copy at slow_hot and at typical, together with an AC run that drives each port in turn and gives the three-port S-matrix of each mode. The RX return loss comes from that run, and the figures that both runs make agree within 0.01 dB. All figures come from the schematic at normal speed.
+The loss at slow_hot is split by contributor on copies of the macro's netlists, each with one contributor made ideal. `make breakdown` writes this section. It runs the `sparams` and `noise` benches on the macro and on every copy at slow_hot and at typical, together with an AC run that drives each port in turn and gives the three-port S-matrix of each mode. The RX return loss comes from that run, and the figures that both runs make agree within 0.01 dB. All figures come from the extracted arms (make layout), the other blocks' schematics and the 2.2 nH coil, at normal speed.
 
 | copy | what is ideal |
 |---|---|
 | macro | nothing |
 | lossless coil | the coil's series resistance is 1 uohm |
 | on arm's channel shorted | each device of the on arm is bridged drain to source by 1 mohm and keeps its capacitances (the TX arm for the TX figures, the RX arm for the RX figures) |
-| no junctions | every arm device has as, ad, ps and pd near zero, and the wire loads at the arm ends are removed. The gate-edge junction and the channel's own depletion capacitance remain. |
+| no junctions | every arm device has as, ad, ps and pd near zero. The gate-edge junction and the channel's own depletion capacitance remain. |
 | off arms open | the arms that are off are disconnected from ANT or RX (the RX arm for the TX figures, the TX and shunt arms for the RX figures) |
 | ideal blocks | every DC block is an ideal 1 uF capacitor |
-| ideal bias | channel feeds, gate resistors and drain-source resistors are noiseless 100 Mohm resistors, and the pMOS bypasses are removed with their resistors |
-| on arm and coil alone | all of the above except the on arm's devices and the coil |
+| ideal bias | channel feeds, gate resistors and drain-source resistors are noiseless 100 Mohm resistors, and the pMOS bypasses are removed |
+| no wiring capacitance | Magic's wiring capacitors in the three arms are removed |
+| on arm and coil alone | ideal blocks and bias, no wiring capacitance and the off arms open: all that is left is the on arm's devices and the coil |
 
-Every copy holds the operating point of the macro within 4.7 mV on every arm node and on VHALF in both modes. The change against the macro is given in parentheses.
+Every copy holds the operating point of the macro within 1.7 mV on every arm node and on VHALF in both modes. The change against the macro is given in parentheses.
 
 ### slow_hot (ss, 3 V, 85 C, wcs passives)
 
 | copy | TX loss (dB) | RX loss (dB) | RX noise figure (dB) | TX return loss, TX mode (dB) | RX return loss, RX mode (dB) | ANT return loss, TX mode (dB) | ANT return loss, RX mode (dB) |
 |---|---|---|---|---|---|---|---|
-| macro | 4.09 | 4.06 | 3.96 | 8.18 | 8.57 | 14.93 | 22.57 |
-| lossless coil | 3.48 (-0.61) | 3.44 (-0.62) | 3.29 (-0.68) | 8.02 (-0.16) | 8.64 (+0.07) | 12.92 (-2.02) | 16.36 (-6.22) |
-| on arm's channel shorted | 1.62 (-2.47) | 1.40 (-2.66) | 1.10 (-2.86) | 8.27 (+0.10) | 9.75 (+1.17) | 9.83 (-5.10) | 12.85 (-9.73) |
-| no junctions | 3.25 (-0.85) | 3.40 (-0.65) | 3.93 (-0.03) | 18.22 (+10.04) | 22.44 (+13.86) | 12.53 (-2.40) | 9.70 (-12.87) |
-| off arms open | 3.96 (-0.13) | 3.99 (-0.06) | 4.15 (+0.19) | 11.39 (+3.21) | 10.41 (+1.83) | 14.76 (-0.17) | 15.31 (-7.26) |
-| ideal blocks | 3.81 (-0.28) | 3.74 (-0.31) | 3.78 (-0.18) | 9.08 (+0.90) | 9.62 (+1.05) | 15.31 (+0.38) | 31.82 (+9.25) |
-| ideal bias | 3.85 (-0.24) | 3.82 (-0.24) | 3.78 (-0.18) | 8.56 (+0.38) | 9.06 (+0.49) | 15.94 (+1.01) | 20.88 (-1.70) |
-| on arm and coil alone | 3.52 (-0.57) | 3.54 (-0.52) | 3.86 (-0.10) | 13.99 (+5.81) | 12.95 (+4.38) | 14.79 (-0.14) | 15.43 (-7.14) |
+| macro | 4.04 | 4.07 | 3.83 | 7.44 | 7.86 | 16.21 | 21.04 |
+| lossless coil | 3.32 (-0.73) | 3.33 (-0.74) | 3.04 (-0.80) | 7.28 (-0.16) | 7.95 (+0.09) | 13.18 (-3.04) | 14.65 (-6.39) |
+| on arm's channel shorted | 1.50 (-2.54) | 1.33 (-2.73) | 0.98 (-2.86) | 8.32 (+0.88) | 9.44 (+1.58) | 9.99 (-6.23) | 12.89 (-8.15) |
+| no junctions | 3.46 (-0.59) | 3.63 (-0.44) | 3.88 (+0.04) | 11.45 (+4.01) | 11.80 (+3.93) | 17.78 (+1.56) | 13.60 (-7.44) |
+| off arms open | 4.13 (+0.08) | 4.02 (-0.05) | 4.19 (+0.36) | 10.72 (+3.28) | 10.56 (+2.69) | 12.18 (-4.04) | 12.81 (-8.23) |
+| ideal blocks | 3.73 (-0.32) | 3.69 (-0.38) | 3.57 (-0.27) | 8.13 (+0.69) | 8.66 (+0.80) | 16.38 (+0.16) | 32.44 (+11.40) |
+| ideal bias | 3.86 (-0.19) | 3.87 (-0.19) | 3.68 (-0.16) | 7.65 (+0.21) | 8.14 (+0.28) | 16.75 (+0.54) | 19.45 (-1.59) |
+| no wiring capacitance | 3.57 (-0.47) | 3.75 (-0.32) | 4.17 (+0.34) | 12.54 (+5.09) | 14.60 (+6.73) | 16.07 (-0.15) | 11.20 (-9.85) |
+| on arm and coil alone | 3.72 (-0.32) | 3.54 (-0.53) | 4.09 (+0.26) | 22.51 (+15.07) | 23.46 (+15.60) | 8.29 (-7.93) | 8.86 (-12.18) |
 
 ### typical (tt, 3.3 V, 27 C, typ passives)
 
 | copy | TX loss (dB) | RX loss (dB) | RX noise figure (dB) | TX return loss, TX mode (dB) | RX return loss, RX mode (dB) | ANT return loss, TX mode (dB) | ANT return loss, RX mode (dB) |
 |---|---|---|---|---|---|---|---|
-| macro | 2.96 | 2.92 | 2.54 | 9.32 | 9.95 | 15.20 | 23.16 |
-| lossless coil | 2.36 (-0.60) | 2.31 (-0.61) | 1.95 (-0.58) | 9.37 (+0.05) | 10.32 (+0.37) | 13.39 (-1.81) | 17.39 (-5.76) |
-| on arm's channel shorted | 1.47 (-1.50) | 1.30 (-1.62) | 0.91 (-1.62) | 9.10 (-0.23) | 10.38 (+0.43) | 11.28 (-3.91) | 14.71 (-8.44) |
-| no junctions | 2.37 (-0.59) | 2.52 (-0.41) | 2.56 (+0.02) | 22.75 (+13.42) | 20.61 (+10.66) | 14.13 (-1.07) | 11.03 (-12.12) |
-| off arms open | 2.79 (-0.17) | 2.82 (-0.11) | 2.64 (+0.10) | 13.78 (+4.46) | 12.37 (+2.42) | 16.58 (+1.38) | 17.89 (-5.26) |
-| ideal blocks | 2.69 (-0.27) | 2.64 (-0.28) | 2.43 (-0.11) | 10.86 (+1.53) | 11.88 (+1.94) | 15.62 (+0.43) | 23.60 (+0.44) |
-| ideal bias | 2.72 (-0.24) | 2.68 (-0.24) | 2.37 (-0.16) | 9.93 (+0.61) | 10.69 (+0.75) | 16.42 (+1.22) | 23.05 (-0.10) |
-| on arm and coil alone | 2.42 (-0.54) | 2.42 (-0.50) | 2.43 (-0.11) | 20.92 (+11.59) | 17.93 (+7.98) | 15.83 (+0.63) | 17.03 (-6.13) |
+| macro | 2.96 | 2.98 | 2.47 | 8.55 | 9.01 | 15.61 | 21.65 |
+| lossless coil | 2.25 (-0.71) | 2.25 (-0.72) | 1.79 (-0.69) | 8.58 (+0.03) | 9.40 (+0.39) | 13.19 (-2.42) | 15.51 (-6.14) |
+| on arm's channel shorted | 1.41 (-1.55) | 1.30 (-1.68) | 0.83 (-1.64) | 8.85 (+0.31) | 9.69 (+0.68) | 11.05 (-4.56) | 14.08 (-7.57) |
+| no junctions | 2.51 (-0.45) | 2.65 (-0.33) | 2.52 (+0.05) | 13.42 (+4.88) | 13.30 (+4.29) | 21.88 (+6.27) | 16.50 (-5.14) |
+| off arms open | 2.94 (-0.03) | 2.87 (-0.10) | 2.70 (+0.23) | 13.03 (+4.48) | 12.32 (+3.31) | 14.07 (-1.54) | 14.96 (-6.69) |
+| ideal blocks | 2.67 (-0.30) | 2.63 (-0.35) | 2.29 (-0.18) | 9.70 (+1.16) | 10.48 (+1.47) | 15.50 (-0.11) | 22.00 (+0.36) |
+| ideal bias | 2.77 (-0.19) | 2.78 (-0.20) | 2.33 (-0.14) | 8.88 (+0.33) | 9.44 (+0.42) | 16.29 (+0.68) | 21.03 (-0.62) |
+| no wiring capacitance | 2.58 (-0.38) | 2.75 (-0.23) | 2.73 (+0.26) | 15.56 (+7.02) | 16.50 (+7.49) | 17.59 (+1.98) | 12.44 (-9.21) |
+| on arm and coil alone | 2.69 (-0.27) | 2.55 (-0.42) | 2.63 (+0.15) | 24.29 (+15.74) | 25.55 (+16.54) | 8.93 (-6.68) | 9.59 (-12.06) |
 
 ### Mismatch and dissipation
 
@@ -108,11 +126,11 @@ Each path's transducer loss is split into the reflection at its two ports, 10 lo
 
 | corner | path | copy | transducer loss (dB) | mismatch at input (dB) | mismatch at output (dB) | loss after input mismatch (dB) | loss of available gain (dB) | noise figure from available gain (dB) |
 |---|---|---|---|---|---|---|---|---|
-| slow_hot | TX to ANT | macro | 4.09 | 0.72 | 0.14 | 3.38 | 3.95 |  |
-| slow_hot | TX to ANT | on arm and coil alone | 3.52 | 0.18 | 0.15 | 3.34 | 3.37 |  |
-| slow_hot | ANT to RX | macro | 4.06 | 0.02 | 0.65 | 4.03 | 3.41 | 3.93 |
-| slow_hot | ANT to RX | on arm and coil alone | 3.54 | 0.13 | 0.23 | 3.42 | 3.32 | 3.83 |
-| typical | TX to ANT | macro | 2.96 | 0.54 | 0.13 | 2.42 | 2.83 |  |
-| typical | TX to ANT | on arm and coil alone | 2.42 | 0.04 | 0.12 | 2.38 | 2.30 |  |
-| typical | ANT to RX | macro | 2.92 | 0.02 | 0.46 | 2.90 | 2.46 | 2.52 |
-| typical | ANT to RX | on arm and coil alone | 2.42 | 0.09 | 0.07 | 2.33 | 2.35 | 2.41 |
+| slow_hot | TX to ANT | macro | 4.04 | 0.86 | 0.11 | 3.18 | 3.94 |  |
+| slow_hot | TX to ANT | on arm and coil alone | 3.72 | 0.02 | 0.70 | 3.70 | 3.02 |  |
+| slow_hot | ANT to RX | macro | 4.07 | 0.03 | 0.78 | 4.03 | 3.29 | 3.80 |
+| slow_hot | ANT to RX | on arm and coil alone | 3.54 | 0.60 | 0.02 | 2.94 | 3.52 | 4.06 |
+| typical | TX to ANT | macro | 2.96 | 0.65 | 0.12 | 2.31 | 2.84 |  |
+| typical | TX to ANT | on arm and coil alone | 2.69 | 0.02 | 0.59 | 2.68 | 2.10 |  |
+| typical | ANT to RX | macro | 2.98 | 0.03 | 0.58 | 2.95 | 2.39 | 2.46 |
+| typical | ANT to RX | on arm and coil alone | 2.55 | 0.51 | 0.01 | 2.05 | 2.54 | 2.61 |
