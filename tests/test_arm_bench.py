@@ -16,6 +16,8 @@ def run_bench(arm, folder, standin):
     if program is None:
         pytest.fail("ngspice is not on PATH")
     title, *body = (ROOT / "benches" / f"arm_{arm}.sp").read_text().splitlines()
+    # the deck's include is relative to the project's root, and the run is not
+    body = [line.replace(".include benches/", f".include {ROOT}/benches/") for line in body]
     cell = standin.replace("standin", f"trsw_arm_{arm}")
     (folder / "arm.sp").write_text("\n".join([title, ".param vdd=3.3", cell, *body]) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\n")

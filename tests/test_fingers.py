@@ -40,7 +40,8 @@ def test_continuation_lines_are_read():
 
 
 @pytest.mark.parametrize("broken", ["ad=1p pd=5u as=2p ps=6u w=10u l=0.45u pre_layout=0 m=2",
-                                    "ad=1p pd=5u as=2p ps=6u w=10u l=0.45u pre_layout"])
+                                    "ad=1p pd=5u as=2p ps=6u w=10u l=0.45u pre_layout",
+                                    "ad=1p pd=5u w=10u l=0.45u pre_layout=0"])
 def test_unexpected_fingers_fail(broken):
     with pytest.raises(fingers.FingerError):
         fingers.merged(NETLIST.replace("ad=1p pd=5u as=2p ps=6u w=10u l=0.45u pre_layout=0\nX1", broken + "\nX1"))

@@ -45,7 +45,10 @@ def parse_mos(line):
 
 def key(device):
     """Devices with the same key are the same finger between the same nets; drain and source may swap."""
-    _, drain, gate, source, bulk, model, parameters = device
+    name, drain, gate, source, bulk, model, parameters = device
+    missing = [side for side in ("ad", "pd", "as", "ps") if side not in parameters]
+    if missing:
+        raise FingerError(f"{name} has no {', '.join(missing)}, so its junctions cannot be matched")
     sides = {"d": (drain, parameters.get("ad"), parameters.get("pd")), "s": (source, parameters.get("as"), parameters.get("ps"))}
     first, second = sorted(sides.values(), key=lambda side: tuple(str(part) for part in side))
     rest = tuple((name, value) for name, value in parameters.items() if name not in ("ad", "pd", "as", "ps"))

@@ -103,7 +103,7 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | path | contents |
 |---|---|
 | spice/ | one block a file: trsw_arm_tx, trsw_arm_rx, trsw_arm_sh, trsw_lvl, trsw_drv, trsw_boost, trsw_bias, trsw_ctrl and trsw_top |
-| benches/ | the shared harness (coil, ports, control resistors), the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup, stress), the arm benches (arm_rx, arm_tx, arm_sh), the block benches under blocks/ and the sizing decks under sizing/ |
+| benches/ | the shared harness (coil, ports, control resistors), the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup, stress), the arm benches (arm_rx, arm_tx, arm_sh, with their shared measurement arm_measure), the block benches under blocks/ and the sizing decks under sizing/ |
 | trswitch/ | the runner (`python3 -m trswitch.sim`), the sizing, the loss breakdown, the crossings run, the raw-file reader, the measurements and the post scripts of the benches |
 | tests/ | pytest tests, their ngspice cases under cases/ and the planted faults under faults/ |
 | layout/ | the arm layout script and the script that draws doc/arms.png |

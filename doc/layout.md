@@ -1,6 +1,6 @@
 # Arm layout
 
-The three arms (trsw_arm_tx, trsw_arm_rx and trsw_arm_sh) are drawn by layout/arms.py with gdstk. The bias devices, blocks, compensation caps and taps are the kit's KLayout PCells (nmosHV, pmosHV, cmim, rhigh, rppd, ptap1, ntap1), placed and wired at explicit coordinates. Every size is taken from one table per arm at the top of the script. `make layout` writes build/gds/CELL.gds for each arm, runs the drc, lvs and pex checks of its configuration (signoff/trsw_arm_rx.toml and the other two), and writes the extracted netlist that the macro's benches simulate (below). doc/arms.png is drawn from those GDS files by `python3 layout/picture.py`.
+The three arms (trsw_arm_tx, trsw_arm_rx and trsw_arm_sh) are drawn by layout/arms.py with gdstk. The bias devices, blocks, compensation caps and taps are the kit's KLayout PCells (nmosHV, pmosHV, cmim, rhigh, rppd, ptap1, ntap1), placed and wired at explicit coordinates. Every size is taken from the tables at the top of the script: the bias sizes that the arms share, and one entry per arm. `make layout` writes build/gds/CELL.gds for each arm, runs the drc, lvs and pex checks of its configuration (signoff/trsw_arm_rx.toml and the other two), and writes the extracted netlist that the macro's benches simulate (below). doc/arms.png is drawn from those GDS files by `python3 layout/picture.py`.
 
 ![The three arms, drawn from their GDS files](arms.png)
 
