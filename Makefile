@@ -38,5 +38,8 @@ signoff:
 layout:
 	$(PYTHON) layout/arms.py
 
-model datasheet:
+model:
+	$(PYTHON) -m trswitch.model.sweeps
+
+datasheet:
 	@echo "make $@: not built yet" >&2; exit 1

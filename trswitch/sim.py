@@ -66,9 +66,9 @@ def header(where, params, seed=None):
     return lines
 
 
-def spiceinit(folder):
+def spiceinit(folder, extra=()):
     kit = pdk()
-    osdi = sorted((kit / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    osdi = [*sorted((kit / "libs.tech" / "ngspice" / "osdi").glob("*.osdi")), *extra]
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *[f"osdi {path}" for path in osdi],
              f"setcs sourcepath = ( $sourcepath {ROOT} {kit}/libs.ref/sg13g2_stdcell/spice )"]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")

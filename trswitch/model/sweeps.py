@@ -1,0 +1,208 @@
+"""make model: the fit at every corner, then the runs too long for CI, on the model."""
+
+import csv
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from .. import sim
+from ..measure import compression, loss, tones
+from ..measure.error import MeasureError
+from . import corner, decks, run
+
+BUILD = decks.ROOT / "build" / "model"
+DOC = decks.ROOT / "doc"
+CORNERS = ("typical", "slow_cold", "slow_hot", "fast_hot")
+ARMS = ("trsw_arm_tx", "trsw_arm_rx", "trsw_arm_sh")
+BLOCKS = ("trsw_lvl", "trsw_drv", "trsw_boost", "trsw_bias", "trsw_ctrl")
+
+# compression sweep, available power at tx in dBm, one step each
+SWEEP_DBM = np.arange(-10.0, 25.01, 0.5)
+DWELL = 10e-9
+
+# two-tone centres in GHz, tones 50 MHz apart
+CENTRES_GHZ = np.arange(1.0, 6.01, 0.5)
+
+WORKERS = 2
+
+
+def netlist(folder):
+    """The netlist that signoff supplies: extracted arms, schematics of the other blocks, the kit's cells."""
+    parts = []
+    for cell in ARMS:
+        path = decks.ROOT / "build" / "merged" / f"{cell}.spice"
+        if not path.exists():
+            raise MeasureError(f"{path} is missing; run make layout first")
+        parts.append(path.read_text())
+    parts += [(decks.ROOT / "spice" / f"{cell}.sp").read_text() for cell in BLOCKS]
+    parts.append((sim.pdk() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text())
+    target = folder / "cells.spice"
+    target.write_text("\n".join(parts))
+    return target
+
+
+def sweep_deck(header, card, speed, raw):
+    """One tone into tx in power steps, on the model in tx mode."""
+    points = [(0.0, 0.0)]
+    for index, power in enumerate(SWEEP_DBM):
+        start = 2e-9 + index * DWELL
+        points += [(start, points[-1][1]), (start + 0.2e-9, 2 * np.sqrt(0.1 * 10 ** (power / 10)))]
+    end = 2e-9 + len(SWEEP_DBM) * DWELL
+    lines = ["model compression sweep", f".include {header}", f".param speed={speed}", f".include {card}",
+             f".include {decks.ROOT / 'benches' / 'harness.sp'}",
+             "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}",
+             "vmode_source mode_source 0 {vddl}", "vspeed_source speed_source 0 {speed*vddl}",
+             "vrst_source rst_source 0 {vddl}",
+             f"vamp amp 0 pwl({' '.join(f'{time:.6g} {value:.6g}' for time, value in points)})",
+             f"btx tx_source 0 v = v(amp)*sin(2*pi*{decks.F0:g}*time)",
+             "xharness ant tx rx mode speed rst_n 0 tx_source 0 mode_source speed_source rst_source harness",
+             "ndut ant tx rx mode speed rst_n vdd vddl 0 trsw_fit",
+             ".save v(ant) v(tx_source)",
+             ".control", f"tran 5p {end:g} 0 5p", f"write {raw}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def compression_curve(folder, header, card, speed):
+    name = f"sweep_{speed}"
+    run.ngspice(folder, f"{name}.sp", sweep_deck(header, card, speed, f"{name}.raw"))
+    data = run.plot(folder, f"{name}.raw")
+    time = np.real(data["time"])
+    rows = []
+    for index, power in enumerate(SWEEP_DBM):
+        end = 2e-9 + (index + 1) * DWELL
+        keep = (time >= end - 10 / decks.F0) & (time <= end)
+        emf = tones.amplitude(time[keep], np.real(data["v(tx_source)"])[keep], decks.F0, cycles=8)
+        ant = tones.amplitude(time[keep], np.real(data["v(ant)"])[keep], decks.F0, cycles=8)
+        gain = -loss.path_loss_db(emf, ant)
+        rows.append((power, power + gain, gain))
+    return rows
+
+
+def one_corner(name):
+    folder = BUILD / name
+    run.prepare(folder)
+    where = sim.corner(name)
+    header = folder / "header.spice"
+    header.write_text("\n".join(sim.header(where, {})) + "\n")
+    cells = netlist(folder)
+
+    parameters, transistor_iip3 = corner.fitted(folder, header, cells)
+    card = folder / "trsw_fit.model"
+    card.write_text(decks.card(parameters))
+    (BUILD / f"trsw_model_{name}.model").write_text(decks.card(parameters, name=f"trsw_{name}"))
+    nf_transistor, nf_model = corner.agreement(folder, header, cells, card)
+    iip3 = corner.model_iip3(folder, header, card)
+
+    curves = {speed: compression_curve(folder, header, card, speed) for speed in (0, 1)}
+    powers = [row[0] for row in curves[0]]
+    p1db = compression.p1db(powers, [row[2] for row in curves[0]])
+    two_tone = []
+    for centre in CENTRES_GHZ:
+        f1, f2 = centre * 1e9 - 25e6, centre * 1e9 + 25e6
+        two_tone.append((centre, corner.model_iip3(folder, header, card, f1=f1, f2=f2, name=f"two_tone_{centre:g}g")))
+    fit_row = {"corner": name, "nf_transistor_db": nf_transistor, "nf_model_db": nf_model,
+               "nf_error_db": abs(nf_model - nf_transistor), "iip3_dbm": iip3, "p1db_dbm": p1db,
+               "transistor_iip3_dbm": transistor_iip3}
+    return name, parameters, fit_row, curves, two_tone
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def plots(results):
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for name, _, _, curves, _ in results:
+        axis.plot([row[0] for row in curves[0]], [row[2] for row in curves[0]], label=name)
+    axis.set_xlabel("available power at TX (dBm)")
+    axis.set_ylabel("gain TX to ANT (dB)")
+    axis.set_title("TX mode at 2.4 GHz, model, both speeds alike")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(DOC / "model_compression.png")
+    plt.close(figure)
+
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for name, _, _, _, two_tone in results:
+        axis.plot([row[0] for row in two_tone], [row[1] for row in two_tone], marker="o", label=name)
+    axis.set_xlabel("centre frequency (GHz), tones 50 MHz apart")
+    axis.set_ylabel("IIP3 TX to ANT (dBm)")
+    axis.set_title(f"TX mode, {decks.FIT_DBM[0]:g} dBm a tone, model")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(DOC / "model_two_tone.png")
+    plt.close(figure)
+
+
+def document(results):
+    lines = ["<!-- written by make model (python3 -m trswitch.model.sweeps); do not edit -->", "",
+             "# Model runs", "",
+             "These tables come from `make model`, which fits the model at every corner from its own block runs "
+             "on the extracted arms and then runs the model alone. The transistor figures are the macro's noise "
+             "bench and the arms' two-tone run at the same corner.", "",
+             "## Fit and agreement", "",
+             "| corner | NF, transistors | NF, model | NF error | IIP3, arms | IIP3, model | P1dB, model |",
+             "|---|---|---|---|---|---|---|"]
+    for name, _, row, _, _ in results:
+        lines.append(f"| {name} | {row['nf_transistor_db']:.2f} dB | {row['nf_model_db']:.2f} dB | "
+                     f"{row['nf_error_db']:.3f} dB | {row['transistor_iip3_dbm']:.1f} dBm | {row['iip3_dbm']:.1f} dBm | "
+                     f"{row['p1db_dbm']:.1f} dBm |")
+    lines += ["", f"IIP3 is taken at {decks.FIT_DBM[0]:g} dBm a tone, with tones at "
+              f"{decks.F1 / 1e9:g} and {decks.F2 / 1e9:g} GHz. P1dB is the available power at TX where the "
+              "model's gain has fallen by 1 dB, at normal speed; the fast-speed curve is the same, because SPEED "
+              "changes only the control response.", "",
+              "## Parameters", "",
+              "| parameter | " + " | ".join(name for name, *_ in results) + " |",
+              "|---|" + "---|" * len(results)]
+    keys = list(results[0][1])
+    for key in keys:
+        lines.append(f"| {key} | " + " | ".join(number(parameters[key]) for _, parameters, *_ in results) + " |")
+    lines += ["", "## Two-tone runs from 1 to 6 GHz", "",
+              "| centre | " + " | ".join(name for name, *_ in results) + " |", "|---|" + "---|" * len(results)]
+    for index, centre in enumerate(CENTRES_GHZ):
+        lines.append(f"| {centre:g} GHz | " + " | ".join(f"{two_tone[index][1]:.1f} dBm" for *_, two_tone in results) + " |")
+    lines += ["", "![compression](model_compression.png)", "", "![two-tone](model_two_tone.png)", ""]
+    (DOC / "model_runs.md").write_text("\n".join(lines))
+
+
+def main():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    run.compile_model(BUILD)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(one_corner, CORNERS))
+
+    write_csv(BUILD / "fit.csv", ["corner", "nf_transistor_db", "nf_model_db", "nf_error_db", "iip3_dbm", "p1db_dbm"],
+              [[row["corner"], *(number(row[key]) for key in ("nf_transistor_db", "nf_model_db", "nf_error_db",
+                                                                "iip3_dbm", "p1db_dbm"))] for _, _, row, _, _ in results])
+    write_csv(BUILD / "compression.csv", ["corner", "speed", "pin_dbm", "pout_dbm", "gain_db"],
+              [[name, speed, *(number(value) for value in row)] for name, _, _, curves, _ in results
+               for speed, rows in curves.items() for row in rows])
+    write_csv(BUILD / "two_tone.csv", ["corner", "frequency_ghz", "iip3_dbm"],
+              [[name, number(centre), number(value)] for name, *_, two_tone in results for centre, value in two_tone])
+    plots(results)
+    document(results)
+    for name, _, row, _, _ in results:
+        print(f"{name}: nf_error_db = {row['nf_error_db']:.4f}, iip3_dbm = {row['iip3_dbm']:.2f}, "
+              f"p1db_dbm = {row['p1db_dbm']:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, ValueError) as error:
+        sys.exit(f"make model: {error}")
