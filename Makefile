@@ -38,5 +38,12 @@ signoff:
 layout:
 	$(PYTHON) layout/arms.py
 
-model datasheet:
+model:
 	@echo "make $@: not built yet" >&2; exit 1
+
+# the sweep needs the extracted arms, and the tables need a finished sign-off run
+datasheet:
+	@test -f build/merged/trsw_arm_tx.spice -a -f build/merged/trsw_arm_rx.spice -a -f build/merged/trsw_arm_sh.spice \
+	    || $(MAKE) layout
+	@test -f build/signoff/trswitch/spec/values.csv || signoff run signoff/trswitch.toml
+	$(PYTHON) -m trswitch.datasheet

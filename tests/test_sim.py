@@ -16,3 +16,10 @@ def test_cells_add_a_cell_the_deck_lacks():
     deck = ["driver testbench", ".include spice/trsw_drv.sp", ".end"]
     assert lvl_includes(deck) == [f".include {sim.ROOT / 'spice/trsw_lvl.sp'}"]
     assert not any(line.endswith("spice/trsw_drv.sp") for line in sim.cells(deck))
+
+
+def test_cells_skip_an_arm_the_deck_includes_extracted():
+    deck = ["sweep", ".include build/merged/trsw_arm_tx.spice", ".end"]
+    added = sim.cells(deck)
+    assert not any(line.endswith("spice/trsw_arm_tx.sp") for line in added)
+    assert any(line.endswith("spice/trsw_arm_rx.sp") for line in added)

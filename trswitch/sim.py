@@ -87,12 +87,15 @@ def cells(lines):
     """The leaf cells that signoff would supply, for a deck that does not include them itself."""
     if not CONFIG.exists():
         return []
-    library = tomllib.loads(CONFIG.read_text()).get("library", {})
+    config = tomllib.loads(CONFIG.read_text())
+    library = config.get("library", {})
     pattern = library.get("schematic", "spice/{cell}.sp")
+    extracted = {entry["name"]: entry["extracted"] for entry in config.get("cell", []) if "extracted" in entry}
     includes = []
     for cell in library.get("cells", []):
         path = pattern.format(cell=cell)
-        if not any(line.lower().startswith(".include") and path in line for line in lines):
+        given = [path] + ([extracted[cell]] if cell in extracted else [])
+        if not any(line.lower().startswith(".include") and any(name in line for name in given) for line in lines):
             includes.append(f".include {ROOT / path}")
     return includes
 

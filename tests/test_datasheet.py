@@ -1,0 +1,145 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from trswitch import datasheet, raw
+from test_sparams_deck import CASES as DECK_CASES, FAILED, VDD, stub_voltages
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+@pytest.fixture(scope="module")
+def config():
+    return datasheet.configuration()
+
+
+@pytest.mark.parametrize("name", ["values_ascending.csv", "values_descending.csv"])
+def test_worst_by_sense_in_both_orders(config, name):
+    values = datasheet.read_values(CASES / name, config)
+
+    loss = datasheet.worst(config.row("tx_insertion_loss"), values["tx_insertion_loss"])
+    assert (loss.value, loss.corner, loss.speed) == (4.0, "slow_hot", "0")
+    isolation = datasheet.worst(config.row("tx_isolation"), values["tx_isolation"])
+    assert (isolation.value, isolation.corner, isolation.speed) == (20.0, "slow_cold", "0")
+
+    line = datasheet.summary(config.row("tx_isolation"), values["tx_isolation"], {}, config)
+    assert (line["typical"], line["worst"], line["where"], line["status"]) == ("30.0 dB", "20.0 dB", "slow_cold, normal", "unmet")
+    line = datasheet.summary(config.row("tx_insertion_loss"), values["tx_insertion_loss"], {"tx_insertion_loss": "why"}, config)
+    assert (line["worst"], line["where"], line["reason"]) == ("4.00 dB", "slow_hot, normal", "why")
+    assert line["best"].startswith("2.00 dB at typical")
+
+
+@pytest.mark.parametrize("name", ["values_not_a_number.csv", "values_short_line.csv", "values_no_header.csv",
+                                  "values_unknown_corner.csv", "absent.csv"])
+def test_garbled_or_missing_values_fail(config, name):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(CASES / name, config)
+
+
+def test_empty_values_fail(config, tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path, config)
+
+
+def test_row_without_figures_is_not_run(config):
+    values = datasheet.read_values(CASES / "values_ascending.csv", config)
+    pending = {"rx_noise_figure": "no bench yet"}
+    line = datasheet.summary(config.row("rx_noise_figure"), values.get("rx_noise_figure", []), pending, config)
+    assert line["typical"] == line["worst"] == line["status"] == "not run"
+    assert line["reason"] == "no bench yet"
+    assert not any(character.isdigit() for character in line["typical"] + line["worst"] + line["where"])
+
+
+def test_model_tables(tmp_path):
+    columns = datasheet.MODEL_TABLES["fit"]
+    table = datasheet.read_table(CASES / "fit.csv", columns)
+    assert [entry["nf_error_db"] for entry in table] == [0.05, 0.12]
+    assert datasheet.read_table(tmp_path / "fit.csv", columns) is None
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_table(CASES / "fit_garbled.csv", columns)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_table(CASES / "fit.csv", datasheet.MODEL_TABLES["two_tone"])
+
+
+def test_compression_p1db_in_model_section():
+    compression = datasheet.read_table(CASES / "compression.csv", datasheet.MODEL_TABLES["compression"])
+    text = "\n".join(datasheet.model_section(None, compression, None, {"model_nf_agreement": "later"}))
+    assert "| typical | normal | 16.67 dBm |" in text
+    assert "not been run" in text
+
+
+def test_gate_stress_device(config, tmp_path):
+    folder = tmp_path / "spec" / "stress" / "slow_hot_speed_1"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "post_stress.log", folder / "post.log")
+    values = {"stress_gate": [datasheet.Figure("slow_hot", 1.1429, "slow_hot speed=1", "1"),
+                              datasheet.Figure("typical", 0.98, "typical speed=0", "0")]}
+    gate = datasheet.gate_stress(config, values, tmp_path)
+    assert (gate["arm"], gate["index"], gate["gate"], gate["vds"], gate["vdd"]) == ("atx", 1, 4.8, 1.2, 3.0)
+
+
+def test_touchstone_round_trip(tmp_path):
+    generator = np.random.default_rng(7)
+    frequency = skrf.Frequency.from_f(np.linspace(1e9, 6e9, 11), unit="hz")
+    s = (generator.uniform(-0.6, 0.6, (11, 3, 3)) + 1j * generator.uniform(-0.6, 0.6, (11, 3, 3)))
+    written = skrf.Network(frequency=frequency, s=s, z0=50, name="known")
+    path = datasheet.write_touchstone(written, tmp_path, "known")
+    assert path.name == "known.s3p"
+    read = skrf.Network(str(path))
+    assert read.nports == 3
+    np.testing.assert_allclose(read.f, written.f)
+    np.testing.assert_allclose(read.s, s, rtol=1e-6, atol=1e-9)
+    np.testing.assert_allclose(read.z0, 50)
+
+
+def test_sweep_deck_reads_the_stub(tmp_path):
+    program = shutil.which("ngspice")
+    if program is None:
+        pytest.fail("ngspice is not on PATH")
+    for folder in ("spice", "benches", "build/merged"):
+        (tmp_path / folder).mkdir(parents=True)
+    shutil.copy(DECK_CASES / "sparams_stub_top.sp", tmp_path / "spice" / "trsw_top.sp")
+    shutil.copy(ROOT / "benches" / "harness.sp", tmp_path / "benches" / "harness.sp")
+    for name in ("sg13g2_stdcell.spice", "build/merged/trsw_arm_tx.spice", "build/merged/trsw_arm_rx.spice",
+                 "build/merged/trsw_arm_sh.spice"):
+        (tmp_path / name).write_text("")
+    lines = (ROOT / datasheet.DECK).read_text().splitlines()
+    params = [f".param vdd={VDD}", ".param vddl=1.2", ".param speed=0"]
+    (tmp_path / "run.sp").write_text("\n".join([lines[0], *params, *lines[1:]]) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    done = subprocess.run([program, "-b", "run.sp"], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=60)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not FAILED.search(log), log
+
+    states = datasheet.networks(raw.read(tmp_path / "sweep.raw"))
+    assert set(states) == set(datasheet.STATES)
+    expected = np.empty((3, 3), complex)
+    for column, port in enumerate(datasheet.PORTS):
+        voltages = stub_voltages(port)
+        expected[:, column] = [voltages[name] - (name == port) for name in datasheet.PORTS]
+    for state, net in states.items():
+        assert net.f[0] == pytest.approx(1e9) and net.f[-1] == pytest.approx(6e9)
+        measured = datasheet.at(net.s, datasheet.FREQUENCY, net.f)
+        np.testing.assert_allclose(measured, expected, atol=1e-4, err_msg=state)
+
+
+def test_sweep_plot_count_is_checked():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.networks([])
+
+
+def test_model_plots(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "DOC", tmp_path)
+    for name, plotter in (("compression", datasheet.plot_compression), ("two_tone", datasheet.plot_two_tone)):
+        table = datasheet.read_table(CASES / f"{name}.csv", datasheet.MODEL_TABLES[name])
+        plotter(table, f"{name}.png")
+        assert (tmp_path / f"{name}.png").read_bytes().startswith(b"\x89PNG")

@@ -96,7 +96,8 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | `make signoff` | `signoff run signoff/trswitch.toml` |
 | `make breakdown` | the loss at slow_hot and typical on the extracted arms (after `make layout`) with one contributor made ideal at a time, written into doc/sizing.md |
 | `make layout` | draws the three arms into build/gds, runs DRC, LVS and extraction on each, and writes the extracted netlists with their parallel fingers joined into build/merged, which the macro's benches simulate |
-| `make model`, `make datasheet` | not built yet, and fail |
+| `make model` | not built yet, and fails |
+| `make datasheet` | doc/datasheet.md and its plots from the last sign-off run, an AC sweep from 1 to 6 GHz on the extracted arms at every corner and the model's tables, with the sweep's Touchstone files in build/touchstone |
 
 ## Layout of the project
 
