@@ -39,7 +39,13 @@ layout:
 	$(PYTHON) layout/arms.py
 
 model:
+	@test -f build/merged/trsw_arm_tx.spice -a -f build/merged/trsw_arm_rx.spice -a -f build/merged/trsw_arm_sh.spice \
+	    || $(MAKE) layout
 	$(PYTHON) -m trswitch.model.sweeps
 
+# the sweep needs the extracted arms, and the tables need a finished sign-off run and make model
 datasheet:
-	@echo "make $@: not built yet" >&2; exit 1
+	@test -f build/merged/trsw_arm_tx.spice -a -f build/merged/trsw_arm_rx.spice -a -f build/merged/trsw_arm_sh.spice \
+	    || $(MAKE) layout
+	@test -f build/signoff/trswitch/spec/values.csv || signoff run signoff/trswitch.toml
+	$(PYTHON) -m trswitch.datasheet
