@@ -135,11 +135,3 @@ def test_sweep_deck_reads_the_stub(tmp_path):
 def test_sweep_plot_count_is_checked():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.networks([])
-
-
-def test_model_plots(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "DOC", tmp_path)
-    for name, plotter in (("compression", datasheet.plot_compression), ("two_tone", datasheet.plot_two_tone)):
-        table = datasheet.read_table(CASES / f"{name}.csv", datasheet.MODEL_TABLES[name])
-        plotter(table, f"{name}.png")
-        assert (tmp_path / f"{name}.png").read_bytes().startswith(b"\x89PNG")

@@ -464,30 +464,6 @@ def plot_sparams(states, name):
     save(plt, figure, name)
 
 
-def plot_compression(table, name):
-    plt = pyplot()
-    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
-    for (corner, speed), points in groups(table, ("corner", "speed")).items():
-        power = [entry["pin_dbm"] for entry in points]
-        gain = [entry["gain_db"] for entry in points]
-        axis.plot(power, gain, linestyle="-" if speed == 0 else "--", label=f"{corner}, {SPEEDS[f'{speed:g}']}")
-    axis.set_xlabel("input power at TX (dBm)")
-    axis.set_ylabel("gain, TX to ANT (dB)")
-    axis.legend(fontsize=7)
-    save(plt, figure, name)
-
-
-def plot_two_tone(table, name):
-    plt = pyplot()
-    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
-    for (corner,), points in groups(table, ("corner",)).items():
-        axis.plot([entry["frequency_ghz"] for entry in points], [entry["iip3_dbm"] for entry in points], label=corner)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("IIP3, TX to ANT (dBm)")
-    axis.legend(fontsize=7)
-    save(plt, figure, name)
-
-
 def envelopes(folder):
     """Envelope in dB against its settled value, by time after each mode edge, from one switching run."""
     from .post.switching import crossing, samples
@@ -699,9 +675,9 @@ def model_section(fit, compression, two_tone, pending):
              for entry in fit]))
     lines.append("")
     if compression is not None:
-        lines += ["![Gain against input power from the model's compression table](compression.png)", "",
+        lines += ["![Gain against input power from the model's compression sweep](model_compression.png)", "",
                   "Gain from TX to ANT against input power in TX mode, from the model's compression table "
-                  "(build/model/compression.csv, written by `make model`)."]
+                  "(build/model/compression.csv and the plot, both written by `make model`)."]
         p1 = [(corner, speed, p1db([e["pin_dbm"] for e in points], [e["gain_db"] for e in points]))
               for (corner, speed), points in groups(compression, ("corner", "speed")).items()]
         lines += ["", markdown_table(("corner", "speed", "input P1dB from the curve"),
@@ -710,9 +686,9 @@ def model_section(fit, compression, two_tone, pending):
         lines.append("The compression curve has not been run (no build/model/compression.csv).")
     lines.append("")
     if two_tone is not None:
-        lines += ["![IIP3 against frequency from the model's two-tone runs](two_tone.png)", "",
+        lines += ["![IIP3 against frequency from the model's two-tone runs](model_two_tone.png)", "",
                   "TX-mode IIP3 from TX to ANT against frequency, from the model's two-tone runs "
-                  "(build/model/two_tone.csv, written by `make model`)."]
+                  "(build/model/two_tone.csv and the plot, both written by `make model`)."]
     else:
         lines.append("The two-tone runs from 1 to 6 GHz have not been run (no build/model/two_tone.csv).")
     return lines
@@ -834,11 +810,6 @@ def main(folder=RUN):
         if all((path / "switching.raw").exists() for path in runs.values()):
             plot_switching({speed: envelopes(path) for speed, path in runs.items()}, "switching.png")
             made["switching"] = "switching.png"
-        for name, plotter in (("compression", plot_compression), ("two_tone", plot_two_tone)):
-            if tables[name] is not None:
-                plotter(tables[name], f"{name}.png")
-            else:
-                (DOC / f"{name}.png").unlink(missing_ok=True)
 
         text = document(config, values, pending, others, report, stale_inputs(report), tables["fit"],
                         tables["compression"], tables["two_tone"], made, folder)
