@@ -63,13 +63,13 @@ Plan findings
    * - 10
      - At 3.0 V and 15 dBm the on arm's nodes swing about 0.3 V below ground, which the specification does not allow.
      - medium
-     - None without easing a requirement or changing the specified bias. The datasheet will state the reverse-bias limit.
+     - None without easing a requirement or changing the specified bias. The datasheet states the reverse-bias limit with the run's figures (Specification conflicts).
      - ``p1db`` prints min_node_v, the lowest arm node up to 15 dBm: +0.14 V at typical, +0.02 V at slow_cold and -0.05 V at slow_hot on the extracted arms (-0.14 V at slow_hot on the first sizing). The finding holds.
    * - 11
      - Benches that wait for a divider-fed VHALF would need millions of time points per power step.
      - medium
-     - The follower settles VHALF in nanoseconds. The function bench gates its tones to the measurement windows, so the steps grow in between.
-     - ``.ci/run`` prints its wall time.
+     - The follower settles VHALF in nanoseconds. The function bench gates its tones to the measurement windows, so the steps grow in between. P1dB uses four power steps, and the fine compression sweep and the 1 to 6 GHz two-tone runs run on the Verilog-A model (``make model``).
+     - ``.ci/run`` prints its wall time. ``make model`` took 2.5 minutes on two workers for all four corners.
 
 Cases from the second review
 ----------------------------

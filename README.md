@@ -96,7 +96,7 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | `make signoff` | `signoff run signoff/trswitch.toml` |
 | `make breakdown` | the loss at slow_hot and typical on the extracted arms (after `make layout`) with one contributor made ideal at a time, written into doc/sizing.md |
 | `make layout` | draws the three arms into build/gds, runs DRC, LVS and extraction on each, and writes the extracted netlists with their parallel fingers joined into build/merged, which the macro's benches simulate |
-| `make model` | not built yet, and fails |
+| `make model` | compiles the Verilog-A model into build/model, fits it at every corner from the extracted arms (after `make layout`) with a model card for each corner, and runs the compression sweep at both speeds and the two-tone runs from 1 to 6 GHz on the model, into doc/model_runs.md and build/model/*.csv |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off run, an AC sweep from 1 to 6 GHz on the extracted arms at every corner and the model's tables, with the sweep's Touchstone files in build/touchstone |
 
 ## Layout of the project
@@ -105,8 +105,9 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 |---|---|
 | spice/ | one block a file: trsw_arm_tx, trsw_arm_rx, trsw_arm_sh, trsw_lvl, trsw_drv, trsw_boost, trsw_bias, trsw_ctrl and trsw_top |
 | benches/ | the shared harness (coil, ports, control resistors), the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup, stress), the arm benches (arm_rx, arm_tx, arm_sh, with their shared measurement arm_measure), the block benches under blocks/ and the sizing decks under sizing/ |
-| trswitch/ | the runner (`python3 -m trswitch.sim`), the sizing, the loss breakdown, the crossings run, the raw-file reader, the measurements and the post scripts of the benches |
+| model/ | the Verilog-A model of the switch (Verilog-A model) |
+| trswitch/ | the runner (`python3 -m trswitch.sim`), the sizing, the loss breakdown, the crossings run, the raw-file reader, the measurements, the post scripts of the benches, the model's fit and bench (trswitch.model) and the datasheet generator |
 | tests/ | pytest tests, their ngspice cases under cases/ and the planted faults under faults/ |
 | layout/ | the arm layout script and the script that draws doc/arms.png |
 | signoff/ | the sign-off configuration, one configuration per drawn arm, the copy of the locked limits and the pending list |
-| doc/ | sizing and loss breakdown, crossings, arm layout, design review and design failures |
+| doc/ | the datasheet, sizing and loss breakdown, crossings, arm layout, the model and its runs, design review and design failures |
