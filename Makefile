@@ -7,7 +7,7 @@ SPEED ?= normal
 speed_value = $(if $(filter fast,$(SPEED)),1,0)
 temp_option = $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: sizing breakdown sim p1db switching crossings test signoff layout model datasheet
+.PHONY: sizing breakdown sim p1db switching crossings test signoff layout logic flow netlist model datasheet
 
 sizing:
 	$(PYTHON) -m trswitch.sizing
@@ -37,6 +37,16 @@ signoff:
 
 layout:
 	$(PYTHON) layout/arms.py
+
+logic:
+	$(PYTHON) -m trswitch.logic
+
+flow:
+	$(PYTHON) -m trswitch.flow
+
+# renews the committed spice/trsw_ctrl.sp from the flow
+netlist:
+	$(PYTHON) -m trswitch.flow --write-netlist
 
 model datasheet:
 	@echo "make $@: not built yet" >&2; exit 1

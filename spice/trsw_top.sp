@@ -1,8 +1,9 @@
 .subckt trsw_top ant tx rx mode speed rst_n vdd vddl vss
 
 * logic, vddl domain
-xctrl mode rst_n tx_on rx_on vddl vss trsw_ctrl
-xboost tx_on rx_on speed boost kick vddl vss trsw_boost
+* trsw_ctrl is the stock flow's netlist, so its ports are in that netlist's order
+xctrl boost boost_charge_n boost_high kick kick_charge_n kick_high mode rst_n rx_on speed tx_on vddl vss trsw_ctrl
+xboost boost_charge_n kick_charge_n boost_high kick_high vddl vss trsw_boost
 
 * shifters default to isolation while vddl is absent
 xltx tx_on txh txhb vdd vddl vss trsw_lvl

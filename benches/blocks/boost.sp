@@ -25,12 +25,11 @@ rmode mode_source mode 100
 rrst rst_source rst_n 100
 rspeed speed_source speed 100
 
-* decode drives the block as in the macro
-xctrl mode rst_n tx_on rx_on vddl_aux 0 trsw_ctrl
+* the logic and the timers share the measured supply, and the shifters load the logic as in the macro
+xctrl boost boost_charge_n boost_high kick kick_charge_n kick_high mode rst_n rx_on speed tx_on vddl 0 trsw_ctrl
+xdut boost_charge_n kick_charge_n boost_high kick_high vddl 0 trsw_boost
 xltx tx_on txh txhb vdd vddl_aux 0 trsw_lvl
 xlrx rx_on rxh rxhb vdd vddl_aux 0 trsw_lvl
-
-xdut tx_on rx_on speed boost kick vddl 0 trsw_boost
 
 * boost load, its own shifter into the bypass gate buses
 xlbo boost boosth boostb vdd vddl_aux 0 trsw_lvl
@@ -47,7 +46,7 @@ xkick_drain vdd kick_drain 0 rhigh w=0.5u l=34u
 cwire_kick kick 0 10f
 
 .control
-save v(tx_on) v(rx_on) v(boost) v(kick) v(xdut.fire) v(xdut.boost_rc) v(xdut.kick_rc) vvddl#branch
+save v(tx_on) v(rx_on) v(boost) v(kick) v(boost_charge_n) v(xdut.boost_rc) v(xdut.kick_rc) vvddl#branch
 tran 1n 44u 0 2n
 let ivddl = -vvddl#branch
 
@@ -65,9 +64,9 @@ let boost_quiet_peak_v = max(boost_reset_a, boost_reset_b)
 let kick_quiet_peak_v = max(kick_reset_a, kick_reset_b)
 print kick_power_up_peak_v kick_quiet_peak_v
 
-* change pulse and timer swing on the first change
-meas tran pulse_rise when v(xdut.fire)=half rise=1 td=6u
-meas tran pulse_fall when v(xdut.fire)=half fall=1 td=6u
+* change pulse, while the boost charger is enabled, and timer swing on the first change
+meas tran pulse_rise when v(boost_charge_n)=half fall=1 td=6u
+meas tran pulse_fall when v(boost_charge_n)=half rise=1 td=6u
 meas tran boost_timer_top max v(xdut.boost_rc) from=6u to=6.1u
 meas tran kick_timer_top max v(xdut.kick_rc) from=6u to=6.5u
 let change_pulse_ns = (pulse_fall - pulse_rise)*1e9

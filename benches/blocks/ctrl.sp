@@ -22,12 +22,12 @@ vrst rst_source 0 pwl(0 0 3.1u 0 3.1001u {vddl} 3.25u {vddl} 3.2501u 0 3.35u 0 3
 rmode mode_source mode 100
 rrst rst_source rst_n 100
 
-xdut mode rst_n tx_on rx_on vddl 0 trsw_ctrl
+xdut boost boost_charge_n boost_high kick kick_charge_n kick_high mode rst_n rx_on vddl tx_on vddl 0 trsw_ctrl
 
-* loads as in the macro: a shifter on each output and the one-shot on both
+* loads as in the macro: the timers, and a shifter on each of tx_on, rx_on and boost
+xtimers boost_charge_n kick_charge_n boost_high kick_high vddl 0 trsw_boost
 xltx tx_on txh txhb vdd vddl 0 trsw_lvl
 xlrx rx_on rxh rxhb vdd vddl 0 trsw_lvl
-xboost tx_on rx_on vddl boost kick vddl 0 trsw_boost
 xlbo boost boosth boostb vdd vddl 0 trsw_lvl
 cbus_txh txh 0 3p
 cbus_txhb txhb 0 3p

@@ -1,0 +1,5 @@
+module trsw_ctrl (
+  input  logic mode
+  output logic tx_on
+);
+endmodule
