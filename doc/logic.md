@@ -102,7 +102,7 @@ The flow figures are from `signoff sim signoff/trswitch.toml flow`, which ran th
 | KLayout DRC markers | 0 |
 | testbench failures of the routed netlist | 0 |
 | cells in the netlist | 33 |
-| flow wall time (make finish and 6_final.cdl) | 44 s |
+| flow wall time (make finish and 6_final.cdl) | 44 s (50 s in a second run) |
 
 The 33 cells are the ten delay cells, ten logic cells, five input and six output buffers from the flow's port buffering, and two buffers from the resizer. Synthesis computes the change pulse from MODE, RST_N and the two delayed states directly rather than from tx_on and rx_on, which is equivalent.
 
