@@ -16,8 +16,9 @@ The SPEED pin selects one of two switching speeds. At both speeds the arms keep 
 
    MODE, SPEED, RST_N (VDDL) -> trsw_ctrl -> tx_on, rx_on -> trsw_lvl x2 -> trsw_drv x3 -> gate and channel buses
                                                                                       -> channel bypass enables
-                                trsw_boost -> boost (SPEED = 1) -> trsw_lvl -> boost to the drivers, boostb to the gate bypasses
-                                           -> kick (both speeds) -> trsw_bias follower current
+                             trsw_ctrl -> boost (SPEED = 1) -> trsw_lvl -> boost to the drivers, boostb to the gate bypasses
+                                       -> kick (both speeds) -> trsw_bias follower current
+                             trsw_ctrl <-> trsw_boost: charger enables out, sensed RC timers back
    trsw_bias: rhigh divider -> class-AB followers -> VHALF
 ```
 
@@ -76,7 +77,7 @@ While VDDL is absent, the shifters hold the isolation state from VDD alone.
 
 ## Use
 
-The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The machine needs ngspice 45, OpenVAF, Icarus Verilog, KLayout, Magic, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 These two commands do all the set-up on a fresh machine. The first runs the switch at typical in RX mode and prints its S-parameters and noise figure, and the second passes the tests.
 
@@ -96,6 +97,9 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | `make signoff` | `signoff run signoff/trswitch.toml` |
 | `make breakdown` | the loss at slow_hot and typical on the extracted arms (after `make layout`) with one contributor made ideal at a time, written into doc/sizing.md |
 | `make layout` | draws the three arms into build/gds, runs DRC, LVS and extraction on each, and writes the extracted netlists with their parallel fingers joined into build/merged, which the macro's benches simulate |
+| `make logic` | the Icarus testbench of the control logic, which prints its failures |
+| `make flow` | the control logic through the stock OpenROAD flow, with slack at the slow and fast corners and the violation count; it fails if the routed netlist differs from spice/trsw_ctrl.sp |
+| `make netlist` | the flow again, writing its netlist into spice/trsw_ctrl.sp |
 | `make model` | compiles the Verilog-A model into build/model, fits it at every corner from the extracted arms (after `make layout`) with a model card for each corner, and runs the compression sweep at both speeds and the two-tone runs from 1 to 6 GHz on the model, into doc/model_runs.md and build/model/*.csv |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off run, an AC sweep from 1 to 6 GHz on the extracted arms at every corner and the model's tables, with the sweep's Touchstone files in build/touchstone |
 
@@ -103,7 +107,9 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 
 | path | contents |
 |---|---|
-| spice/ | one block a file: trsw_arm_tx, trsw_arm_rx, trsw_arm_sh, trsw_lvl, trsw_drv, trsw_boost, trsw_bias, trsw_ctrl and trsw_top |
+| spice/ | one block a file: trsw_arm_tx, trsw_arm_rx, trsw_arm_sh, trsw_lvl, trsw_drv, trsw_boost (the one-shot's RC timers), trsw_bias and trsw_top, and trsw_ctrl, which the stock flow writes |
+| rtl/ | the control logic trsw_ctrl in SystemVerilog and its Icarus testbench (Control logic) |
+| flow/ | the stock OpenROAD flow's configuration, constraints and slack script for trsw_ctrl |
 | benches/ | the shared harness (coil, ports, control resistors), the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup, stress), the arm benches (arm_rx, arm_tx, arm_sh, with their shared measurement arm_measure), the block benches under blocks/ and the sizing decks under sizing/ |
 | model/ | the Verilog-A model of the switch (Verilog-A model) |
 | trswitch/ | the runner (`python3 -m trswitch.sim`), the sizing, the loss breakdown, the crossings run, the raw-file reader, the measurements, the post scripts of the benches, the model's fit and bench (trswitch.model) and the datasheet generator |
