@@ -1,6 +1,4 @@
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +6,7 @@ import pytest
 import skrf
 
 from trswitch import datasheet, raw
-from test_sparams_deck import CASES as DECK_CASES, FAILED, VDD, stub_voltages
+from test_sparams_deck import run_stub, stub_voltages
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -101,24 +99,7 @@ def test_touchstone_round_trip(tmp_path):
 
 
 def test_sweep_deck_reads_the_stub(tmp_path):
-    program = shutil.which("ngspice")
-    if program is None:
-        pytest.fail("ngspice is not on PATH")
-    for folder in ("spice", "benches", "build/merged"):
-        (tmp_path / folder).mkdir(parents=True)
-    shutil.copy(DECK_CASES / "sparams_stub_top.sp", tmp_path / "spice" / "trsw_top.sp")
-    shutil.copy(ROOT / "benches" / "harness.sp", tmp_path / "benches" / "harness.sp")
-    for name in ("sg13g2_stdcell.spice", "build/merged/trsw_arm_tx.spice", "build/merged/trsw_arm_rx.spice",
-                 "build/merged/trsw_arm_sh.spice"):
-        (tmp_path / name).write_text("")
-    lines = (ROOT / datasheet.DECK).read_text().splitlines()
-    params = [f".param vdd={VDD}", ".param vddl=1.2", ".param speed=0"]
-    (tmp_path / "run.sp").write_text("\n".join([lines[0], *params, *lines[1:]]) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run([program, "-b", "run.sp"], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=60)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0 and not FAILED.search(log), log
+    run_stub(tmp_path, datasheet.DECK, [f"build/merged/trsw_arm_{arm}.spice" for arm in ("tx", "rx", "sh")])
 
     states = datasheet.networks(raw.read(tmp_path / "sweep.raw"))
     assert set(states) == set(datasheet.STATES)

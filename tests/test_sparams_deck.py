@@ -72,16 +72,19 @@ def expected_figures():
     return figures
 
 
-def run_sparams(folder):
+def run_stub(folder, deck, empty=()):
+    """Runs a macro deck against the stub top in folder and returns its log."""
     program = shutil.which("ngspice")
     if program is None:
         pytest.fail("ngspice is not on PATH")
-    (folder / "spice").mkdir()
-    (folder / "benches").mkdir()
+    for name in ("spice", "benches"):
+        (folder / name).mkdir(exist_ok=True)
     shutil.copy(CASES / "sparams_stub_top.sp", folder / "spice" / "trsw_top.sp")
     shutil.copy(ROOT / "benches" / "harness.sp", folder / "benches" / "harness.sp")
-    (folder / "sg13g2_stdcell.spice").write_text("")
-    lines = (ROOT / "benches" / "sparams.sp").read_text().splitlines()
+    for name in ("sg13g2_stdcell.spice", *empty):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text("")
+    lines = (ROOT / deck).read_text().splitlines()
     params = [f".param vdd={VDD}", ".param vddl=1.2", ".param speed=0"]
     (folder / "run.sp").write_text("\n".join([lines[0], *params, *lines[1:]]) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
@@ -89,7 +92,11 @@ def run_sparams(folder):
     done = subprocess.run([program, "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=60)
     log = done.stdout + done.stderr
     assert done.returncode == 0 and not FAILED.search(log), log
-    return {name: float(value) for name, value in FIGURE.findall(log)}
+    return log
+
+
+def run_sparams(folder):
+    return {name: float(value) for name, value in FIGURE.findall(run_stub(folder, "benches/sparams.sp"))}
 
 
 def test_sparams_deck_reads_the_stub(tmp_path):

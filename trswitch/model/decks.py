@@ -171,34 +171,32 @@ def transistor_deck(deck, header, netlist):
     return "\n".join([lines[0], *includes(header, netlist), ".param speed=0", *out]) + "\n"
 
 
-def model_two_tone(header, card_path, tone_dbm, f1, f2, raw, speed=0, settle=MODEL_SETTLE, window=WINDOW):
-    """Two tones into tx on the model in tx mode, with the macro's harness."""
-    lines = [f"model two-tone run at {tone_dbm:g} dBm a tone", f".include {header}", f".param speed={speed}",
-             f".include {card_path}",
+def model_deck(title, header, card_path, source, analysis, saves="v(ant)", speed=0, harness_tx="tx_source"):
+    """The model in tx mode in the macro's harness, with a source line into tx and an analysis."""
+    lines = [title, f".include {header}", f".param speed={speed}", f".include {card_path}",
              f".include {ROOT / 'benches' / 'harness.sp'}",
              ".func emf(p) {2*sqrt(0.1*pwr(10, p/10))}",
              "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}",
              "vmode_source mode_source 0 {vddl}", "vspeed_source speed_source 0 {speed*vddl}",
              "vrst_source rst_source 0 {vddl}",
-             "vramp ramp 0 pwl(0 0 2n 1)",
-             f"btx tx_source 0 v = v(ramp)*{{emf({tone_dbm:g})}}*(sin(2*pi*{f1:g}*time) + sin(2*pi*{f2:g}*time))",
-             "xharness ant tx rx mode speed rst_n 0 tx_source 0 mode_source speed_source rst_source harness",
+             *source,
+             f"xharness ant tx rx mode speed rst_n 0 {harness_tx} 0 mode_source speed_source rst_source harness",
              "ndut ant tx rx mode speed rst_n vdd vddl 0 trsw_fit",
-             ".save v(ant)",
-             ".control", f"tran 10p {settle + window:g} 0 10p", f"write {raw}", ".endc", ".end"]
+             f".save {saves}",
+             ".control", *analysis, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def model_two_tone(header, card_path, tone_dbm, f1, f2, raw, speed=0, settle=MODEL_SETTLE, window=WINDOW):
+    """Two tones into tx on the model in tx mode."""
+    source = ["vramp ramp 0 pwl(0 0 2n 1)",
+              f"btx tx_source 0 v = v(ramp)*{{emf({tone_dbm:g})}}*(sin(2*pi*{f1:g}*time) + sin(2*pi*{f2:g}*time))"]
+    return model_deck(f"model two-tone run at {tone_dbm:g} dBm a tone", header, card_path, source,
+                      [f"tran 10p {settle + window:g} 0 10p", f"write {raw}"], speed=speed)
 
 
 def model_impedance(header, card_path, raw):
     """Impedance at ant in tx mode on the model, at the two products and at f0."""
     lower, upper = 2 * F1 - F2, 2 * F2 - F1
-    lines = ["model impedance at ant", f".include {header}", f".include {card_path}",
-             f".include {ROOT / 'benches' / 'harness.sp'}",
-             "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}",
-             "vmode_source mode_source 0 {vddl}", "vspeed_source speed_source 0 0",
-             "vrst_source rst_source 0 {vddl}",
-             "iant 0 ant dc 0 ac 1",
-             "xharness ant tx rx mode speed rst_n 0 0 0 mode_source speed_source rst_source harness",
-             "ndut ant tx rx mode speed rst_n vdd vddl 0 trsw_fit",
-             ".control", f"ac lin 3 {lower:g} {upper:g}", f"write {raw} v(ant)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return model_deck("model impedance at ant", header, card_path, ["iant 0 ant dc 0 ac 1"],
+                      [f"ac lin 3 {lower:g} {upper:g}", f"write {raw} v(ant)"], harness_tx="0")

@@ -54,18 +54,10 @@ def sweep_deck(header, card, speed, raw):
         start = 2e-9 + index * DWELL
         points += [(start, points[-1][1]), (start + 0.2e-9, 2 * np.sqrt(0.1 * 10 ** (power / 10)))]
     end = 2e-9 + len(SWEEP_DBM) * DWELL
-    lines = ["model compression sweep", f".include {header}", f".param speed={speed}", f".include {card}",
-             f".include {decks.ROOT / 'benches' / 'harness.sp'}",
-             "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}",
-             "vmode_source mode_source 0 {vddl}", "vspeed_source speed_source 0 {speed*vddl}",
-             "vrst_source rst_source 0 {vddl}",
-             f"vamp amp 0 pwl({' '.join(f'{time:.6g} {value:.6g}' for time, value in points)})",
-             f"btx tx_source 0 v = v(amp)*sin(2*pi*{decks.F0:g}*time)",
-             "xharness ant tx rx mode speed rst_n 0 tx_source 0 mode_source speed_source rst_source harness",
-             "ndut ant tx rx mode speed rst_n vdd vddl 0 trsw_fit",
-             ".save v(ant) v(tx_source)",
-             ".control", f"tran 5p {end:g} 0 5p", f"write {raw}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    source = [f"vamp amp 0 pwl({' '.join(f'{time:.6g} {value:.6g}' for time, value in points)})",
+              f"btx tx_source 0 v = v(amp)*sin(2*pi*{decks.F0:g}*time)"]
+    return decks.model_deck("model compression sweep", header, card, source, [f"tran 5p {end:g} 0 5p", f"write {raw}"],
+                            saves="v(ant) v(tx_source)", speed=speed)
 
 
 def compression_curve(folder, header, card, speed):
