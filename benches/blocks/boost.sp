@@ -117,14 +117,15 @@ while index <= 6
   let index = index + 1
 end
 
-* second change 20 ns into a window
+* second change 20 ns after the first, near the end of its window
+* the window's end is sought after the second change, because the first window may already have closed
 meas tran second_move when v(tx_on)=half fall=1 td=34.01u
 meas tran kick_last_fall when v(kick)=half fall=1 td=34u
 let kick_after_second_us = (kick_last_fall - second_move)*1e6
 print kick_after_second_us
 if speed > 0.5
   meas tran restart_rise when v(boost)=half rise=1 td=34u
-  meas tran restart_fall when v(boost)=half fall=1 td=34u
+  meas tran restart_fall when v(boost)=half fall=1 td=34.021u
   meas tran restart_dip min v(boost) from=34.005u to=34.04u
   let boost_after_second_ns = (restart_fall - second_move)*1e9
   let boost_restart_min_v = restart_dip
