@@ -24,7 +24,7 @@ The SPEED pin selects one of two switching speeds. At both speeds the arms keep 
 
 ## Results
 
-All figures come from `signoff run signoff/trswitch.toml` on the extracted arms (Magic's netlists with the parallel fingers joined, Arm layout, Extracted netlist), the schematics of the other blocks, the kit's models and the external coil, unless another run is named. Typical is tt, 3.3 V, 27 C. The worst corner is the worst of typical, slow_cold, slow_hot and fast_hot at both speeds.
+All figures come from `signoff run signoff/trswitch.toml` on the extracted arms (Magic's netlists with the parallel fingers joined, Arm layout, Extracted netlist), the schematics of the analog blocks, the stock flow's netlist of the control logic without its routing parasitics, the kit's models and the external coil, unless another run is named. The model rows come from the model bench, whose transistor runs use the same netlists, and the logic rows from the Icarus testbench and the stock flow (Control logic). Typical is tt, 3.3 V, 27 C. The worst corner is the worst of typical, slow_cold, slow_hot and fast_hot at both speeds.
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
@@ -33,23 +33,27 @@ All figures come from `signoff run signoff/trswitch.toml` on the extracted arms 
 | TX insertion loss | at most 1.5 dB | 2.96 dB | 4.04 dB, slow_hot | unmet |
 | TX isolation | at least 25 dB | 32.3 dB | 31.5 dB, slow_hot | met |
 | ANT return loss, worse mode | at least 10 dB | 15.6 dB | 15.2 dB, slow_cold | met |
-| input P1dB, normal and fast | at least 15 and 12 dBm | 16.8 dBm | 16.5 dBm, slow_cold | met |
-| switching, fast | at most 30 ns | 19.6 ns | 25.4 ns, slow_hot | met |
+| input P1dB, normal and fast | at least 15 and 12 dBm | 16.8 dBm | 16.4 dBm, slow_cold | met |
+| switching, fast | at most 30 ns | 19.9 ns | 25.7 ns, slow_hot | met |
 | switching, normal | at most 400 ns | 231 ns | 320 ns, slow_hot | met |
 | static current | at most 10 uA | 3.42 uA | typical only | met |
 | off RX arm share, 20 mismatch samples | at most 0.45 | 0.380 | 0.380 | met |
 | start-up | at most 200 us | 33.0 us | 55.3 us, slow_cold | met |
+| model RX noise figure against the transistors' | at most 0.3 dB | 0.022 dB | 0.030 dB, fast_hot | met |
+| TX IIP3 from the model (stretch) | at least 25 dBm | 30.0 dBm | 24.9 dBm, slow_hot | printed only, unmet at slow_hot |
+| logic testbench failures | 0 | 0 | no corners | met |
+| logic slack after routing, slow and fast Liberty, 5% derate | at least 0 ns | 1.61 ns | 1.61 ns, slow, setup | met |
+| logic routing and DRC violations | 0 | 0 | no corners | met |
 | off TX arm share, RX and isolation modes, 20 samples (project row) | at most 0.45 | 0.381 | 0.381 | met |
-| isolation across an RX-to-TX change with 15 dBm at TX (project row) | at least 25 dB | 30.7 dB | 30.7 dB, typical, fast | met |
+| isolation across an RX-to-TX change with 15 dBm at TX (project row) | at least 25 dB | 32.8 dB | 31.5 dB, fast_hot, fast | met |
 | largest VDS of a stacked device across that change (project row) | at most 3.0 V | 2.09 V | 2.13 V, slow_cold, normal | met |
 | largest gate-to-channel voltage over VDD plus own VDS (project row) | at most 1.0 | 1.11 | 1.13, slow_hot, fast | unmet |
-| model agreement, logic bench and flow | | | | not built |
 
 The function row at typical has only 0.007 dB of margin. Against the arm schematics (the same run before the arms were drawn, with estimated wire loads and a 2.55 nH coil) the extracted arms cost isolation (38.6 to 31.5 dB worst) and raise the off arms' largest device share (0.353 to 0.380), because the wiring between neighbouring n0 and n3 strips more than doubles the off arm's capacitance (Arm layout, Results). They lower the noise figure and TX loss at slow_hot by 0.13 and 0.05 dB, with the coil retuned to 2.2 nH for the smaller node capacitance of the uncontacted islands.
 
 The lowest arm node voltage in the P1dB run up to 15 dBm is +0.14 V at typical and -0.05 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.05 V at 15 dBm and 3.0 V. The specified bias cannot avoid this (Design review, finding 10). Across a normal-speed RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 while the arm does not yet conduct, so its TX-side node carries the whole open-port swing and reaches -0.42 V at slow_cold (stress bench). The transmit power should therefore follow the switching time.
 
-The off device's gate is accumulated to the grounded substrate and follows only about a third of its channel's RF. With 15 dBm at TX in RX mode, the TX-side device of the off TX arm sees 4.80 V from gate to n0 at slow_hot (VDD + 1.8 V), against VDD plus its own 1.23 V share. The specified off-arm bias alone already exceeds the model card's 3.0 V above VDD = 3.0 V, which is a conflict in the specification beside finding 10.
+The off device's gate is accumulated to the grounded substrate and follows only about a third of its channel's RF. With 15 dBm at TX in RX mode, the TX-side device of the off TX arm sees 4.80 V from gate to n0 at slow_hot (VDD + 1.8 V, fast speed), against VDD plus its own 1.23 V share. The specified off-arm bias alone already exceeds the model card's 3.0 V above VDD = 3.0 V, which is a conflict in the specification beside finding 10.
 
 The receive noise figure, the TX insertion loss and the function row at the slow corners miss at every sizing tried, the drawn arms included. `make sizing` shows that the on arm and the coil alone exceed the noise figure and TX loss rows at slow_hot with the specified bias, and `make breakdown` splits the rest of the loss by contributor (Arm sizing, Loss breakdown). Every unmet row is listed in signoff/pending with its figure and reason.
 

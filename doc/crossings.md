@@ -45,16 +45,16 @@ A run that does not simulate, or that lacks a figure named here, fails. The wind
 | lvl_default | fast_hot_low | out_vdd_alone_v_slow 6.12e-08, vddl_release_v_slow 0.72, out_vddl_high_v_slow 3, out_vddl_lost_v_fast 6.13e-08 | pass |
 | lvl_default | slow_fast_passives | out_vdd_alone_v_slow 1.57e-13, vddl_release_v_slow 0.914, out_vddl_high_v_slow 3, out_vddl_lost_v_fast 4.33e-11 | pass |
 | lvl_default | fast_slow_passives | out_vdd_alone_v_slow 8.20e-08, vddl_release_v_slow 0.75, out_vddl_high_v_slow 3.6, out_vddl_lost_v_fast 8.20e-08 | pass |
-| boost | slow_cold_low | boost_width_min_ns 20.5, boost_width_max_ns 20.7, kick_width_min_us 2.05, boost_quiet_peak_v 8.13e-08 | pass |
-| boost | slow_cold_high | boost_width_min_ns 18.4, boost_width_max_ns 18.5, kick_width_min_us 2.15, boost_quiet_peak_v 5.07e-08 | pass |
-| boost | fast_hot_low | boost_width_min_ns 13.6, boost_width_max_ns 13.6, kick_width_min_us 1.48, boost_quiet_peak_v 4.96e-06 | pass |
-| boost | slow_fast_passives | boost_width_min_ns 15.1, boost_width_max_ns 15.3, kick_width_min_us 1.33, boost_quiet_peak_v 8.13e-08 | pass |
-| boost | fast_slow_passives | boost_width_min_ns 18.5, boost_width_max_ns 18.5, kick_width_min_us 2.3, boost_quiet_peak_v 4.80e-06 | pass |
-| ctrl | slow_cold_low | wrong_states 0, delay_max_ns 0.21, edge_max_ns 0.296 | pass |
-| ctrl | slow_cold_high | wrong_states 0, delay_max_ns 0.138, edge_max_ns 0.251 | pass |
-| ctrl | fast_hot_low | wrong_states 0, delay_max_ns 0.145, edge_max_ns 0.245 | pass |
-| ctrl | slow_fast_passives | wrong_states 0, delay_max_ns 0.21, edge_max_ns 0.296 | pass |
-| ctrl | fast_slow_passives | wrong_states 0, delay_max_ns 0.11, edge_max_ns 0.225 | pass |
+| boost | slow_cold_low | boost_width_min_ns 20.6, boost_width_max_ns 21.1, kick_width_min_us 2.07, boost_quiet_peak_v 4.19e-09 | pass |
+| boost | slow_cold_high | boost_width_min_ns 18.5, boost_width_max_ns 18.8, kick_width_min_us 2.16, boost_quiet_peak_v 7.69e-09 | pass |
+| boost | fast_hot_low | boost_width_min_ns 13.6, boost_width_max_ns 13.9, kick_width_min_us 1.49, boost_quiet_peak_v 4.74e-06 | pass |
+| boost | slow_fast_passives | boost_width_min_ns 15.3, boost_width_max_ns 15.7, kick_width_min_us 1.35, boost_quiet_peak_v 4.39e-09 | pass |
+| boost | fast_slow_passives | boost_width_min_ns 18.4, boost_width_max_ns 18.7, kick_width_min_us 2.3, boost_quiet_peak_v 4.61e-06 | pass |
+| ctrl | slow_cold_low | wrong_states 0, delay_max_ns 0.418, edge_max_ns 0.105 | pass |
+| ctrl | slow_cold_high | wrong_states 0, delay_max_ns 0.26, edge_max_ns 0.0833 | pass |
+| ctrl | fast_hot_low | wrong_states 0, delay_max_ns 0.275, edge_max_ns 0.0891 | pass |
+| ctrl | slow_fast_passives | wrong_states 0, delay_max_ns 0.418, edge_max_ns 0.106 | pass |
+| ctrl | fast_slow_passives | wrong_states 0, delay_max_ns 0.199, edge_max_ns 0.0742 | pass |
 | drv | slow_cold_low | rx_channel_on_ns_fast 6.2, sh_channel_on_ns_fast 7.44, rx_channel_on_ns_normal 98.4, cross_rx_ma_normal 1.25e-05 | pass |
 | drv | slow_cold_high | rx_channel_on_ns_fast 5.12, sh_channel_on_ns_fast 5.79, rx_channel_on_ns_normal 96.9, cross_rx_ma_normal 4.89e-04 | pass |
 | drv | fast_hot_low | rx_channel_on_ns_fast 4.03, sh_channel_on_ns_fast 5.44, rx_channel_on_ns_normal 70.1, cross_rx_ma_normal 0.0261 | pass |

@@ -120,7 +120,7 @@ The block benches and the macro were run at typical on the flow's netlist (witho
 | function, speed 1 | worst loss | 2.9806 dB | 2.9809 dB |
 | switching, speed 1 | settling | 19.87 ns | 19.6 ns |
 
-The block benches come from `python3 -m trswitch.sim benches/blocks/ctrl.sp --corner typical` and `python3 -m trswitch.sim benches/blocks/boost.sp --corner typical --param speed=1`, and the macro figures from `signoff sim signoff/trswitch.toml function --corner typical` at both speeds and `signoff sim signoff/trswitch.toml switching --corner typical --at speed=1`. The port buffers add about 0.13 ns to the decode, and fast switching is 0.27 ns longer. The block benches have not been rerun at the crossings, and the macro has not been rerun at the other corners, on the flow's netlist.
+The block benches come from `python3 -m trswitch.sim benches/blocks/ctrl.sp --corner typical` and `python3 -m trswitch.sim benches/blocks/boost.sp --corner typical --param speed=1`, and the macro figures from `signoff sim signoff/trswitch.toml function --corner typical` at both speeds and `signoff sim signoff/trswitch.toml switching --corner typical --at speed=1`. The port buffers add about 0.13 ns to the decode, and fast switching is 0.27 ns longer. On the flow's netlist every block bench passes at the five crossings (`make crossings`, Block benches at the crossings), and in the whole sign-off run fast switching is 25.7 ns at slow_hot against 25.4 ns on the hand-written cells.
 
 ## Logic fault
 
