@@ -353,7 +353,8 @@ def summary(row, figures, pending, config):
     line["where"] = place(row, decisive, figures)
     met = meets(row, decisive.value)
     line["status"] = ("met" if met else "unmet") + (" (stretch)" if row.stretch else "")
-    line["reason"] = "" if met else pending.get(row.name, "not listed in signoff/pending")
+    missed = "a stretch row, which signoff prints and which gates nothing" if row.stretch else "not listed in signoff/pending"
+    line["reason"] = "" if met else pending.get(row.name, missed)
     line["best"] = f"{with_unit(row, best(row, figures).value)} at {place(row, best(row, figures), figures)}"
     return line
 

@@ -19,8 +19,9 @@ An external shunt coil of 2.2 nH with a Q of 10 at 2.4 GHz is placed from ANT to
 
    MODE, SPEED, RST_N (VDDL) -> trsw_ctrl -> tx_on, rx_on -> trsw_lvl x2 -> trsw_drv x3 -> gate and channel buses
                                                                                       -> channel bypass enables
-                                trsw_boost -> boost (SPEED = 1) -> trsw_lvl -> boost to the drivers, boostb to the gate bypasses
-                                           -> kick (both speeds) -> trsw_bias follower current
+                             trsw_ctrl -> boost (SPEED = 1) -> trsw_lvl -> boost to the drivers, boostb to the gate bypasses
+                                       -> kick (both speeds) -> trsw_bias follower current
+                             trsw_ctrl <-> trsw_boost: charger enables out, sensed RC timers back
    trsw_bias: rhigh divider -> class-AB followers -> VHALF
 ```
 
@@ -77,20 +78,20 @@ Every committed source that the run recorded is unchanged in this tree.
 | tx_insertion_loss | at most 1.5 dB | 2.96 dB | 4.04 dB | slow_hot, both speeds | unmet | extracted arms, `sparams` |
 | tx_isolation | at least 25 dB | 32.3 dB | 31.5 dB | slow_hot, both speeds | met | extracted arms, `sparams` |
 | ant_return_loss | at least 10 dB | 15.6 dB | 15.2 dB | slow_cold, both speeds | met | extracted arms, `sparams` |
-| p1db_normal | at least 15 dBm | 17.0 dBm | 16.7 dBm | slow_cold | met | extracted arms, `p1db` |
-| p1db_fast | at least 12 dBm | 17.0 dBm | 16.7 dBm | slow_cold | met | extracted arms, `p1db` |
-| switching_fast | at most 30 ns | 19.6 ns | 25.4 ns | slow_hot | met | extracted arms, `switching` |
+| p1db_normal | at least 15 dBm | 16.8 dBm | 16.4 dBm | slow_cold | met | extracted arms, `p1db` |
+| p1db_fast | at least 12 dBm | 16.8 dBm | 16.4 dBm | slow_cold | met | extracted arms, `p1db` |
+| switching_fast | at most 30 ns | 19.9 ns | 25.7 ns | slow_hot | met | extracted arms, `switching` |
 | switching_normal | at most 400 ns | 231 ns | 320 ns | slow_hot | met | extracted arms, `switching` |
 | static_current | at most 10 uA | 3.42 uA | 3.42 uA | typical only | met | extracted arms, `idle` |
-| off_stack_share | at most 0.45 | 0.380 | 0.380 | typical, sample 9 of 20 | met | extracted arms, `division` |
+| off_stack_share | at most 0.45 | 0.380 | 0.380 | typical, sample 2 of 20 | met | extracted arms, `division` |
 | startup | at most 200 us | 33.0 us | 55.3 us | slow_cold | met | extracted arms, `startup` |
-| model_nf_agreement | at most 0.3 dB | not run | not run |  | not run | Verilog-A model, `model` not built |
-| tx_iip3 | at least 25 dBm | not run | not run |  | not run (stretch) | Verilog-A model, `model` not built |
-| logic_bench | at most 0 | not run | not run |  | not run | logic bench in Icarus, `logic` not built |
-| logic_slack | at least 0 ns | not run | not run |  | not run | stock OpenROAD flow, `flow` not built |
-| logic_route | at most 0 | not run | not run |  | not run | stock OpenROAD flow, `flow` not built |
-| tx_arm_share | at most 0.45 | 0.381 | 0.381 | typical, sample 1 of 20 | met | extracted arms, `division` |
-| change_isolation | at least 25 dB | 30.7 dB | 30.7 dB | typical, fast | met | extracted arms, `stress` |
+| model_nf_agreement | at most 0.3 dB | 0.0224 dB | 0.0302 dB | fast_hot | met | Verilog-A model, `model` |
+| tx_iip3 | at least 25 dBm | 30.0 dBm | 24.9 dBm | slow_hot | unmet (stretch) | Verilog-A model, `model` |
+| logic_bench | at most 0 | 0 | 0 | typical only | met | logic bench in Icarus, `logic` |
+| logic_slack | at least 0 ns | 1.61 ns | 1.61 ns | typical only | met | stock OpenROAD flow, `flow` |
+| logic_route | at most 0 | 0 | 0 | typical only | met | stock OpenROAD flow, `flow` |
+| tx_arm_share | at most 0.45 | 0.381 | 0.381 | typical, sample 15 of 20 | met | extracted arms, `division` |
+| change_isolation | at least 25 dB | 32.8 dB | 31.5 dB | fast_hot, fast | met | extracted arms, `stress` |
 | stress_vds | at most 3 V | 2.09 V | 2.13 V | slow_cold, normal | met | extracted arms, `stress` |
 | stress_gate | at most 1 | 1.11 | 1.13 | slow_hot, fast | unmet | extracted arms, `stress` |
 
@@ -137,11 +138,33 @@ The three arms as drawn by `make layout` (Arm layout).
 
 ## Model
 
-The model has not been run (`make model` has not written build/model/fit.csv), and its rows stand open (not built: the Verilog-A model and its bench come later).
+The model's fit at each corner, as `make model` wrote it into build/model/fit.csv. These figures come from the model and its transistor reference runs, not from the sign-off run.
 
-The compression curve has not been run (no build/model/compression.csv).
+| corner | NF, transistors | NF, model | NF error | IIP3 | P1dB |
+|---|---|---|---|---|---|
+| typical | 2.47 dB | 2.45 dB | 0.022 dB | 30.0 dBm | 18.1 dBm |
+| slow_cold | 2.21 dB | 2.20 dB | 0.009 dB | 25.4 dBm | 15.7 dBm |
+| slow_hot | 3.83 dB | 3.84 dB | 0.007 dB | 24.9 dBm | 15.5 dBm |
+| fast_hot | 2.76 dB | 2.73 dB | 0.030 dB | 32.1 dBm | 20.2 dBm |
 
-The two-tone runs from 1 to 6 GHz have not been run (no build/model/two_tone.csv).
+![Gain against input power from the model's compression sweep](model_compression.png)
+
+Gain from TX to ANT against input power in TX mode, from the model's compression table (build/model/compression.csv and the plot, both written by `make model`).
+
+| corner | speed | input P1dB from the curve |
+|---|---|---|
+| typical | normal | 18.07 dBm |
+| typical | fast | 18.07 dBm |
+| slow_cold | normal | 15.70 dBm |
+| slow_cold | fast | 15.70 dBm |
+| slow_hot | normal | 15.53 dBm |
+| slow_hot | fast | 15.53 dBm |
+| fast_hot | normal | 20.21 dBm |
+| fast_hot | fast | 20.21 dBm |
+
+![IIP3 against frequency from the model's two-tone runs](model_two_tone.png)
+
+TX-mode IIP3 from TX to ANT against frequency, from the model's two-tone runs (build/model/two_tone.csv and the plot, both written by `make model`).
 
 ## Unmet and open rows
 
@@ -152,20 +175,14 @@ The reasons below are those of signoff/pending. An unmet row shows its worst fig
 | function | 2.90 dB at fast_hot, both speeds | 4.07 dB at slow_hot (3.25 dB at slow_cold) on the extracted arms; met at typical (2.993 dB, 0.007 dB of margin) and fast_hot. The on arm with its channel at VDD/2 has about 0.56 V of overdrive at slow_hot, and the device-and-coil bound is 2.47 dB there; three attempts are recorded in Arm sizing, Attempts on the loss rows, the third the drawn stack after extraction |
 | rx_noise_figure | 2.21 dB at slow_cold, both speeds | 3.83 dB at slow_hot on the extracted arms (3.96 dB on the schematic with the worst-corner sizing, 3.72 dB with the sizing for typical, which fails the function row at typical with the faster networks); make sizing bounds the on arm and coil alone at 2.90 dB at slow_hot; three attempts are recorded in Arm sizing, Attempts on the loss rows |
 | tx_insertion_loss | 2.85 dB at fast_hot, both speeds | 4.04 dB at slow_hot on the extracted arms (2.85 dB at best, fast_hot); the device-and-coil bound is 2.47 dB of loss at slow_hot; three attempts are recorded in Arm sizing, Attempts on the loss rows |
-| model_nf_agreement | not run | not built: the Verilog-A model and its bench come later |
-| tx_iip3 | not run | a stretch row, which gates nothing |
-| logic_bench | not run | not built: the control logic is still standard cells in SPICE, with no SystemVerilog bench |
-| logic_slack | not run | not built: the logic has not been through the stock flow |
-| logic_route | not run | not built: the logic has not been through the stock flow |
+| tx_iip3 | 32.1 dBm at fast_hot | a stretch row, which signoff prints and which gates nothing |
 | stress_gate | 0.982 at fast_hot, normal | 1.13 at slow_hot, fast speed, on the extracted arms (1.11 at typical; 1.07 on the schematic); the off TX arm's TX-side gate is accumulated to the grounded substrate and follows only about a third of the TX port's swing with 15 dBm at TX in RX mode, so its gate-to-n0 voltage reaches 4.80 V, VDD + 1.8 V against VDD + 1.23 V (its own VDS); gate-split compensation brought it to 4.32 V at fast_hot on the schematic but made fast switching 268 ns |
 
 Other open items of the project:
 
 | item | reason |
 |---|---|
-| bypass_junctions | RX mode with 15 dBm at TX, slow_cold, on the schematic (not rerun on the extracted arms): the off TX arm's pMOS channel bypasses at n0 and n1 have their drain-to-well junctions forward-biased by 0.84 and 0.63 V on every cycle, and the channel settles at 2.57 V instead of 3.0 V (design review S3); an nMOS bypass would be junction-safe but was too weak with the raised channel bus |
-| fault_circuit_model | planted circuit fault that moves a model figure comes with the model |
-| fault_logic | planted logic fault comes with the SystemVerilog logic |
+| bypass_junctions | RX mode with 15 dBm at TX, slow_cold, a 600 ns run on the extracted arms outside CI: the off TX arm's pMOS channel bypasses at n0, n1 and n2 have their drain-to-well junctions forward-biased by 0.82, 0.68 and 0.46 V on every cycle, and n0 settles at 2.62 V instead of 3.0 V (design review S3; 0.84 and 0.63 V and 2.57 V on the schematic); an nMOS bypass would be junction-safe but was too weak with the raised channel bus |
 
 ## Specification conflicts
 
@@ -173,6 +190,6 @@ The specification puts the nMOS bodies on the grounded substrate and lets no RF 
 
 Across an RX-to-TX change with 15 dBm available at TX, the lowest arm node of the stress bench reads -0.42 V at slow_cold, normal speed, so the transmit power should follow the switching time.
 
-The specified off-arm bias holds the gates at 0 V and the channel at VDD, which is already above the kit model card's 3.0 V for any VDD above 3.0 V (up to 3.6 V in the operating range). The off device's gate is accumulated to the grounded substrate and follows only part of its channel's RF, so M1 of the TX series arm sees 4.79 V from gate to channel at slow_hot, fast speed (VDD + 1.79 V), against VDD plus its own 1.23 V of VDS. The stress_gate row reads 1.13 against 1.0.
+The specified off-arm bias holds the gates at 0 V and the channel at VDD, which is already above the kit model card's 3.0 V for any VDD above 3.0 V (up to 3.6 V in the operating range). The off device's gate is accumulated to the grounded substrate and follows only part of its channel's RF, so M1 of the TX series arm sees 4.80 V from gate to channel at slow_hot, fast speed (VDD + 1.80 V), against VDD plus its own 1.23 V of VDS. The stress_gate row reads 1.13 against 1.0.
 
 Both conflicts are recorded in the Design review (plan finding 10 and built-circuit finding 12). No limit is eased for them.
