@@ -63,7 +63,7 @@ The external coil is not part of the model, as it is not part of the macro.
 
 The elements are fitted at 2.4 GHz and held constant over frequency. The arms' own values move by a few percent between 1 and 6 GHz in the block runs (the on arm's series capacitance most), so the 1 to 6 GHz runs show the model's network, not the transistors'.
 
-The compression is fitted on the arms with ideal buses, so it leaves out the pumping of VHALF and of the driver outputs. The transistors compress more sharply than a fifth-order current: the model's P1dB is 18.1 dBm at typical, 15.5 dBm at slow_hot and 20.2 dBm at fast_hot (Model runs), where the macro's P1dB bench on the extracted arms gave 17.0, 16.8 and 18.1 dBm in the last sign-off run.
+The compression is fitted on the arms with ideal buses, so it leaves out the pumping of VHALF and of the driver outputs. The transistors compress more sharply than a fifth-order current: the model's P1dB is 18.1 dBm at typical, 15.5 dBm at slow_hot and 20.2 dBm at fast_hot (Model runs), where the macro's P1dB bench on the extracted arms gave 16.8, 16.5 and 17.8 dBm in the sign-off run of the README's results.
 
 The control filter is first order. It follows the arms' bias feeds, and it does not hold the boost window, so at fast speed it is a time constant of the open bypasses only. The model's switching times are not compared with the transistors'.
 
