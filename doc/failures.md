@@ -109,3 +109,7 @@ On the extracted arms the idle bench stopped with a timestep too small at typica
 ## Sign-off time on the extracted arms
 
 With the extracted arms the macro's sign-off run took 212 CPU minutes, which a 2-core machine cannot finish well inside CI's limit. Magic's 318 wiring capacitors per series arm make each Newton iteration about 30% dearer (function bench at typical, 107 s against 81 s without them), and the division, stress and P1dB benches took up to 500 s a run at the global reltol of 1e-4, which drives gear to steps of about 4 ps. These three benches cap the step at 10 ps and run at reltol 1e-3. At typical the division shares agree to 0.0001, the largest VDS to 0.007 V and the RX peak across the change to 0.01 dB; the P1dB bench's small-signal gain moves from -3.083 to -3.068 dB and P1dB from 16.92 to 16.84 dBm. A looser reltol without the step cap is not usable: at 1e-3 with a 1 ns cap gear damps the tone by 0.5 dB (switching bench, steady TX level), so the switching and function benches keep the global 1e-4.
+
+## Start-up transient at the antenna node in a clean-clone run
+
+In a clean-clone CI run the start-up bench stopped with a timestep too small at slow_cold, 18.05 us into the run, at the antenna node of the case where VDD rises first, while the same deck had run through in the sign-off run before it. The step cap is now 100 ns instead of 200 ns. Rerun by hand on the clean clone's decks, every corner runs through and the settling times agree with the earlier run to 0.003 us (55.32 us at slow_cold, 53.29 us at slow_hot, 33.00 us at typical, 17.92 us at fast_hot), and a slow_cold run with 10.01 us ramps gives 55.32 us. Each run costs about 200 s instead of 140 s.
