@@ -48,7 +48,7 @@ Every bench that starts from the operating point failed at slow_cold. ngspice's 
 
 ## Start-up transient at slow_cold
 
-The start-up bench stopped with a timestep too small while VDDL ramped at slow_cold, when the step was allowed to grow to 1 us. The step is now capped at 200 ns, and the settling times agree with the uncapped runs at the other corners.
+The start-up bench stopped with a timestep too small while VDDL ramped at slow_cold, when the step was allowed to grow to 1 us. The step was capped at 200 ns, and the settling times agreed with the uncapped runs at the other corners. The cap is 100 ns since a later stall at the antenna node (below).
 
 ## Unsettled P1dB step
 
@@ -112,4 +112,4 @@ With the extracted arms the macro's sign-off run took 212 CPU minutes, which a 2
 
 ## Start-up transient at the antenna node in a clean-clone run
 
-In a clean-clone CI run the start-up bench stopped with a timestep too small at slow_cold, 18.05 us into the run, at the antenna node of the case where VDD rises first, while the same deck had run through in the sign-off run before it. The step cap is now 100 ns instead of 200 ns. Rerun by hand on the clean clone's decks, every corner runs through and the settling times agree with the earlier run to 0.003 us (55.32 us at slow_cold, 53.29 us at slow_hot, 33.00 us at typical, 17.92 us at fast_hot), and a slow_cold run with 10.01 us ramps gives 55.32 us. Each run costs about 200 s instead of 140 s.
+In a clean-clone CI run the start-up bench stopped with a timestep too small at slow_cold, 18.05 us into the run, at the antenna node of the case where VDD rises first, while the same deck had run through in the sign-off run before it. The step cap is now 100 ns instead of 200 ns. Rerun by hand on the clean clone's decks, every corner runs through and the settling times agree with the earlier run to 0.003 us (55.32 us at slow_cold, 53.29 us at slow_hot, 33.00 us at typical, 17.92 us at fast_hot), and a slow_cold run with 10.01 us ramps gives 55.32 us. A run took 150 to 220 s by hand, five beside each other; the stalled run had taken 143 s to stop at 18 us.
