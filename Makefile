@@ -3,11 +3,14 @@ MODE ?= rx
 CORNER ?= typical
 TEMP ?=
 SPEED ?= normal
+SCHEMATIC ?=
 
 speed_value = $(if $(filter fast,$(SPEED)),1,0)
 temp_option = $(if $(TEMP),--temp $(TEMP))
+arms_option = $(if $(SCHEMATIC),--schematic)
+arms_needed = $(if $(SCHEMATIC),,arms)
 
-.PHONY: sizing breakdown sim p1db switching crossings test signoff layout logic flow netlist model datasheet
+.PHONY: sizing breakdown sim p1db switching crossings test signoff layout arms logic flow netlist model datasheet
 
 sizing:
 	$(PYTHON) -m trswitch.sizing
@@ -17,14 +20,15 @@ breakdown:
 
 sim_benches = $(if $(filter rx,$(MODE)),sparams noise,sparams)
 
-sim:
+# the extracted arms unless SCHEMATIC=1, as in the sign-off run
+sim: $(arms_needed)
 	@for bench in $(sim_benches); do \
 	    $(PYTHON) -m trswitch.sim $$bench --corner $(CORNER) $(temp_option) --param speed=$(speed_value) \
-	        --folder build/sim/$$bench-$(CORNER) || exit 1; \
+	        $(arms_option) --folder build/sim/$$bench-$(CORNER) || exit 1; \
 	done
 
-p1db switching:
-	$(PYTHON) -m trswitch.sim $@ --param speed=$(speed_value) --folder build/sim/$@-$(SPEED)
+p1db switching: $(arms_needed)
+	$(PYTHON) -m trswitch.sim $@ --param speed=$(speed_value) $(arms_option) --folder build/sim/$@-$(SPEED)
 
 crossings:
 	$(PYTHON) -m trswitch.crossings
@@ -38,6 +42,11 @@ signoff:
 layout:
 	$(PYTHON) layout/arms.py
 
+# the extracted arms, drawn first if they are missing
+arms:
+	@test -f build/merged/trsw_arm_tx.spice -a -f build/merged/trsw_arm_rx.spice -a -f build/merged/trsw_arm_sh.spice \
+	    || $(MAKE) layout
+
 logic:
 	$(PYTHON) -m trswitch.logic
 
@@ -48,14 +57,10 @@ flow:
 netlist:
 	$(PYTHON) -m trswitch.flow --write-netlist
 
-model:
-	@test -f build/merged/trsw_arm_tx.spice -a -f build/merged/trsw_arm_rx.spice -a -f build/merged/trsw_arm_sh.spice \
-	    || $(MAKE) layout
+model: arms
 	$(PYTHON) -m trswitch.model.sweeps
 
 # the sweep needs the extracted arms, and the tables need a finished sign-off run and make model
-datasheet:
-	@test -f build/merged/trsw_arm_tx.spice -a -f build/merged/trsw_arm_rx.spice -a -f build/merged/trsw_arm_sh.spice \
-	    || $(MAKE) layout
+datasheet: arms
 	@test -f build/signoff/trswitch/spec/values.csv || signoff run signoff/trswitch.toml
 	$(PYTHON) -m trswitch.datasheet

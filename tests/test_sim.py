@@ -1,3 +1,5 @@
+import pytest
+
 from trswitch import sim
 
 
@@ -23,3 +25,21 @@ def test_cells_skip_an_arm_the_deck_includes_extracted():
     added = sim.cells(deck)
     assert not any(line.endswith("spice/trsw_arm_tx.sp") for line in added)
     assert any(line.endswith("spice/trsw_arm_rx.sp") for line in added)
+
+
+def test_cells_take_the_extracted_arms_when_asked(tmp_path, monkeypatch):
+    for arm in ("tx", "rx", "sh"):
+        (tmp_path / "build" / "merged").mkdir(parents=True, exist_ok=True)
+        (tmp_path / "build" / "merged" / f"trsw_arm_{arm}.spice").write_text("")
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    added = sim.cells(["macro bench", ".end"], extracted=True)
+    assert f".include {tmp_path / 'build/merged/trsw_arm_tx.spice'}" in added
+    assert not any(line.endswith("spice/trsw_arm_rx.sp") for line in added)
+    assert any(line.endswith("spice/trsw_lvl.sp") for line in added)
+    assert any(line.endswith("spice/trsw_arm_sh.sp") for line in sim.cells(["macro bench", ".end"]))
+
+
+def test_cells_refuse_missing_extracted_arms(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    with pytest.raises(sim.SimError, match="make layout"):
+        sim.cells(["macro bench", ".end"], extracted=True)

@@ -83,24 +83,30 @@ def bench_entry(name):
     return None
 
 
-def cells(lines):
-    """The leaf cells that signoff would supply, for a deck that does not include them itself."""
+def cells(lines, extracted=False):
+    """The leaf cells that signoff would supply, for a deck that does not include them itself,
+    with the drawn cells from their extracted netlists if asked."""
     if not CONFIG.exists():
         return []
     config = tomllib.loads(CONFIG.read_text())
     library = config.get("library", {})
     pattern = library.get("schematic", "spice/{cell}.sp")
-    extracted = {entry["name"]: entry["extracted"] for entry in config.get("cell", []) if "extracted" in entry}
+    drawn = {entry["name"]: entry["extracted"] for entry in config.get("cell", []) if "extracted" in entry}
     includes = []
     for cell in library.get("cells", []):
         path = pattern.format(cell=cell)
-        given = [path] + ([extracted[cell]] if cell in extracted else [])
-        if not any(line.lower().startswith(".include") and any(name in line for name in given) for line in lines):
-            includes.append(f".include {ROOT / path}")
+        given = [path] + ([drawn[cell]] if cell in drawn else [])
+        if any(line.lower().startswith(".include") and any(name in line for name in given) for line in lines):
+            continue
+        if extracted and cell in drawn:
+            path = drawn[cell]
+            if not (ROOT / path).exists():
+                raise SimError(f"{path} is missing: run make layout, or simulate the schematics")
+        includes.append(f".include {ROOT / path}")
     return includes
 
 
-def run(deck, where, params=None, folder=None, seed=None, post=None, quiet=False):
+def run(deck, where, params=None, folder=None, seed=None, post=None, quiet=False, extracted=False):
     """Runs the deck in its own folder and returns what it and its post script printed."""
     deck = Path(deck)
     if not deck.is_absolute():
@@ -112,7 +118,7 @@ def run(deck, where, params=None, folder=None, seed=None, post=None, quiet=False
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     lines = deck.read_text().splitlines()
-    (folder / "run.sp").write_text("\n".join([lines[0], *header(where, params, seed), *cells(lines), *lines[1:]]) + "\n")
+    (folder / "run.sp").write_text("\n".join([lines[0], *header(where, params, seed), *cells(lines, extracted), *lines[1:]]) + "\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder),
                SIGNOFF_VDD=str(where["vdd"]), SIGNOFF_TEMP=str(where["temp"]), SIGNOFF_PROCESS=where["process"],
                SIGNOFF_VDDL=str(where["vddl"]), **{f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})
@@ -143,13 +149,14 @@ def main(argv=None):
     parser.add_argument("--seed", type=int)
     parser.add_argument("--param", action="append", default=[], help="name=value")
     parser.add_argument("--folder")
+    parser.add_argument("--schematic", action="store_true", help="the arm schematics in place of their extracted netlists")
     args = parser.parse_args(argv)
     params = dict(item.split("=", 1) for item in args.param)
     entry = bench_entry(args.bench)
     deck, post = (entry.get("deck"), entry.get("post")) if entry else (args.bench, None)
     where = corner(args.corner, args.vdd, args.temp)
     try:
-        run(deck, where, params, args.folder, args.seed, post)
+        run(deck, where, params, args.folder, args.seed, post, extracted=not args.schematic)
     except SimError as error:
         sys.exit(f"error: {error}")
 

@@ -83,7 +83,7 @@ While VDDL is absent, the shifters hold the isolation state from VDD alone.
 
 The machine needs ngspice 45, OpenVAF, Icarus Verilog, KLayout, Magic, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-These two commands do all the set-up on a fresh machine. The first runs the switch at typical in RX mode and prints its S-parameters and noise figure, and the second passes the tests.
+These two commands do all the set-up on a fresh machine. The first draws and extracts the arms (`make layout`, about a minute), then runs the switch at typical in RX mode on them and prints its S-parameters and noise figure (2.47 dB, as in the sign-off run), and the second passes the tests.
 
 ```
 python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make sim MODE=rx CORNER=typical
@@ -93,9 +93,9 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | target | runs |
 |---|---|
 | `make sizing` | device figures, gm/ID tables, the loss bound and the arm widths at every corner |
-| `make sim MODE=rx CORNER=slow TEMP=-40` | `sparams` (and `noise` for RX) at one corner on the arm schematics; CORNER is typical, slow, fast or a sign-off corner name |
-| `make p1db SPEED=normal` | the P1dB bench at typical, on the arm schematics |
-| `make switching SPEED=fast` | the switching bench at typical, on the arm schematics |
+| `make sim MODE=rx CORNER=slow TEMP=-40` | `sparams` (and `noise` for RX) at one corner on the extracted arms, drawn first if build/merged lacks them; CORNER is typical, slow, fast or a sign-off corner name, and SCHEMATIC=1 simulates the arm schematics instead |
+| `make p1db SPEED=normal` | the P1dB bench at typical, on the extracted arms (SCHEMATIC=1 for the schematics) |
+| `make switching SPEED=fast` | the switching bench at typical, on the extracted arms (SCHEMATIC=1 for the schematics) |
 | `make crossings` | every block bench once at each crossing of process, passives, supply and temperature, outside CI, into doc/crossings.md |
 | `make test` | the measurement tests |
 | `make signoff` | `signoff run signoff/trswitch.toml` |
