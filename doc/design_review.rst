@@ -130,7 +130,7 @@ Findings on the built circuit
      - At fast speed RX to TX made before it broke: both series arms conducted for about 20 ns and the RX port peaked at -3 dBm with 15 dBm at TX.
      - medium
      - The gate bypass of every arm opens for the whole window, from the boost shifter's complement output. It takes the old arm's gates below its channel about 7 ns after the edge, while the new arm needs longer to charge its channel.
-     - ``stress``: the available power less the largest one-cycle RX power across the change is at least 30.7 dB at every corner and both speeds (row change_isolation, at least 25 dB, extracted arms; 35.2 dB on the schematic).
+     - ``stress``: the available power less the largest one-cycle RX power across the change is at least 31.5 dB at every corner and both speeds, worst at fast_hot and fast speed, and 32.8 dB at typical (row change_isolation, at least 25 dB, extracted arms; 35.2 dB on the schematic).
    * - 15
      - Loss contributors: the Q = 10 coil, port mismatch, bypasses and compensation, and a wider TX arm raising TX loss at slow_hot because nothing resonates the TX port.
      - note

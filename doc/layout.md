@@ -60,4 +60,4 @@ The macro's rows on the extracted arms come from `signoff run signoff/trswitch.t
 | input P1dB (dBm) | 17.7, slow_cold | 16.8 | 16.5, slow_cold |
 | off RX arm share | 0.353 | 0.380 | 0.380 |
 | off TX arm share | 0.360 | 0.381 | 0.381 |
-| isolation across RX to TX (dB) | 35.2, fast_hot | 30.7 | 30.7, typical |
+| isolation across RX to TX (dB) | 35.2, fast_hot | 32.8 | 31.5, fast_hot |
