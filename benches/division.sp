@@ -28,7 +28,7 @@ xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 .csparam t_tx_off={t_tx_off}
 .control
 * the 10 ps step cap holds the accuracy, so reltol is looser than the global 1e-4
-option trtol=1 reltol=1e-3
+option reltol=1e-3 klu
 tran 10p $&t_end 0 10p
 write division.raw v(ant) v(xdut.xarx.n0) v(xdut.xarx.n1) v(xdut.xarx.n2) v(xdut.xarx.n3)
 

@@ -4,9 +4,10 @@ trswitch function, rx tx rx sequence
 .include benches/harness.sp
 
 .param slot={speed > 0.5 ? 1u : 2u}
-.param t_tx={slot}
-.param t_rx={2*slot}
-.param t_end={3*slot}
+* the first rx slot only leads into the change, since the operating point is already the settled rx state
+.param t_tx=100n
+.param t_rx={t_tx+slot}
+.param t_end={t_rx+slot}
 * 0 dBm available from each port
 .param emf=0.6325
 
@@ -18,11 +19,10 @@ vmode_source mode_source 0 pwl(0 0 {t_tx} 0 {t_tx+100p} {vddl} {t_rx} {vddl} {t_
 vspeed_source speed_source 0 {speed*vddl}
 vrst_source rst_source 0 {vddl}
 
-* tones only over the last 15 ns of each slot, so the steps can grow in between
+* tones only over the last 15 ns of the tx and last rx slots, so the steps can grow in between
 .param lead=15n
 vgate_tx gate_tx 0 pwl(0 0 {t_rx-lead} 0 {t_rx-lead+100p} 1 {t_rx} 1 {t_rx+100p} 0)
-vgate_ant gate_ant 0 pwl(0 0 {t_tx-lead} 0 {t_tx-lead+100p} 1 {t_tx} 1 {t_tx+100p} 0
-+ {t_end-lead} 0 {t_end-lead+100p} 1)
+vgate_ant gate_ant 0 pwl(0 0 {t_end-lead} 0 {t_end-lead+100p} 1)
 btx tx_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_tx)
 bant ant_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_ant)
 xharness ant tx rx mode speed rst_n ant_source tx_source 0 mode_source speed_source rst_source harness
@@ -31,7 +31,7 @@ xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 .save v(ant) v(rx) v(gate_tx) v(tx_source) v(ant_source) v(xdut.vhalf)
 .csparam t_end={t_end}
 .control
-option trtol=1
+option trtol=1 klu
 tran 20p $&t_end 0 1n
 write function.raw v(ant) v(rx) v(gate_tx) v(tx_source) v(ant_source)
 meas tran vhalf_end_v find v(xdut.vhalf) at=$&t_end

@@ -28,7 +28,7 @@ xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 .csparam kick_limit={vddl/2}
 .control
 * quiet runs stall at the antenna node with the default truncation tolerance
-option trtol=1
+option trtol=1 klu
 tran 1n $&t_end 0 50n
 let idd = -(i(vvdd) + i(vvddl))
 meas tran idd_tx_a avg idd from=$&tx_from to=$&t_rx

@@ -46,7 +46,7 @@ save $vectors
 * steps capped at 100 ns: with 1 us the shifters' switching as vddl ramps stalls at slow_cold, and with 200 ns
 * the antenna node stalled at 18 us at slow_cold in one clean-clone run
 * gear's truncation tolerance relaxed: at slow_cold and fast_hot the ramps otherwise stall on the arm gates
-option trtol=1
+option trtol=1 klu
 tran 100n $&t_end 0 100n
 write startup.raw $vectors
 .endc

@@ -6,8 +6,9 @@ trswitch device stress and isolation across an rx to tx change with 15 dBm at tx
 * 15 dBm available from the tx port, from the rx-mode operating point on
 .param emf={sqrt(8*50*1e-3*10**1.5)}
 .param t_edge=20n
-* the largest stress comes within 110 ns of a normal edge and 5 ns of a fast one
-.param t_end={t_edge + (speed > 0.5 ? 50n : 150n)}
+* every figure peaks within 100 ns of a normal edge at every corner, and the lowest node comes last
+* after a fast edge (30 ns in at fast_hot)
+.param t_end={t_edge + (speed > 0.5 ? 50n : 120n)}
 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
@@ -34,7 +35,7 @@ foreach arm $arms
 end
 save $vectors
 * the 10 ps step cap holds the accuracy, so reltol is looser than the global 1e-4
-option trtol=1 reltol=1e-3
+option reltol=1e-3 klu
 tran 10p $&t_end 0 10p
 write stress.raw $vectors
 .endc

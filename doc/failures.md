@@ -113,3 +113,26 @@ With the extracted arms the macro's sign-off run took 212 CPU minutes, which a 2
 ## Start-up transient at the antenna node in a clean-clone run
 
 In a clean-clone CI run the start-up bench stopped with a timestep too small at slow_cold, 18.05 us into the run, at the antenna node of the case where VDD rises first, while the same deck had run through in the sign-off run before it. The step cap is now 100 ns instead of 200 ns. Rerun by hand on the clean clone's decks, every corner runs through and the settling times agree with the earlier run to 0.003 us (55.32 us at slow_cold, 53.29 us at slow_hot, 33.00 us at typical, 17.92 us at fast_hot), and a slow_cold run with 10.01 us ramps gives 55.32 us. A run took 150 to 220 s by hand, five beside each other; the stalled run had taken 143 s to stop at 18 us.
+
+## Sign-off runs too long for a 2-core machine
+
+The sign-off run of the macro took 161 CPU-min on a quiet 8-core machine and 315 on a contended one, against a budget of 110 for the macro and its arms. Device evaluation is about 85% of a run's time and ngspice's default SPARSE 1.3 solver most of the rest, so a run costs about its accepted time points times its Newton iterations. Every transient bench except the P1dB and switching benches (which have entries of their own) was cut as follows, each compared before and after with `signoff sim signoff/trswitch.toml BENCH --corner CORNER` on the extracted arms. The CPU times were taken under different loads from the other runs on the machine, so the accepted time points are the fairer comparison.
+
+| bench | change | figures before | figures after | points a run | CPU a corner |
+|---|---|---|---|---|---|
+| function | KLU, first RX slot 100 ns instead of a whole slot, its unread antenna tone dropped | 2.9929 and 2.9802 dB typical, 4.0678 and 4.0648 dB slow_hot (speed 0 and 1) | 2.9929 and 2.9801 dB, 4.0678 and 4.0648 dB | 15,777 to 11,364 (normal, typical) | 654 to 294 s (typical) |
+| division | KLU, gear's default truncation tolerance under the 10 ps cap | shares 0.3794 and 0.3807 (nominal, typical) | 0.3794 and 0.3806; over 20 samples 0.3798 and 0.3808 | 6,255 to 5,221 | 156 to 80 s a sample |
+| stress | KLU, default truncation tolerance, normal run ends 120 ns after the edge instead of 150 ns | see below | see below | 21,120 to 14,095 (normal, typical) | 663 to 280 s (typical) |
+| startup | KLU | 33.00 us typical | 33.00 us | 4,048 | 251 to 225 s |
+| idle | KLU | 3.4186 uA typical | 3.4186 uA | 1,577 | 54 to 32 s |
+
+The operating point of the function bench is already the settled RX state, so the first RX slot only has to lead into the change, and the antenna tone of that slot was never read. The division shares are ratios of peaks, which the truncation tolerance does not move, and a 20 ps cap saved nothing, because gear's error control already holds the step below 10 ps. Shortening the division windows moved the shares by up to 0.0006 and was not taken.
+
+The stress bench's row figures at every corner were read from runs with the old 150 ns window (KLU and the default truncation tolerance) and again with the window cut in the post-processing. Every figure that a row reads is the same from 120 ns after the normal edge on, and the new deck reads them at typical. Against the old deck at typical the default truncation tolerance moves the largest VDS from 2.0901 to 2.0891 V and the change isolation from 32.784 to 32.781 dB, and leaves the gate ratio at 1.1066. The fast run keeps its 50 ns, because the lowest node at fast_hot comes 30 ns after the fast edge. One per-device figure that no row reads moves with the shorter window: the off RX arm's largest gate-to-channel voltage at normal speed (3.559 to 3.314 V at typical), because the arm's gates keep falling while its channel recharges to VDD.
+
+| corner | vds_max_v, normal and fast | gate_ratio, normal and fast | change_iso_db, normal and fast |
+|---|---|---|---|
+| typical | 2.0891, 1.8143 | 0.9839, 1.1066 | 34.230, 32.781 |
+| slow_cold | 2.1302, 1.8527 | 0.9848, 1.1150 | 35.061, 33.647 |
+| slow_hot | 2.1107, 1.7481 | 1.0091, 1.1339 | 33.570, 32.317 |
+| fast_hot | 2.0320, 1.7768 | 0.9810, 1.0975 | 31.631, 31.505 |
