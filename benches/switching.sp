@@ -2,12 +2,14 @@ trswitch switching, rx to tx and back to rx
 .include sg13g2_stdcell.spice
 .include spice/trsw_top.sp
 .include benches/harness.sp
+.option klu
 
 * 0 dBm available from each port
 .param emf=0.6325
 
 * edges, each followed by a settled tail in the new mode
-.param hold={speed > 0.5 ? 1u : 1.5u}
+* Edges, burst periods and the hold are whole numbers of tone cycles, so every burst samples the same cycle.
+.param hold={speed > 0.5 ? 500n : 1.1u}
 .param t_rxtx=40n
 .param t_txrx={t_rxtx+hold}
 .param t_end={t_txrx+hold}
@@ -21,27 +23,31 @@ vspeed_source speed_source 0 {speed*vddl}
 vrst_source rst_source 0 {vddl}
 
 * tone gates
-* The tone runs without a break only across the edge and the boost window. After that it is sampled
-* in 2.5 ns bursts (the rf path settles within 1 ns), every 20 or 25 ns while the envelope can still cross
-* the 1 dB band and every 100 ns in the tail, because a continuous tone over the whole recharge
-* would take far too long to simulate. The hold must stay a multiple of both burst periods.
+* The tone runs without a break from 3 ns before each edge to 35 ns after it at fast speed, past the 30 ns
+* limit, and to 5 ns after it at normal speed. After that it is sampled in 2 ns bursts, of which the post
+* keeps the one whole cycle after the path has settled. Bursts come every 20 ns up to 105 ns after the edge
+* at fast speed, and every 25 ns from 105 to 405 ns at normal speed, past the 400 ns limit, so that a later
+* crossing reads as a failing figure. Then they come every 100 ns up to 50 ns before the next edge, and the
+* last two give the steady level and the tail check.
+* Each train is a counted pulse, because a free-running pulse source breaks the step in every gap.
 .param lead=3n
-.param burst=2.5n
-.param cont={speed > 0.5 ? 80n : 25n}
+.param cont={speed > 0.5 ? 35n : 5n}
+.param burst=2n
 .param dense={speed > 0.5 ? 20n : 25n}
-.param dense_end={speed > 0.5 ? 200n : 800n}
+.param dense_first={speed > 0.5 ? 45n : 105n}
+.param dense_count={speed > 0.5 ? 4 : 13}
 .param sparse=100n
-vdense dense 0 pulse(0 1 {t_rxtx+5n} 100p 100p {burst} {dense})
-vsparse sparse 0 pulse(0 1 {t_rxtx+50n} 100p 100p {burst} {sparse})
-vcont_tx cont_tx 0 pwl(0 0 {t_rxtx-lead} 0 {t_rxtx-lead+100p} 1 {t_rxtx+cont} 1 {t_rxtx+cont+100p} 0)
-vcont_ant cont_ant 0 pwl(0 0 {t_txrx-lead} 0 {t_txrx-lead+100p} 1 {t_txrx+cont} 1 {t_txrx+cont+100p} 0)
-vspan_dense span_dense 0 pwl(0 0 {t_rxtx+cont} 0 {t_rxtx+cont+100p} 1 {t_rxtx+dense_end} 1 {t_rxtx+dense_end+100p} 0
-+ {t_txrx+cont} 0 {t_txrx+cont+100p} 1 {t_txrx+dense_end} 1 {t_txrx+dense_end+100p} 0)
-vspan_sparse span_sparse 0 pwl(0 0 {t_rxtx+dense_end} 0 {t_rxtx+dense_end+100p} 1 {t_txrx-20n} 1 {t_txrx-20n+100p} 0
-+ {t_txrx+dense_end} 0 {t_txrx+dense_end+100p} 1 {t_end-20n} 1 {t_end-20n+100p} 0)
-bsampled sampled 0 v = v(dense)*v(span_dense) + v(sparse)*v(span_sparse)
-bgate_tx gate_tx 0 v = v(cont_tx) + v(sampled)*(time < {t_txrx} ? 1 : 0)
-bgate_ant gate_ant 0 v = v(cont_ant) + v(sampled)*(time > {t_txrx} ? 1 : 0)
+.param sparse_first={speed > 0.5 ? 150n : 450n}
+.param sparse_count={floor((hold-50n-sparse_first)/sparse+1.5)}
+
+.subckt tone_gate gate edge=0
+vcont cont 0 pwl(0 0 {edge-lead} 0 {edge-lead+100p} 1 {edge+cont} 1 {edge+cont+100p} 0)
+vdense dense 0 pulse(0 1 {edge+dense_first} 100p 100p {burst} {dense} {dense_count})
+vsparse sparse 0 pulse(0 1 {edge+sparse_first} 100p 100p {burst} {sparse} {sparse_count})
+bgate gate 0 v = v(cont) + v(dense) + v(sparse)
+.ends
+xgate_tx gate_tx tone_gate edge={t_rxtx}
+xgate_ant gate_ant tone_gate edge={t_txrx}
 
 * port sources
 btx tx_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_tx)
