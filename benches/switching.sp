@@ -23,28 +23,30 @@ vspeed_source speed_source 0 {speed*vddl}
 vrst_source rst_source 0 {vddl}
 
 * tone gates
-* The tone runs without a break from 3 ns before each edge to 35 ns after it at fast speed, past the 30 ns
+* The tone runs without a break from 3 ns before each edge to 32 ns after it at fast speed, past the 30 ns
 * limit, and to 5 ns after it at normal speed. After that it is sampled in 2 ns bursts, of which the post
-* keeps the one whole cycle after the path has settled. Bursts come every 20 ns up to 105 ns after the edge
+* keeps the one whole cycle after the path has settled. Bursts come every 20 ns up to 65 ns after the edge
 * at fast speed, and every 25 ns from 105 to 405 ns at normal speed, past the 400 ns limit, so that a later
-* crossing reads as a failing figure. Then they come every 100 ns up to 50 ns before the next edge, and the
-* last two give the steady level and the tail check.
+* crossing reads as a failing figure. In the tail they come every 200 ns up to 50 ns before the next edge,
+* with one more 100 ns before the last, so the last two give the steady level and the tail check.
 * Each train is a counted pulse, because a free-running pulse source breaks the step in every gap.
 .param lead=3n
-.param cont={speed > 0.5 ? 35n : 5n}
+.param cont={speed > 0.5 ? 32n : 5n}
 .param burst=2n
 .param dense={speed > 0.5 ? 20n : 25n}
 .param dense_first={speed > 0.5 ? 45n : 105n}
-.param dense_count={speed > 0.5 ? 4 : 13}
-.param sparse=100n
-.param sparse_first={speed > 0.5 ? 150n : 450n}
+.param dense_count={speed > 0.5 ? 2 : 13}
+.param sparse=200n
+.param sparse_first={speed > 0.5 ? 250n : 450n}
 .param sparse_count={floor((hold-50n-sparse_first)/sparse+1.5)}
+.param last={hold-150n}
 
 .subckt tone_gate gate edge=0
 vcont cont 0 pwl(0 0 {edge-lead} 0 {edge-lead+100p} 1 {edge+cont} 1 {edge+cont+100p} 0)
 vdense dense 0 pulse(0 1 {edge+dense_first} 100p 100p {burst} {dense} {dense_count})
 vsparse sparse 0 pulse(0 1 {edge+sparse_first} 100p 100p {burst} {sparse} {sparse_count})
-bgate gate 0 v = v(cont) + v(dense) + v(sparse)
+vlast last 0 pulse(0 1 {edge+last} 100p 100p {burst} {sparse} 1)
+bgate gate 0 v = v(cont) + v(dense) + v(sparse) + v(last)
 .ends
 xgate_tx gate_tx tone_gate edge={t_rxtx}
 xgate_ant gate_ant tone_gate edge={t_txrx}
