@@ -113,3 +113,28 @@ With the extracted arms the macro's sign-off run took 212 CPU minutes, which a 2
 ## Start-up transient at the antenna node in a clean-clone run
 
 In a clean-clone CI run the start-up bench stopped with a timestep too small at slow_cold, 18.05 us into the run, at the antenna node of the case where VDD rises first, while the same deck had run through in the sign-off run before it. The step cap is now 100 ns instead of 200 ns. Rerun by hand on the clean clone's decks, every corner runs through and the settling times agree with the earlier run to 0.003 us (55.32 us at slow_cold, 53.29 us at slow_hot, 33.00 us at typical, 17.92 us at fast_hot), and a slow_cold run with 10.01 us ramps gives 55.32 us. A run took 150 to 220 s by hand, five beside each other; the stalled run had taken 143 s to stop at 18 us.
+
+## Switching bench cost
+
+The switching bench took about 780 s of CPU a run at normal speed and 660 s at fast speed at typical and slow_hot, with eight runs sharing eight cores, and 679 s and 526 s when the same decks were rerun at typical two at a time. Inside the tone gear takes steps of about 11 ps, so each 2.5 ns burst cost about 230 accepted points and the continuous tone about 84 points a nanosecond. The bursts came every 20 or 25 ns up to 200 or 800 ns after each edge, well past the 1 dB crossing, and the free-running pulse trains behind the burst gates broke the step in every gap, which took a 100 ns gap from about 120 to about 290 points.
+
+The deck now samples the tone only where a figure needs it. The continuous tone ends 32 ns after each edge at fast speed, past the 30 ns limit, and 5 ns after it at normal speed. At normal speed the bursts come every 25 ns from 105 to 405 ns after the edge, on the old grid and past the 400 ns limit, so a later crossing reads as a failing figure. At fast speed two bursts follow the continuous tone. In the tail a burst comes every 200 ns, with one more 100 ns before the last, so the tail check still compares two samples 100 ns apart against 0.25 dB. Every gate is a counted pulse train. The bursts are 2 ns long, and the post reads the one whole cycle after the first 1.2 ns of each. The hold is 500 ns at fast speed and 1.1 us at normal speed. In the raw files of the old runs at typical and slow_hot, a steady level taken 450 ns (fast) or 1050 ns (normal) after the edge moves the settling times by at most 0.01 ns and 0.13 ns and the steady levels by at most 0.011 dB, and one cycle per burst moves the settling times by at most 0.09 ns. The deck solves with KLU. A hand run of an earlier form of the new deck without KLU gave the same figures to the printed digits at typical at both speeds, with 15562 against 15564 points and 5% more CPU. The global reltol (1e-4) and the 1 ns step cap are unchanged.
+
+The tone's own history moves the normal-speed times by a few tenths of a nanosecond. Without the burst at 105 ns, where the arm does not yet conduct at slow_hot, RX to TX read 309.44 ns instead of 309.13 ns there and TX to RX 320.19 ns instead of 319.97 ns, so the dense grid still starts at 105 ns. At fast_hot the arm already conducts at 105 ns (5 dB below its steady level), and the crossings at 173 and 180 ns lie well inside the grid.
+
+The figures below come from `signoff sim signoff/trswitch.toml switching --corner CORNER` on the extracted arms with the other blocks as schematics, before and after the change. The CPU of a run is the wall time of its ngspice process, which runs on one thread. The runs after the change shared the machine with other simulations, and an earlier form of the deck with the same normal-speed tone took 233 s at typical in one run and 269 s in another.
+
+| corner, speed | deck | settle_ns | rxtx_ns | txrx_ns | tx_steady_dbv | rx_steady_dbv | tail_drift_db | points | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical, fast | before | 19.871 | 19.871 | 19.738 | -13.008 | -13.006 | 0.0003 | 26675 | 665 |
+| typical, fast | after | 19.873 | 19.873 | 19.735 | -13.005 | -13.008 | 0.0146 | 9920 | 147 |
+| typical, normal | before | 231.16 | 222.26 | 231.16 | -13.007 | -13.006 | 0 | 34135 | 781 |
+| typical, normal | after | 231.34 | 222.72 | 231.34 | -13.008 | -13.006 | 0.0014 | 14418 | 212 |
+| slow_hot, fast | before | 25.684 | 25.684 | 25.379 | -14.080 | -14.091 | 0.0002 | 26953 | 659 |
+| slow_hot, fast | after | 25.674 | 25.674 | 25.367 | -14.088 | -14.101 | 0.028 | 9909 | 179 |
+| slow_hot, normal | before | 319.99 | 308.66 | 319.99 | -14.080 | -14.092 | 0.0001 | 34486 | 777 |
+| slow_hot, normal | after | 319.97 | 309.13 | 319.97 | -14.082 | -14.095 | 0.0028 | 14461 | 236 |
+| slow_cold, fast | after | 25.531 | 25.531 | 25.345 | -13.302 | -13.277 | 0.0194 | 9964 | 169 |
+| slow_cold, normal | after | 312.92 | 301.67 | 312.92 | -13.292 | -13.273 | 0.0021 | 14538 | 244 |
+| fast_hot, fast | after | 16.440 | 16.440 | 16.350 | -12.890 | -12.921 | 0.0033 | 9920 | 162 |
+| fast_hot, normal | after | 180.43 | 172.88 | 180.43 | -12.890 | -12.919 | 0.0010 | 14419 | 213 |
