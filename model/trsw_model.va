@@ -39,9 +39,10 @@ module trsw_model(ant, tx, rx, mode, speed, rst_n, vdd, vddl, vss);
     parameter real ga_sh_on = 2e-4, ca_sh_on = 184e-15, gb_sh_on = 2.4e-4, cb_sh_on = 190e-15;
     parameter real ga_sh_off = 1.3e-4, ca_sh_off = 130e-15, gb_sh_off = 1.3e-4, cb_sh_off = 136e-15;
 
-    // compression at ant while the tx arm is on, i = k3 v^3 + k5 v^5
-    parameter real k3 = 0 from [0:inf);
-    parameter real k5 = 0 from [0:inf);
+    // fall of the on tx channel's conductance with its own voltage and with its potential against the substrate
+    parameter real k_ds3 = 0 from [0:inf);
+    parameter real k_sb3 = 0 from [0:inf);
+    parameter real k_sb5 = 0;
 
     // control response time constants and the filter capacitor
     parameter real tau_normal = 100e-9 from (0:inf);
@@ -49,7 +50,7 @@ module trsw_model(ant, tx, rx, mode, speed, rst_n, vdd, vddl, vss);
     parameter real c_control = 1e-12 from (0:inf);
 
     real v_ref, mode_high, speed_high, reset_high, tx_target, rx_target, r_control;
-    real s_tx, s_rx, s_sh, v_ant;
+    real s_tx, s_rx, s_sh, v_ds, v_sb, sb_width, sb_share, fall, g_channel, x;
     real g_tx, c_tx, ga_tx, ca_tx, gb_tx, cb_tx;
     real g_rx, c_rx, ga_rx, ca_rx, gb_rx, cb_rx;
     real g_sh, c_sh, ga_sh, ca_sh, gb_sh, cb_sh;
@@ -91,9 +92,22 @@ module trsw_model(ant, tx, rx, mode, speed, rst_n, vdd, vddl, vss);
         gb_sh = gb_sh_off + s_sh * (gb_sh_on - gb_sh_off);
         cb_sh = cb_sh_off + s_sh * (cb_sh_on - cb_sh_off);
 
+        // tx channel compression
+        // Two softplus floors, each 2% of its own scale wide, bound the fall far beyond the fitted range and
+        // leave that range untouched: the substrate share never turns negative with a negative k_sb5, and the
+        // channel never turns active.
+        v_ds = V(tx_a, tx_b);
+        v_sb = 0.5 * (V(tx_a, vss) + V(tx_b, vss));
+        sb_width = 0.02 * max(k_sb3, 1e-15);
+        x = (k_sb3 + k_sb5 * v_sb * v_sb) / sb_width;
+        sb_share = sb_width * (max(x, 0) + ln(1 + exp(-abs(x))));
+        fall = s_tx * (k_ds3 * v_ds * v_ds + sb_share * v_sb * v_sb);
+        x = (1 - fall / max(g_tx, 1e-12)) / 0.02;
+        g_channel = 0.02 * g_tx * (max(x, 0) + ln(1 + exp(-abs(x))));
+
         // tx arm, tx to ant
         I(tx, tx_a) <+ ddt(c_block_tx * V(tx, tx_a));
-        I(tx_a, tx_b) <+ g_tx * V(tx_a, tx_b) + ddt(c_tx * V(tx_a, tx_b));
+        I(tx_a, tx_b) <+ g_channel * V(tx_a, tx_b) + ddt(c_tx * V(tx_a, tx_b));
         I(tx_a, tx_b) <+ white_noise(4 * `P_K * $temperature * g_tx, "tx series");
         I(tx_a, vss) <+ ga_tx * V(tx_a, vss) + ddt(ca_tx * V(tx_a, vss));
         I(tx_a, vss) <+ white_noise(4 * `P_K * $temperature * max(ga_tx, 0), "tx end a");
@@ -120,9 +134,5 @@ module trsw_model(ant, tx, rx, mode, speed, rst_n, vdd, vddl, vss);
         I(sh_b, vss) <+ gb_sh * V(sh_b, vss) + ddt(cb_sh * V(sh_b, vss));
         I(sh_b, vss) <+ white_noise(4 * `P_K * $temperature * max(gb_sh, 0), "shunt end b");
         I(sh_b, vss) <+ ddt(c_block_sh * V(sh_b, vss));
-
-        // compression
-        v_ant = V(ant, vss);
-        I(ant, vss) <+ s_tx * (k3 + k5 * v_ant * v_ant) * v_ant * v_ant * v_ant;
     end
 endmodule
