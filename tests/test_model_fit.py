@@ -3,7 +3,6 @@ import math
 import numpy as np
 import pytest
 
-from trswitch.measure import two_tone
 from trswitch.measure.error import MeasureError
 from trswitch.model import decks, fit
 from trswitch.raw import Plot
@@ -93,29 +92,153 @@ def test_time_constant_of_a_known_pole():
         fit.time_constant(frequency, np.ones(frequency.size))
 
 
-def synthetic_run(amplitude, k3, k5, impedance):
-    """Ant voltage of two tones plus the products that a current k3 v^3 + k5 v^5 drives into impedance,
-    iterated until the products include their own share of the current."""
-    time = np.arange(0, decks.WINDOW + 5e-9, 5e-12)
-    tones = amplitude * (np.cos(2 * np.pi * decks.F1 * time) + np.cos(2 * np.pi * decks.F2 * time))
-    lower, upper = two_tone.products(decks.F1, decks.F2)
-    ant = tones
-    for _ in range(20):
-        current = two_tone.amplitudes(time, k3 * ant ** 3 + k5 * ant ** 5, [decks.F1, decks.F2, lower, upper])[2:]
-        ant = tones + sum((-impedance * part * np.exp(2j * np.pi * frequency * time)).real
-                          for part, frequency in zip(current, (lower, upper)))
-    return time, ant
+def arm_run(ds, sb, centre=decks.F0, offset=1.65, step=5e-12):
+    """Node voltages at the tx arm's ends with a channel voltage ds and a potential sb a tone, on a bias."""
+    time = np.arange(0, decks.WINDOW + 5e-9, step)
+    f1, f2 = decks.tones(centre)
+    wave = np.cos(2 * np.pi * f1 * time) + np.cos(2 * np.pi * f2 * time)
+    return {"time": time, "a": offset + (sb + ds / 2) * wave, "b": offset + (sb - ds / 2) * wave, "centre": centre}
 
 
-def test_compression_terms_of_a_known_current():
-    impedance = np.array([22.0 - 4.0j, 22.0 + 4.0j])
-    runs = [synthetic_run(amplitude, 2e-4, 1e-3, impedance[0]) for amplitude in (0.45, 0.67)]
-    found = fit.compression_terms(runs, impedance)
-    assert found["k3"] == pytest.approx(2e-4, rel=0.03)
-    assert found["k5"] == pytest.approx(1e-3, rel=0.03)
+def transfer_of(a, b):
+    return Plot("transfer", "AC Analysis", "complex", "frequency",
+                {"v(ndut#tx_a)": np.array([a, 0, a], complex), "v(ndut#tx_b)": np.array([b, 0, b], complex)})
 
 
-def test_compression_needs_two_levels():
-    impedance = np.array([22.0, 22.0])
+def test_term_columns_of_known_voltages():
+    ds, sb = 0.2, 0.5
+    found = fit.columns(arm_run(ds, sb), transfer_of(2.0, 0.5))
+    # products at 2 f1 - f2 and 2 f2 - f1 of (cos + cos)^3 and ^5 are 3/4 and 25/8, through a transfer of 1.5
+    expected = 1.5 * np.array([0.75 * ds ** 3, 0.75 * sb ** 2 * ds, 25 / 8 * sb ** 4 * ds])
+    assert found.shape == (2, 3)
+    for row in found:
+        np.testing.assert_allclose(row, expected, rtol=1e-4, atol=1e-9 * expected.max())
+
+
+def test_term_columns_follow_the_arm_ends():
+    ahead = fit.columns(arm_run(0.2, 0.5), transfer_of(2.0, 0.5))
+    turned = fit.columns(arm_run(-0.2, 0.5), transfer_of(2.0, 0.5))
+    np.testing.assert_allclose(turned, -ahead, rtol=1e-9)
+    across = fit.columns(arm_run(0.2, 0.5), transfer_of(0.5, 2.0))
+    np.testing.assert_allclose(across, -ahead, rtol=1e-9)
+
+
+def test_term_columns_need_the_three_transfer_points():
+    run = arm_run(0.2, 0.5)
+    short = Plot("transfer", "AC Analysis", "complex", "frequency",
+                 {"v(ndut#tx_a)": np.array([1, 1], complex), "v(ndut#tx_b)": np.array([0, 0], complex)})
     with pytest.raises(MeasureError):
-        fit.compression_terms([synthetic_run(0.45, 2e-4, 1e-3, 22.0)], impedance)
+        fit.columns(run, short)
+    with pytest.raises(MeasureError):
+        fit.columns(run, transfer_of(np.nan, 0.5))
+    with pytest.raises(KeyError):
+        fit.columns(run, Plot("transfer", "AC Analysis", "complex", "frequency", {}))
+
+
+def known_fit():
+    generator = np.random.default_rng(3)
+    columns = {key: generator.normal(size=(2, 3)) + 1j * generator.normal(size=(2, 3)) for key in decks.FIT_RUNS}
+    truth = np.array([0.0137, 0.0060, 0.0010])
+    measured = {key: value @ truth for key, value in columns.items()}
+    return columns, measured, truth
+
+
+def test_start_recovers_known_terms():
+    columns, measured, truth = known_fit()
+    found = fit.start(columns, measured)
+    np.testing.assert_allclose([found[term] for term in fit.TERMS], truth, rtol=1e-9)
+
+
+def test_corrections_reach_known_terms_from_a_poor_start():
+    columns, measured, truth = known_fit()
+    terms = dict(zip(fit.TERMS, (0.03, 0.001, 0.0)))
+    for _ in range(8):
+        model = {key: value @ np.array([terms[term] for term in fit.TERMS]) for key, value in columns.items()}
+        terms = fit.corrected(terms, columns, measured, model)
+    np.testing.assert_allclose([terms[term] for term in fit.TERMS], truth, rtol=1e-6)
+
+
+def test_a_matched_model_is_left_alone():
+    columns, measured, truth = known_fit()
+    terms = dict(zip(fit.TERMS, truth))
+    found = fit.corrected(terms, columns, measured, measured)
+    np.testing.assert_allclose([found[term] for term in fit.TERMS], truth, rtol=1e-9)
+
+
+def test_third_order_terms_stay_non_negative():
+    columns, measured, _ = known_fit()
+    expanding = {key: value @ np.array([0.0137, -0.02, 0.0]) for key, value in columns.items()}
+    found = fit.start(columns, expanding)
+    assert found["k_ds3"] >= 0 and found["k_sb3"] >= 0
+
+
+def test_fifth_order_term_keeps_its_sign():
+    columns, _, _ = known_fit()
+    truth = np.array([0.007, 0.0092, -0.0021])
+    found = fit.start(columns, {key: value @ truth for key, value in columns.items()})
+    np.testing.assert_allclose([found[term] for term in fit.TERMS], truth, rtol=1e-9)
+
+
+def test_misfit_in_both_orders():
+    measured = {key: np.array([1.0, 2.0]) for key in decks.FIT_RUNS}
+    low = {**measured, decks.FIT_RUNS[0]: np.array([0.5, 2.0])}
+    high = {**measured, decks.FIT_RUNS[0]: np.array([2.0, 2.0])}
+    assert fit.misfit(measured, low) == pytest.approx(math.log(2) ** 2)
+    assert fit.misfit(measured, high) == pytest.approx(math.log(2) ** 2)
+    assert fit.misfit(measured, measured) == 0
+    with pytest.raises(MeasureError):
+        fit.misfit(measured, {key: value for key, value in low.items() if key != decks.FIT_RUNS[1]})
+    with pytest.raises(MeasureError):
+        fit.misfit(measured, {**measured, decks.FIT_RUNS[2]: np.array([0.0, 1.0])})
+
+
+def test_missing_or_garbled_fit_runs():
+    columns, measured, truth = known_fit()
+    key = decks.FIT_RUNS[0]
+    with pytest.raises(MeasureError):
+        fit.start(columns, {k: v for k, v in measured.items() if k != key})
+    with pytest.raises(MeasureError):
+        fit.start(columns, {**measured, key: np.array([np.nan, 1.0])})
+    with pytest.raises(MeasureError):
+        fit.corrected(dict(zip(fit.TERMS, truth)), columns, measured, {**measured, key: np.zeros(2)})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_iip3_error_takes_the_largest_difference(order):
+    centres = list(decks.CENTRES)[::order]
+    transistor = dict(zip(decks.CENTRES, (31.9, 30.1, 32.9)))
+    model = dict(zip(decks.CENTRES, (31.5, 30.3, 33.6)))
+    error, centre = fit.iip3_error({c: model[c] for c in centres}, {c: transistor[c] for c in centres})
+    assert error == pytest.approx(0.7) and centre == 5e9
+    error, centre = fit.iip3_error({c: transistor[c] for c in centres}, {c: model[c] for c in centres})
+    assert error == pytest.approx(0.7) and centre == 5e9
+
+
+def test_iip3_error_needs_every_centre():
+    transistor = dict(zip(decks.CENTRES, (31.9, 30.1, 32.9)))
+    with pytest.raises(MeasureError):
+        fit.iip3_error({1e9: 31.9, decks.F0: 30.1}, transistor)
+    with pytest.raises(MeasureError):
+        fit.iip3_error({**transistor, 5e9: float("nan")}, transistor)
+    with pytest.raises(MeasureError):
+        fit.iip3_error({}, {})
+
+
+def test_two_tone_decks_follow_the_centre():
+    slow = decks.two_tone_core("header.spice", "cells.spice", 6, "run.raw", centre=1e9)
+    high = decks.two_tone_core("header.spice", "cells.spice", 6, "run.raw", centre=5e9)
+    middle = decks.two_tone_core("header.spice", "cells.spice", 10, "run.raw")
+    assert "tran 2.5e-11 1.1e-07 0 2.5e-11" in slow and "sin(2*pi*9.75e+08*time)" in slow
+    assert "tran 5e-12 1.1e-07 0 5e-12" in high and "sin(2*pi*5.025e+09*time)" in high
+    assert "tran 1e-11 1.9e-07 0 1e-11" in middle and "sin(2*pi*2.375e+09*time)" in middle
+    for deck in (slow, high, middle):
+        assert ".save v(ant) v(xatx.n0) v(xatx.n3)" in deck and ".option klu" in deck
+    model = decks.model_two_tone("header.spice", "card.model", 6, 5e9, "model.raw")
+    assert "tran 5e-12 7e-08 0 5e-12" in model
+
+
+def test_transfer_deck_reads_both_products():
+    deck = decks.model_transfer("header.spice", "card.model", [1e9, decks.F0])
+    assert "ac lin 3 9.25e+08 1.075e+09" in deck and "ac lin 3 2.325e+09 2.475e+09" in deck
+    assert f"write {decks.transfer_raw(1e9)} {decks.TRANSFER}" in deck
+    assert "iant 0 ant dc 0 ac 1" in deck

@@ -1,9 +1,8 @@
 import os
 import sys
-from pathlib import Path
 
 from ..measure.error import MeasureError
-from . import corner, decks, run
+from . import corner, decks, fit, run
 
 
 def environment(name):
@@ -18,19 +17,24 @@ def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
 
-    parameters, transistor_iip3 = corner.fitted(folder, header, netlist)
+    parameters, transistor = corner.fitted(folder, header, netlist)
     card = folder / "trsw_fit.model"
     card.write_text(decks.card(parameters))
     nf_transistor, nf_model = corner.agreement(folder, header, netlist, card)
-    iip3 = corner.model_iip3(folder, header, card)
+    model = corner.model_iip3s(folder, header, card)
+    error, _ = fit.iip3_error(model, transistor)
 
-    for key in ("g_rx_on", "c_rx_off", "c_tx_off", "tau_normal", "tau_fast", "k3", "k5"):
+    for key in ("g_rx_on", "c_rx_off", "c_tx_off", "tau_normal", "tau_fast", *fit.TERMS):
         print(f"{key} = {parameters[key]:.6g}")
     print(f"nf_transistor_db = {nf_transistor:.4f}")
     print(f"nf_model_db = {nf_model:.4f}")
     print(f"nf_error_db = {abs(nf_model - nf_transistor):.4f}")
-    print(f"transistor_iip3_dbm = {transistor_iip3:.3f}")
-    print(f"iip3_dbm = {iip3:.3f}")
+    for centre in decks.CENTRES:
+        print(f"transistor_iip3_{centre / 1e6:g}mhz_dbm = {transistor[centre]:.3f}")
+        print(f"model_iip3_{centre / 1e6:g}mhz_dbm = {model[centre]:.3f}")
+    print(f"transistor_iip3_dbm = {transistor[decks.F0]:.3f}")
+    print(f"iip3_dbm = {model[decks.F0]:.3f}")
+    print(f"iip3_error_db = {error:.3f}")
 
 
 if __name__ == "__main__":

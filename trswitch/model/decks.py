@@ -1,5 +1,8 @@
+import math
 import re
 from pathlib import Path
+
+from ..measure.two_tone import products
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 F0 = 2.4e9
@@ -8,17 +11,42 @@ F0 = 2.4e9
 ARMS = ("tx", "rx", "sh")
 TX_MODE = {"tx": "on", "rx": "off", "sh": "on"}
 
-# two tones about f0, 50 MHz apart, so that a 40 ns window holds whole periods of both and of their products
-F1 = 2.375e9
-F2 = 2.425e9
-SETTLE = 150e-9
+# two tones 50 MHz apart about each centre, so that a 40 ns window holds whole periods of both and of their products
+SPACING = 50e6
+F1 = F0 - SPACING / 2
+F2 = F0 + SPACING / 2
 WINDOW = 40e-9
+
+# The arms settle slowest at f0, where the coil resonates the pad and the gates are pumped most. Off f0 a
+# 70 ns settle reads IIP3 within 0.015 dB of a 150 ns one.
+SETTLE = 150e-9
+OFF_SETTLE = 70e-9
 
 # the model has no slow bias node, so its own two-tone runs settle within a few ring times of the coil
 MODEL_SETTLE = 30e-9
 
-# per-tone available powers of the fit, in dBm: the lower sets the third-order term, the upper the fifth
+# per-tone available powers in dBm: the lower is the IIP3 level, the upper sets the fifth-order term
 FIT_DBM = (6.0, 10.0)
+
+# centres of the transistor two-tone runs: the fit uses f0 at both levels and 1 GHz at the lower, and 5 GHz is
+# a check that the fit never sees
+CENTRES = (1.0e9, F0, 5.0e9)
+FIT_RUNS = ((F0, FIT_DBM[0]), (F0, FIT_DBM[1]), (1.0e9, FIT_DBM[0]))
+
+
+def tones(centre):
+    return centre - SPACING / 2, centre + SPACING / 2
+
+
+def step(centre):
+    """Time step cap of a two-tone run: 40 points or more a period of the centre, in whole picoseconds.
+
+    Halving it moved IIP3 by 0.01 dB at 1 GHz, 0.02 dB at 2.4 GHz and 0.015 dB at 5 GHz."""
+    return max(1, math.floor(1e12 / (40 * centre))) * 1e-12
+
+
+def settle(centre):
+    return SETTLE if abs(centre - F0) < 1 else OFF_SETTLE
 
 
 def includes(header, netlist):
@@ -111,23 +139,26 @@ def probes(arm, speed):
     return f"v(x{name}_gate.g2)", f"v(x{name}_channel.n1)"
 
 
-def two_tone_core(header, netlist, tone_dbm, raw):
+def two_tone_core(header, netlist, tone_dbm, raw, centre=F0):
     """Transistor two-tone run, tx to ant, on the three arms in tx mode with their buses held."""
-    lines = [f"arm two-tone run at {tone_dbm:g} dBm a tone", *includes(header, netlist),
+    f1, f2 = tones(centre)
+    lines = [f"arm two-tone run at {tone_dbm:g} dBm a tone about {centre / 1e9:g} GHz", *includes(header, netlist),
              f".include {ROOT / 'benches' / 'harness.sp'}",
              ".func emf(p) {2*sqrt(0.1*pwr(10, p/10))}",
              "vvdd vdd 0 {vdd}",
              "vgon gon 0 {vdd}", "vcon con 0 {vdd/2}", "vgoff goff 0 0", "vcoff coff 0 {vdd}",
              "vramp ramp 0 pwl(0 0 2n 1)",
-             f"btx tx_source 0 v = v(ramp)*{{emf({tone_dbm:g})}}*(sin(2*pi*{F1:g}*time) + sin(2*pi*{F2:g}*time))",
+             f"btx tx_source 0 v = v(ramp)*{{emf({tone_dbm:g})}}*(sin(2*pi*{f1:g}*time) + sin(2*pi*{f2:g}*time))",
              "xharness ant tx rx mode speed rst_n 0 tx_source 0 0 0 0 harness",
              *[f"xa{arm} {a} {b} {'gon con' if TX_MODE[arm] == 'on' else 'goff coff'} vdd vdd vdd 0 trsw_arm_{arm}"
                for arm, a, b in (("tx", "tx", "ant"), ("rx", "ant", "rx"), ("sh", "rx", "0"))],
-             ".save v(ant)",
+             ".save v(ant) v(xatx.n0) v(xatx.n3)",
+             "* KLU gave the SPARSE waveform to ten digits in half the time",
+             ".option klu",
              ".control",
-             "* the 10 ps step cap holds the accuracy, so reltol is looser than the global 1e-4",
+             "* the step cap holds the accuracy, so reltol is looser than the global 1e-4",
              "option reltol=1e-3",
-             f"tran 10p {SETTLE + WINDOW:g} 0 10p",
+             f"tran {step(centre):g} {settle(centre) + WINDOW:g} 0 {step(centre):g}",
              f"write {raw}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -187,16 +218,32 @@ def model_deck(title, header, card_path, source, analysis, saves="v(ant)", speed
     return "\n".join(lines) + "\n"
 
 
-def model_two_tone(header, card_path, tone_dbm, f1, f2, raw, speed=0, settle=MODEL_SETTLE, window=WINDOW):
-    """Two tones into tx on the model in tx mode."""
+def model_two_tone(header, card_path, tone_dbm, centre, raw, speed=0, settle=MODEL_SETTLE, window=WINDOW):
+    """Two tones about a centre into tx on the model in tx mode."""
+    f1, f2 = tones(centre)
     source = ["vramp ramp 0 pwl(0 0 2n 1)",
               f"btx tx_source 0 v = v(ramp)*{{emf({tone_dbm:g})}}*(sin(2*pi*{f1:g}*time) + sin(2*pi*{f2:g}*time))"]
-    return model_deck(f"model two-tone run at {tone_dbm:g} dBm a tone", header, card_path, source,
-                      [f"tran 10p {settle + window:g} 0 10p", f"write {raw}"], speed=speed)
+    return model_deck(f"model two-tone run at {tone_dbm:g} dBm a tone about {centre / 1e9:g} GHz", header, card_path,
+                      source, [f"tran {step(centre):g} {settle + window:g} 0 {step(centre):g}", f"write {raw}"],
+                      speed=speed)
 
 
-def model_impedance(header, card_path, raw):
-    """Impedance at ant in tx mode on the model, at the two products and at f0."""
-    lower, upper = 2 * F1 - F2, 2 * F2 - F1
-    return model_deck("model impedance at ant", header, card_path, ["iant 0 ant dc 0 ac 1"],
-                      [f"ac lin 3 {lower:g} {upper:g}", f"write {raw} v(ant)"], harness_tx="0")
+TRANSFER = "v(ant) v(ndut#tx_a) v(ndut#tx_b)"
+
+
+def transfer_raw(centre):
+    return f"transfer_{centre / 1e6:g}mhz.raw"
+
+
+def model_transfer(header, card_path, centres):
+    """A unit current into ant in tx mode on the model, at the two products about each centre, a raw file a centre.
+
+    The network is reciprocal, so the voltage at each arm node is also the voltage at ant per unit current
+    into that node."""
+    analysis = []
+    for centre in centres:
+        lower, upper = products(*tones(centre))
+        # ngspice gives one point for lin 2, so the middle of three is dropped
+        analysis += [f"ac lin 3 {lower:g} {upper:g}", f"write {transfer_raw(centre)} {TRANSFER}"]
+    return model_deck("model transfer to ant", header, card_path, ["iant 0 ant dc 0 ac 1"], analysis,
+                      saves=TRANSFER, harness_tx="0")

@@ -5,7 +5,7 @@ from scipy.optimize import nnls
 
 from ..measure.error import MeasureError
 from ..measure.two_tone import amplitudes, products
-from .decks import ARMS, F0, F1, F2
+from .decks import ARMS, F0, WINDOW, tones
 
 OMEGA = 2 * math.pi * F0
 
@@ -109,30 +109,117 @@ def control_parameters(plot, probes):
     return taus
 
 
-def product_terms(time, ant):
-    """At each product: the measured amplitude and the projections of v^3 and v^5, over the window."""
-    frequencies = [F1, F2, *products(F1, F2)]
-    return [amplitudes(time, ant ** power, frequencies)[2:] for power in (1, 3, 5)]
+# terms of the on tx channel's conductance fall, as the model card names them
+TERMS = ("k_ds3", "k_sb3", "k_sb5")
 
 
-def compression_terms(runs, impedance):
-    """k3 and k5 of the current at ant, i = k3 v^3 + k5 v^5, from two-tone runs at two or more levels.
+def window_mean(time, values):
+    return values - values[time >= time[-1] - WINDOW * (1 + 1e-9)].mean()
 
-    The products' current flows into the impedance at ant, so each product is |z| times the
-    current's projection. Each equation is scaled by its own product, so that every level counts alike."""
-    rows, targets = [], []
-    for time, ant in runs:
-        measured, cube, fifth = product_terms(time, ant)
-        for index in range(2):
-            if not np.abs(measured[index]) > 0 or not np.abs(cube[index]) > 0:
-                raise MeasureError("a two-tone run holds no third-order product")
-            direction = cube[index] / abs(cube[index])
-            scale = abs(impedance[index]) / abs(measured[index])
-            rows.append([abs(cube[index]) * scale, (fifth[index] * np.conj(direction)).real * scale])
-            targets.append(1.0)
-    if len(runs) < 2:
-        raise MeasureError("the fit needs two-tone runs at two levels")
-    solution, _ = nnls(np.array(rows), np.array(targets))
-    if not solution[0] > 0:
-        raise MeasureError("the fit found no third-order term")
-    return {"k3": float(solution[0]), "k5": float(solution[1])}
+
+def products_at(time, values, centre):
+    """Complex amplitudes of the lower and upper third-order products over the last window."""
+    f1, f2 = tones(centre)
+    return amplitudes(time, values, [f1, f2, *products(f1, f2)])[2:]
+
+
+def term_waves(ds, sb):
+    return {"k_ds3": ds ** 3, "k_sb3": sb ** 2 * ds, "k_sb5": sb ** 4 * ds}
+
+
+def columns(run, transfer):
+    """Products at ant per unit of each term, driven by the run's own tx arm node voltages, one row a product.
+
+    The model's channel current is -fall * v_ds from tx_a to tx_b, so each term drives its wave into tx_a and
+    out of tx_b, and reaches ant through the difference of the two transfers."""
+    time = np.real(run["time"])
+    a = window_mean(time, np.real(run["a"]))
+    b = window_mean(time, np.real(run["b"]))
+    ds, sb = a - b, (a + b) / 2
+    across = np.asarray(transfer["v(ndut#tx_a)"]) - np.asarray(transfer["v(ndut#tx_b)"])
+    if across.shape != (3,):
+        raise MeasureError(f"the transfer to ant holds {across.size} points, not the lower, middle and upper")
+    across = across[[0, 2]]
+    if not np.all(np.isfinite(across)) or not np.all(np.abs(across) > 0):
+        raise MeasureError("the transfer to ant needs one finite, non-zero value at each product")
+    waves = term_waves(ds, sb)
+    return np.array([across * products_at(time, waves[term], run["centre"]) for term in TERMS]).T
+
+
+def stack(columns_by_run, measured_by_run):
+    keys = list(columns_by_run)
+    if not keys or set(keys) != set(measured_by_run):
+        raise MeasureError("every fit run needs both its term columns and its measured products")
+    matrix = np.concatenate([columns_by_run[key] for key in keys])
+    target = np.concatenate([np.asarray(measured_by_run[key]) for key in keys])
+    if not np.all(np.isfinite(matrix)) or not np.all(np.isfinite(target)) or not np.all(np.abs(target) > 0):
+        raise MeasureError("a fit run holds no finite third-order product")
+    return keys, matrix, target
+
+
+# the third-order terms only take away conductance, and the fifth-order substrate term may take either sign
+SIGNED = ("k_sb5",)
+
+
+def scaled_nnls(matrix, target):
+    """Least squares with every term but the signed ones kept non-negative, each column scaled to unit norm."""
+    scale = np.linalg.norm(matrix, axis=0)
+    if not np.all(scale > 0):
+        raise MeasureError("a compression term makes no product in any fit run")
+    signed = [index for index, term in enumerate(TERMS) if term in SIGNED]
+    columns = matrix / scale
+    solution, _ = nnls(np.hstack([columns, -columns[:, signed]]), target)
+    found = solution[:len(TERMS)]
+    found[signed] -= solution[len(TERMS):]
+    return found / scale
+
+
+def start(columns_by_run, measured_by_run):
+    """First estimate of the terms, from the transistors' products against the columns, each product weighted alike."""
+    _, matrix, target = stack(columns_by_run, measured_by_run)
+    weight = 1 / np.abs(target)
+    weighted = matrix * weight[:, None]
+    solution = scaled_nnls(np.vstack([weighted.real, weighted.imag]), np.concatenate([(target * weight).real,
+                                                                                          (target * weight).imag]))
+    if not np.any(solution > 0):
+        raise MeasureError("the fit found no compression term")
+    return dict(zip(TERMS, map(float, solution)))
+
+
+def corrected(terms, columns_by_run, measured_by_run, model_by_run):
+    """One Gauss-Newton step on the log magnitude of every product, from the model's own products at the
+    current terms, with the columns as the Jacobian's directions. Every unsigned term stays non-negative."""
+    keys, matrix, target = stack(columns_by_run, measured_by_run)
+    model = np.concatenate([np.asarray(model_by_run[key]) for key in keys])
+    if model.shape != target.shape or not np.all(np.isfinite(model)) or not np.all(np.abs(model) > 0):
+        raise MeasureError("a model run holds no finite third-order product")
+    jacobian = (np.conj(model)[:, None] * matrix).real / np.abs(model)[:, None] ** 2
+    now = np.array([terms[term] for term in TERMS])
+    solution = scaled_nnls(jacobian, np.log(np.abs(target)) - np.log(np.abs(model)) + jacobian @ now)
+    if not np.any(solution > 0):
+        raise MeasureError("the fit found no compression term")
+    return dict(zip(TERMS, map(float, solution)))
+
+
+def misfit(measured_by_run, model_by_run):
+    """Sum of the squared log-magnitude differences of the model's products from the transistors'."""
+    keys = list(measured_by_run)
+    if not keys or set(keys) != set(model_by_run):
+        raise MeasureError("the model and the transistors were run at different fit points")
+    target = np.abs(np.concatenate([np.asarray(measured_by_run[key]) for key in keys]))
+    model = np.abs(np.concatenate([np.asarray(model_by_run[key]) for key in keys]))
+    if model.shape != target.shape or not np.all(model > 0) or not np.all(target > 0) \
+            or not np.all(np.isfinite(model)) or not np.all(np.isfinite(target)):
+        raise MeasureError("a fit run holds no finite third-order product")
+    return float(np.sum(np.log(model / target) ** 2))
+
+
+def iip3_error(model, transistor):
+    """The largest IIP3 difference of the model from the transistors, in dB, and the centre where it falls."""
+    if not transistor or set(model) != set(transistor):
+        raise MeasureError(f"model centres {sorted(model)} and transistor centres {sorted(transistor)} differ")
+    errors = {centre: abs(model[centre] - transistor[centre]) for centre in transistor}
+    if not all(math.isfinite(value) for value in errors.values()):
+        raise MeasureError("an IIP3 is not finite")
+    centre = max(errors, key=errors.get)
+    return errors[centre], centre
