@@ -228,8 +228,8 @@ def test_two_tone_decks_follow_the_centre():
     slow = decks.two_tone_core("header.spice", "cells.spice", 6, "run.raw", centre=1e9)
     high = decks.two_tone_core("header.spice", "cells.spice", 6, "run.raw", centre=5e9)
     middle = decks.two_tone_core("header.spice", "cells.spice", 10, "run.raw")
-    assert "tran 2.5e-11 1.1e-07 0 2.5e-11" in slow and "sin(2*pi*9.75e+08*time)" in slow
-    assert "tran 5e-12 1.1e-07 0 5e-12" in high and "sin(2*pi*5.025e+09*time)" in high
+    assert "tran 2.5e-11 1.9e-07 0 2.5e-11" in slow and "sin(2*pi*9.75e+08*time)" in slow
+    assert "tran 5e-12 1.9e-07 0 5e-12" in high and "sin(2*pi*5.025e+09*time)" in high
     assert "tran 1e-11 1.9e-07 0 1e-11" in middle and "sin(2*pi*2.375e+09*time)" in middle
     for deck in (slow, high, middle):
         assert ".save v(ant) v(xatx.n0) v(xatx.n3)" in deck and ".option klu" in deck

@@ -17,10 +17,9 @@ F1 = F0 - SPACING / 2
 F2 = F0 + SPACING / 2
 WINDOW = 40e-9
 
-# The arms settle slowest at f0, where the coil resonates the pad and the gates are pumped most. Off f0 a
-# 70 ns settle reads IIP3 within 0.015 dB of a 150 ns one.
+# The arms' bias nodes settle with a time constant of about 80 ns after the tones start (slow_cold, 1 GHz), so
+# IIP3 still moves by about 0.03 dB after 150 ns.
 SETTLE = 150e-9
-OFF_SETTLE = 70e-9
 
 # the model has no slow bias node, so its own two-tone runs settle within a few ring times of the coil
 MODEL_SETTLE = 30e-9
@@ -43,10 +42,6 @@ def step(centre):
 
     Halving it moved IIP3 by 0.01 dB at 1 GHz, 0.02 dB at 2.4 GHz and 0.015 dB at 5 GHz."""
     return max(1, math.floor(1e12 / (40 * centre))) * 1e-12
-
-
-def settle(centre):
-    return SETTLE if abs(centre - F0) < 1 else OFF_SETTLE
 
 
 def includes(header, netlist):
@@ -158,7 +153,7 @@ def two_tone_core(header, netlist, tone_dbm, raw, centre=F0):
              ".control",
              "* the step cap holds the accuracy, so reltol is looser than the global 1e-4",
              "option reltol=1e-3",
-             f"tran {step(centre):g} {settle(centre) + WINDOW:g} 0 {step(centre):g}",
+             f"tran {step(centre):g} {SETTLE + WINDOW:g} 0 {step(centre):g}",
              f"write {raw}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
