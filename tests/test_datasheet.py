@@ -116,3 +116,40 @@ def test_sweep_deck_reads_the_stub(tmp_path):
 def test_sweep_plot_count_is_checked():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.networks([])
+
+
+def arms_table(tmp_path, errors):
+    path = tmp_path / "two_tone_arms.csv"
+    rows = [f"typical,{centre:g},{30 + index:g},{30 + index + error:g},{error:g}"
+            for index, (centre, error) in enumerate(zip((1, 2.4, 5), errors))]
+    path.write_text("\n".join([",".join(datasheet.MODEL_TABLES["two_tone_arms"]), *rows]) + "\n")
+    return datasheet.read_table(path, datasheet.MODEL_TABLES["two_tone_arms"])
+
+
+@pytest.mark.parametrize("errors", [(0.2, -1.4, 0.6), (0.6, 0.2, -1.4)])
+def test_arms_points_beyond_the_row_mark_the_curve_as_the_model(tmp_path, errors):
+    two_tone = [{"corner": "typical", "frequency_ghz": 1.0, "iip3_dbm": 31.0}]
+    text = "\n".join(datasheet.model_section(None, None, two_tone, {}, arms_table(tmp_path, errors), 1.0))
+    assert "The curve is the model's, not the switch's" in text
+    worst = 2.4 if errors[1] == -1.4 else 5
+    assert f"up to 1.40 dB (at typical, {worst:g} GHz)" in text
+    assert "| typical | 1 GHz | 30.0 dBm |" in text
+
+
+def test_arms_points_within_the_row_are_still_shown(tmp_path):
+    two_tone = [{"corner": "typical", "frequency_ghz": 1.0, "iip3_dbm": 31.0}]
+    text = "\n".join(datasheet.model_section(None, None, two_tone, {}, arms_table(tmp_path, (0.2, -0.3, 0.34)), 1.0))
+    assert "within 0.34 dB of the arms'" in text and "typical, 5 GHz" in text
+    assert "| typical | 5 GHz | 32.0 dBm | 32.3 dBm | +0.34 dB |" in text
+    assert "not the switch's" not in text
+
+
+def test_missing_arms_points_say_the_curve_is_unchecked(tmp_path):
+    two_tone = [{"corner": "typical", "frequency_ghz": 1.0, "iip3_dbm": 31.0}]
+    text = "\n".join(datasheet.model_section(None, None, two_tone, {}, None, 1.0))
+    assert "not checked against the switch" in text
+    assert datasheet.read_table(tmp_path / "two_tone_arms.csv", datasheet.MODEL_TABLES["two_tone_arms"]) is None
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text(",".join(datasheet.MODEL_TABLES["two_tone_arms"]) + "\ntypical,1,31.9,x,0.1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_table(garbled, datasheet.MODEL_TABLES["two_tone_arms"])

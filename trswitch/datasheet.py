@@ -48,7 +48,9 @@ MODEL_TABLES = {
     "fit": ("corner", "nf_transistor_db", "nf_model_db", "nf_error_db", "iip3_dbm", "p1db_dbm"),
     "compression": ("corner", "speed", "pin_dbm", "pout_dbm", "gain_db"),
     "two_tone": ("corner", "frequency_ghz", "iip3_dbm"),
+    "two_tone_arms": ("corner", "frequency_ghz", "arms_iip3_dbm", "model_iip3_dbm", "error_db"),
 }
+IIP3_ROW = "model_iip3_agreement"
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 # benches that do not simulate the macro's netlist
@@ -659,7 +661,27 @@ def conflicts(config, values, folder=RUN):
     return paragraphs
 
 
-def model_section(fit, compression, two_tone, pending):
+def arms_points(arms, limit):
+    """The arms' two-tone points beside the model's, and whether the model's worst error is within the row."""
+    worst = max(arms, key=lambda entry: abs(entry["error_db"]))
+    error = abs(worst["error_db"])
+    where = f"{worst['corner']}, {worst['frequency_ghz']:g} GHz"
+    if error <= limit:
+        verdict = (f"The model's IIP3 is within {error:.2f} dB of the arms' at every corner and centre run (worst at "
+                   f"{where}), inside the {limit:g} dB of the {IIP3_ROW} row, and the arms' points are shown beside "
+                   "the model's curve.")
+    else:
+        verdict = (f"The curve is the model's, not the switch's. Its IIP3 differs from the arms' by up to {error:.2f} "
+                   f"dB (at {where}), beyond the {limit:g} dB of the {IIP3_ROW} row, so the arms' points below are "
+                   "the figures to use at their centres.")
+    lines = [verdict, "", markdown_table(
+        ("corner", "centre", "IIP3, arms", "IIP3, model", "model less arms"),
+        [(entry["corner"], f"{entry['frequency_ghz']:g} GHz", f"{entry['arms_iip3_dbm']:.1f} dBm",
+          f"{entry['model_iip3_dbm']:.1f} dBm", f"{entry['error_db']:+.2f} dB") for entry in arms])]
+    return lines
+
+
+def model_section(fit, compression, two_tone, pending, arms=None, limit=None):
     lines = ["## Model", ""]
     if fit is None:
         reason = pending.get("model_nf_agreement", "")
@@ -687,15 +709,22 @@ def model_section(fit, compression, two_tone, pending):
         lines.append("The compression curve has not been run (no build/model/compression.csv).")
     lines.append("")
     if two_tone is not None:
-        lines += ["![IIP3 against frequency from the model's two-tone runs](model_two_tone.png)", "",
-                  "TX-mode IIP3 from TX to ANT against frequency, from the model's two-tone runs "
-                  "(build/model/two_tone.csv and the plot, both written by `make model`)."]
+        lines += ["![IIP3 against frequency, the model's curves and the arms' two-tone points](model_two_tone.png)", "",
+                  "TX-mode IIP3 from TX to ANT against frequency. The lines are the model's two-tone runs and the "
+                  "circles the extracted arms' two-tone runs with held buses at the same corner (build/model/"
+                  "two_tone.csv, two_tone_arms.csv and the plot, all written by `make model`)."]
+        if arms is None:
+            lines += ["", "The arms' two-tone points have not been run (no build/model/two_tone_arms.csv), so the "
+                          "curve is the model's alone and is not checked against the switch."]
+        else:
+            lines += [""] + arms_points(arms, limit)
     else:
         lines.append("The two-tone runs from 1 to 6 GHz have not been run (no build/model/two_tone.csv).")
     return lines
 
 
-def document(config, values, pending, others, report, stale, fit, compression, two_tone, plots, folder=RUN):
+def document(config, values, pending, others, report, stale, fit, compression, two_tone, plots, folder=RUN,
+             arms=None):
     diagram, ports = readme_parts()
     inductance, quality = coil()
     extracted = ", ".join(config.extracted) or "none"
@@ -762,7 +791,7 @@ def document(config, values, pending, others, report, stale, fit, compression, t
     lines += ["", "![The three arms, drawn from their GDS files](arms.png)", "",
               "The three arms as drawn by `make layout` (Arm layout)."]
 
-    lines += [""] + model_section(fit, compression, two_tone, pending)
+    lines += [""] + model_section(fit, compression, two_tone, pending, arms, config.row(IIP3_ROW).limit)
 
     open_rows = [item for item in summaries if item["status"].startswith(("unmet", "not run"))]
     lines += ["", "## Unmet and open rows", "",
@@ -813,7 +842,7 @@ def main(folder=RUN):
             made["switching"] = "switching.png"
 
         text = document(config, values, pending, others, report, stale_inputs(report), tables["fit"],
-                        tables["compression"], tables["two_tone"], made, folder)
+                        tables["compression"], tables["two_tone"], made, folder, tables["two_tone_arms"])
     except (DatasheetError, sim.SimError, raw.RawError, MeasureError, OSError) as error:
         sys.exit(f"error: datasheet: {error}")
     (DOC / "datasheet.md").write_text(text)
