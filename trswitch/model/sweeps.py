@@ -156,7 +156,8 @@ def document(results):
         lines.append(f"| {name} | {row['nf_transistor_db']:.2f} dB | {row['nf_model_db']:.2f} dB | "
                      f"{row['nf_error_db']:.3f} dB | {row['transistor_iip3_dbm']:.1f} dBm | {row['iip3_dbm']:.1f} dBm | "
                      f"{row['iip3_error_db']:.2f} dB | {row['p1db_dbm']:.1f} dBm |")
-    centres = ", ".join(f"{centre / 1e9:g}" for centre in decks.CENTRES)
+    *others, last = [f"{centre / 1e9:g}" for centre in decks.CENTRES]
+    centres = f"{', '.join(others)} and {last}"
     lines += ["", f"IIP3 is taken at {decks.FIT_DBM[0]:g} dBm a tone, with tones at "
               f"{decks.F1 / 1e9:g} and {decks.F2 / 1e9:g} GHz. The IIP3 error is the largest difference of the "
               f"model's IIP3 from the arms' at centres of {centres} GHz. P1dB is the available power at TX where the "
