@@ -113,3 +113,19 @@ With the extracted arms the macro's sign-off run took 212 CPU minutes, which a 2
 ## Start-up transient at the antenna node in a clean-clone run
 
 In a clean-clone CI run the start-up bench stopped with a timestep too small at slow_cold, 18.05 us into the run, at the antenna node of the case where VDD rises first, while the same deck had run through in the sign-off run before it. The step cap is now 100 ns instead of 200 ns. Rerun by hand on the clean clone's decks, every corner runs through and the settling times agree with the earlier run to 0.003 us (55.32 us at slow_cold, 53.29 us at slow_hot, 33.00 us at typical, 17.92 us at fast_hot), and a slow_cold run with 10.01 us ramps gives 55.32 us. A run took 150 to 220 s by hand, five beside each other; the stalled run had taken 143 s to stop at 18 us.
+
+## Model IIP3 away from 2.4 GHz
+
+The model's compression was a current at ANT driven by V(ant), fitted to the arms' two-tone runs at 2.4 GHz. Away from 2.4 GHz the coil no longer resonates the pad, so V(ant) falls and the model's products collapsed, while the arms' do not. At typical the model read 42.0, 30.0 and 41.1 dBm of IIP3 at 1, 2.4 and 5 GHz (Model runs of the earlier `make model`), where the arms' two-tone runs read 31.9, 30.1 and 32.9 dBm, and the datasheet showed the model's curve as the switch's. Hand runs of the extracted TX arm alone between ideal sources at typical showed that the products come from its channel. At 2.4 GHz its third-order current grows about as the cube of the channel voltage and 2.6 times from no common-mode swing to 0.47 V of it, while a common-mode drive of the arm and a drive of the off RX arm at ANT give a few microamperes. The compression now lowers the TX channel's conductance with its own voltage and with its potential against the substrate, fitted at 1 and 2.4 GHz and checked at 5 GHz (Verilog-A model, Equations and Fit). In `signoff sim signoff/trswitch.toml model` the model now reads 31.8, 30.1 and 33.2 dBm at typical against the arms' 31.9, 30.1 and 32.8 dBm, and the largest error is 0.34, 0.50, 0.75 and 0.62 dB at typical, slow_cold, slow_hot and fast_hot (row model_iip3_agreement, at most 1 dB).
+
+## Two-tone step at 5 GHz
+
+The arms' two-tone run read 32.93 dBm of IIP3 at 5 GHz and typical with the 10 ps step of the 2.4 GHz runs, which is 20 points a period. A 5 ps step read 32.84 dBm and a 2.5 ps step 32.82 dBm. The step is now a fortieth of the centre's period in whole picoseconds, 5 ps at 5 GHz.
+
+## Transfer deck with one point
+
+The first run of the new fit stopped on a transfer to ant with one value. ngspice gives a single point for `ac lin 2` between two frequencies, so the upper product had no transfer. The deck now asks for three points and keeps the outer two.
+
+## Fifth-order term held at zero at the slow corners
+
+With every compression term held non-negative, the fit stopped at k_sb5 = 0 at slow_cold and slow_hot, and the model's IIP3 missed the arms' by 1.05 and 1.13 dB, at the fit points as well as at 5 GHz. At these corners the arms' IIP3 falls by only 0.3 to 0.8 dB from 6 to 10 dBm a tone (2.3 dB at typical), so the fifth-order term of the substrate share is negative there. k_sb5 now takes either sign, a softplus floor keeps the substrate share from turning negative far beyond the fitted range, and a Gauss-Newton step that does not improve the fit is halved, because the full step overshot the 10 dBm point at slow_cold. The errors are now 0.50 and 0.75 dB.
