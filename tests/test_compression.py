@@ -66,3 +66,31 @@ def test_powers_must_increase():
         measure.p1db(power[::-1], gain[::-1])
     with pytest.raises(measure.MeasureError, match="against"):
         measure.p1db(power, gain[:-1])
+
+
+def power_law_db(power_dbm, p1db_dbm):
+    """Gain falling with the power in mW, 1 dB below its -10 dBm value at p1db_dbm."""
+    return -3.0 - 10 ** (np.asarray(power_dbm) / 10) / (10 ** (p1db_dbm / 10) - 0.1)
+
+
+@pytest.mark.parametrize("p1db_dbm", [15.6, 17.5])
+def test_parabola_on_coarse_steps(p1db_dbm):
+    power = np.array([15.0, 16.5, 18.0])
+    reference = float(power_law_db(-10.0, p1db_dbm))
+    gain = power_law_db(power, p1db_dbm)
+    curved = measure.p1db(power, gain, reference_db=reference, quadratic=True)
+    straight = measure.p1db(power, gain, reference_db=reference)
+    assert curved == pytest.approx(p1db_dbm, abs=0.015)
+    assert straight < p1db_dbm - 0.04
+
+
+def test_reference_below_the_sweep():
+    power = np.array([15.0, 16.5, 18.0])
+    with pytest.raises(measure.MeasureError, match="not bracketed"):
+        measure.p1db(power, power_law_db(power, 14.0), reference_db=float(power_law_db(-10.0, 14.0)))
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.p1db(power, power_law_db(power, 16.0), reference_db=float("nan"))
+    with pytest.raises(measure.MeasureError, match="third power"):
+        measure.p1db(power[:2], power_law_db(power[:2], 16.0), reference_db=-3.0, quadratic=True)
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.p1db(power, [-4.0, float("nan"), -5.0], reference_db=-3.0, quadratic=True)
