@@ -76,6 +76,94 @@ def test_power_step_spans():
         p1db.step_spans(time, np.array([-1, -1, 0, 0, 1, 1, 1, 1, 2, 2, 2, 2.0]))
     with pytest.raises(MeasureError, match="step 1 never starts"):
         p1db.step_spans(time, np.full(12, -1.0))
+    ramps = p1db.step_spans(time, np.array([-1, -0.5, 0, 0, 0.5, 1, 1, 1.5, 2, 2, 2.5, 3.0]))
+    assert ramps == [(2.0, 3.0), (5.0, 6.0), (8.0, 9.0), (11.0, 11.0)]
+    with pytest.raises(MeasureError, match="more than 4"):
+        p1db.step_spans(time, np.array([-1, -1, 0, 0, 1, 1, 1, 1, 2, 2, 3, 4.0]))
+
+
+def compressed_db(power_dbm, p1db_dbm):
+    """Gain that falls with the available power in mW and is 1 dB below its -10 dBm value at p1db_dbm."""
+    slope = 1 / (10 ** (p1db_dbm / 10) - 0.1)
+    return -3.0 - slope * 10 ** (np.asarray(power_dbm) / 10)
+
+
+def p1db_raw(path, powers, p1db_dbm, drift_db=(0, 0, 0, 0), lows=(1.0, 0.2, -0.5, -0.5), onset_v=None, dwell=18e-9):
+    """Power steps of the given dwell after 1 ns at rest, each gain moving by drift_db over its dwell.
+
+    The lowest arm node of each step is lows, or onset_v over the first 3 ns of every step when given.
+    """
+    time = np.arange(0, 1e-9 + len(powers) * dwell, 1 / F0 / 32)
+    step = np.clip(np.floor((time - 1e-9) / dwell), -1, len(powers) - 1)
+    index = step.astype(int).clip(0)
+    into = (time - 1e-9 - index * dwell) / dwell
+    emf = np.where(step < 0, 0.0, 2 * np.sqrt(0.1 * 10 ** (np.asarray(powers)[index] / 10)))
+    gain = compressed_db(np.asarray(powers)[index], p1db_dbm) + np.asarray(drift_db)[index] * into
+    tone = np.sin(2 * np.pi * F0 * time)
+    columns = {"v(step)": step, "v(tx_source)": emf * tone, "v(ant)": emf / 2 * 10 ** (gain / 20) * tone}
+    for arm in ("xatx", "xarx"):
+        for node in range(14):
+            columns[f"v(xdut.{arm}.n{node})"] = np.full(time.size, 1.5)
+    columns["v(xdut.xatx.n0)"] = np.where(step < 0, 1.5, np.asarray(lows)[index])
+    if onset_v is not None:
+        columns["v(xdut.xatx.n0)"] = np.where((step >= 0) & (into * dwell < 3e-9), onset_v, columns["v(xdut.xatx.n0)"])
+    rows = [(t, *(values[i] for values in columns.values())) for i, t in enumerate(time)]
+    path.write_text(ascii_plot(variables=("time time", *(f"{name} voltage" for name in columns)), rows=rows))
+
+
+def p1db_figures(tmp_path, monkeypatch, capsys, *args, **options):
+    from trswitch.post import p1db
+    p1db_raw(tmp_path / "p1db.raw", *args, **options)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    p1db.main()
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("p1db_dbm, lows, lowest", [(15.6, (1.0, 0.2, -0.5, -0.4), 0.2),
+                                                     (17.5, (0.3, 0.6, -0.5, -0.4), 0.3)])
+def test_p1db_against_small_signal(tmp_path, monkeypatch, capsys, p1db_dbm, lows, lowest):
+    figures = p1db_figures(tmp_path, monkeypatch, capsys, (-10, 15, 16.5, 18), p1db_dbm, lows=lows)
+    assert figures["small_signal_gain_db"] == pytest.approx(float(compressed_db(-10, p1db_dbm)), abs=1e-3)
+    assert figures["step3_dbm"] == pytest.approx(16.5, abs=1e-3)
+    assert figures["in_p1db_dbm"] == pytest.approx(p1db_dbm, abs=0.02)
+    assert figures["min_node_v"] == pytest.approx(lowest, abs=1e-3)
+    assert figures["settling_shift_db"] < 1e-3
+
+
+def test_settling_left_as_a_geometric_series():
+    from trswitch.post import p1db
+    assert p1db.left_to_settle(-0.02, -0.01) == pytest.approx(-0.01)
+    assert p1db.left_to_settle(0.04, 0.01) == pytest.approx(0.01 / 3)
+    assert p1db.left_to_settle(0.01, 0.01) == pytest.approx(0.03)
+    assert p1db.left_to_settle(-0.01, 0.01) == pytest.approx(0.03)
+    assert p1db.left_to_settle(0.0, -0.002) == pytest.approx(-0.006)
+    assert p1db.left_to_settle(0.0, 0.0) == 0.0
+
+
+def test_p1db_steps_in_falling_order(tmp_path, monkeypatch, capsys):
+    figures = p1db_figures(tmp_path, monkeypatch, capsys, (-10, 18, 16.5, 15), 16.0, lows=(1.0, -0.5, -0.4, 0.3),
+                           onset_v=0.1)
+    assert figures["step4_dbm"] == pytest.approx(15.0, abs=1e-3)
+    assert figures["in_p1db_dbm"] == pytest.approx(16.0, abs=0.02)
+    assert figures["min_node_v"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_p1db_refuses_unsettled_steps(tmp_path, monkeypatch, capsys):
+    # a step far from the crossing weighs little in the parabola, so its drift is let through
+    figures = p1db_figures(tmp_path, monkeypatch, capsys, (-10, 15, 16.5, 18), 16.0, drift_db=(0, 0, 0, -0.02))
+    assert figures["in_p1db_dbm"] == pytest.approx(16.0, abs=0.02)
+    with pytest.raises(MeasureError, match="not settled"):
+        p1db_figures(tmp_path, monkeypatch, capsys, (-10, 15, 16.5, 18), 16.0, drift_db=(0, -0.05, -0.05, 0))
+    with pytest.raises(MeasureError, match="not settled"):
+        p1db_figures(tmp_path, monkeypatch, capsys, (-10, 15, 16.5, 18), 16.0, drift_db=(0.06, 0, 0, 0))
+
+
+@pytest.mark.parametrize("powers, p1db_dbm, message", [((-10, 15, 16.5, 18), 19.0, "never falls"),
+                                                         ((-10, 15, 16.5, 18), 14.5, "not bracketed"),
+                                                         ((0, 15, 16.5, 18), 16.0, "not small-signal")])
+def test_p1db_refuses_what_it_cannot_bracket(tmp_path, monkeypatch, capsys, powers, p1db_dbm, message):
+    with pytest.raises(MeasureError, match=message):
+        p1db_figures(tmp_path, monkeypatch, capsys, powers, p1db_dbm)
 
 
 def stack_raw(path, arm, shares):

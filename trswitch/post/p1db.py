@@ -2,23 +2,38 @@ import numpy as np
 
 from ..measure import compression, loss
 from ..measure.error import MeasureError
-from . import level, plot
+from . import F0, level, plot
 
 STEPS = 4
 
-# the node limit covers the powers up to this one
+# the first step is the small-signal reference; the others span the compression
+SMALL_SIGNAL_DBM = -5.0
+
+# the node limit covers the powers up to this one, each read over the last third of its dwell
 NODE_LIMIT_DBM = 15.0
 
-# a step is settled when its gain moves less than this over the last third of its dwell;
-# at the 2 dB per 2 dBm slope above P1dB that moves the interpolated point by under 0.1 dB
-DRIFT_DB = 0.05
+# Each read step's gain may still move by what is left of its settling. Carried through the
+# interpolation one step at a time, these moves together must stay below this.
+SETTLING_DBM = 0.05
+
+# what is left is the last third's drift times ratio / (1 - ratio), the ratio being that drift over the
+# middle third's, as for a settling exponential; a ratio above this, or unknown, counts as this
+SLOWEST_RATIO = 0.75
+
+# span of a gain reading (see level)
+WINDOW = 24 / F0
 
 
 def step_spans(time, step):
-    """Start and end of each power step; the step index is -1 before the tone and k during step k."""
+    """Start and end of each power step; the step index is -1 before the tone and k during step k.
+
+    A step starts once the index has reached it, so the ramp from the step before is left out.
+    """
+    if np.max(step) > STEPS - 1 + 1e-3:
+        raise MeasureError(f"the deck has more than {STEPS} power steps")
     spans = []
     for index in range(STEPS):
-        later = np.flatnonzero(step > index - 1 + 1e-3)
+        later = np.flatnonzero(step > index - 1e-3)
         if later.size == 0:
             raise MeasureError(f"power step {index + 1} never starts")
         start = time[later[0]]
@@ -31,6 +46,33 @@ def step_spans(time, step):
             end = time[-1]
         spans.append((start, end))
     return spans
+
+
+def left_to_settle(middle, last):
+    """Gain still to come after a middle and a last third that moved by middle and last dB."""
+    ratio = last / middle if middle else SLOWEST_RATIO
+    if not 0 <= ratio <= SLOWEST_RATIO:
+        ratio = SLOWEST_RATIO
+    return last * ratio / (1 - ratio)
+
+
+def compression_point(powers, gains):
+    return compression.p1db(powers[1:], gains[1:], reference_db=gains[0], quadratic=True)
+
+
+def settling_shift(powers, gains, lefts):
+    """How far P1dB moves in all if each step's gain moves on by what is left of its settling, one at a time."""
+    figure = compression_point(powers, gains)
+    shift = 0.0
+    for index, left in enumerate(lefts):
+        moved = np.array(gains, dtype=float)
+        moved[index] += left
+        try:
+            shift += abs(compression_point(powers, moved) - figure)
+        except MeasureError as error:
+            raise MeasureError(f"a power step is not settled: the {left:+.4f} dB left at {powers[index]:.1f} dBm "
+                               f"changes the bracket ({error})") from None
+    return shift
 
 
 def main():
@@ -47,19 +89,25 @@ def main():
         raise MeasureError(f"expected 28 arm nodes in the raw file, found {len(nodes)}")
     lowest = np.min([data[name] for name in nodes], axis=0)
 
-    powers, gains, drifts, minima = [], [], [], []
+    powers, gains, drifts, lefts, minima = [], [], [], [], []
     for start, end in spans:
+        third = (end - start) / 3
         emf, settled = gain(end)
-        _, earlier = gain(end - (end - start) / 3)
+        _, earlier = gain(end - third)
         powers.append(10 * np.log10((emf / 2) ** 2 / 100 / 1e-3))
         gains.append(settled)
-        drifts.append(abs(settled - earlier))
-        minima.append(float(lowest[(time >= start) & (time <= end)].min()))
+        drifts.append(settled - earlier)
+        if end - 2 * third - WINDOW >= start:
+            lefts.append(left_to_settle(earlier - gain(end - 2 * third)[1], drifts[-1]))
+        else:
+            lefts.append(left_to_settle(0.0, drifts[-1]))
+        minima.append(float(lowest[(time >= end - third) & (time <= end)].min()))
 
-    for index, (power, value, drift, low) in enumerate(zip(powers, gains, drifts, minima), 1):
+    for index, (power, value, drift, left, low) in enumerate(zip(powers, gains, drifts, lefts, minima), 1):
         print(f"step{index}_dbm = {power:.3f}")
         print(f"step{index}_gain_db = {value:.4f}")
         print(f"step{index}_drift_db = {drift:.4f}")
+        print(f"step{index}_left_db = {left:.4f}")
         print(f"step{index}_min_v = {low:.4f}")
 
     upto = [low for power, low in zip(powers, minima) if power <= NODE_LIMIT_DBM + 0.05]
@@ -67,14 +115,21 @@ def main():
         raise MeasureError(f"no power step at or below {NODE_LIMIT_DBM:g} dBm")
     print(f"min_node_v = {min(upto):.4f}")
 
-    # only the steps up to the first one past 1 dB enter the interpolation, so only they must settle
-    past = [index for index, value in enumerate(gains) if index and value <= gains[0] - 1]
-    used = past[0] + 1 if past else len(gains)
-    drift = max(drifts[:used])
-    if drift > DRIFT_DB:
-        raise MeasureError(f"a power step is not settled: its gain moves {drift:.3f} dB over the last "
-                           f"third of its dwell")
-    if not past:
-        print(f"in_p1db_above_dbm = {powers[-1]:.3f}")
-        return
-    print(f"in_p1db_dbm = {compression.p1db(powers[:used], gains[:used]):.3f}")
+    if powers[0] > SMALL_SIGNAL_DBM:
+        raise MeasureError(f"the reference step at {powers[0]:.1f} dBm is not small-signal "
+                           f"(at most {SMALL_SIGNAL_DBM:g} dBm)")
+    print(f"small_signal_gain_db = {gains[0]:.4f}")
+    if min(gains[1:]) > gains[0] - 1:
+        print(f"in_p1db_above_dbm = {max(powers):.3f}")
+
+    # the compression steps in order of power, whatever order the deck runs them in
+    order = [0] + sorted(range(1, STEPS), key=lambda index: powers[index])
+    powers, gains, lefts = ([values[index] for index in order] for values in (powers, gains, lefts))
+    figure = compression_point(powers, gains)
+
+    shift = settling_shift(powers, gains, lefts)
+    print(f"settling_shift_db = {shift:.4f}")
+    if shift > SETTLING_DBM:
+        raise MeasureError(f"the power steps are not settled: what is left of their settling would move P1dB "
+                           f"by {shift:.3f} dB (at most {SETTLING_DBM:g} dB)")
+    print(f"in_p1db_dbm = {figure:.3f}")
