@@ -3,21 +3,25 @@ trswitch p1db, tx mode, tx to ant in power steps
 .include spice/trsw_top.sp
 .include benches/harness.sp
 
-* available power steps in dBm
-* The small-signal step settles at once. Above 15 dBm the gain takes up to about 90 ns to settle,
-* because the gate and channel nodes of the arms move with the rf swing.
-.param p1=10
-.param p2=15
+* available power steps in dBm, the first one small-signal
+* 10 dBm is already up to 0.3 dB into compression, so the reference is -10 dBm. The steps above bracket
+* P1dB at every corner (15.2 to 17.7 dBm). The swing pumps the off RX arm's channel down in 20 to 35 ns and
+* moves the on arm's channel through its feeds in about 100 ns at slow_cold, hence the dwells; the post
+* refuses steps whose remaining settling would move P1dB by more than 0.05 dB.
+.param p0=-10
+.param p1=15
+.param p2=16.5
 .param p3=18
-.param p4=20
-.param first=30n
-.param dwell=90n
+.param dwell0=20n
+.param dwell1=70n
+.param dwell2=110n
+.param dwell3=70n
 .param ramp=1n
-.param t_start=10n
-.param t1={t_start+first}
-.param t2={t1+dwell}
-.param t3={t2+dwell}
-.param t_end={t3+dwell}
+.param t_start=2n
+.param t1={t_start+dwell0}
+.param t2={t1+dwell1}
+.param t3={t2+dwell2}
+.param t_end={t3+dwell3}
 
 * emf amplitude for an available power in dBm
 .func emf(p) {2*sqrt(0.1*pwr(10, p/10))}
@@ -31,8 +35,8 @@ vspeed_source speed_source 0 {speed*vddl}
 vrst_source rst_source 0 {vddl}
 
 * tone amplitude, stepped
-vamp amp 0 pwl(0 0 {t_start} 0 {t_start+ramp} {emf(p1)}
-+ {t1} {emf(p1)} {t1+ramp} {emf(p2)} {t2} {emf(p2)} {t2+ramp} {emf(p3)} {t3} {emf(p3)} {t3+ramp} {emf(p4)})
+vamp amp 0 pwl(0 0 {t_start} 0 {t_start+ramp} {emf(p0)}
++ {t1} {emf(p0)} {t1+ramp} {emf(p1)} {t2} {emf(p1)} {t2+ramp} {emf(p2)} {t3} {emf(p2)} {t3+ramp} {emf(p3)})
 * step index, -1 before the tone
 vstep step 0 pwl(0 -1 {t_start} -1 {t_start+ramp} 0 {t1} 0 {t1+ramp} 1 {t2} 1 {t2+ramp} 2 {t3} 2 {t3+ramp} 3)
 
@@ -50,7 +54,9 @@ xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 + v(xdut.xarx.pcw0) v(xdut.xarx.pcw1) v(xdut.xarx.pcw2) v(xdut.xarx.pcw3)
 .csparam t_end={t_end}
 .control
-* the 10 ps step cap holds the accuracy, so reltol is looser than the global 1e-4
+option klu
+* The 10 ps step cap holds gear's damping of the tone, so reltol is looser than the global 1e-4. With a
+* 20 ps cap P1dB reads 0.3 dB high at slow_hot, and trapezoidal integration at 20 ps 0.13 dB high.
 option reltol=1e-3
 tran 10p $&t_end 0 10p
 write p1db.raw
