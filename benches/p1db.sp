@@ -56,7 +56,7 @@ xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 .control
 option klu
 * The 10 ps step cap holds gear's damping of the tone, so reltol is looser than the global 1e-4. With a
-* 20 ps cap P1dB reads 0.3 dB high at slow_hot, and trapezoidal integration at 20 ps 0.13 dB high.
+* 20 ps cap P1dB reads 0.3 dB high at slow_hot, and trapezoidal integration at 20 ps 0.14 dB high.
 option reltol=1e-3
 tran 10p $&t_end 0 10p
 write p1db.raw

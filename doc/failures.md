@@ -113,3 +113,30 @@ With the extracted arms the macro's sign-off run took 212 CPU minutes, which a 2
 ## Start-up transient at the antenna node in a clean-clone run
 
 In a clean-clone CI run the start-up bench stopped with a timestep too small at slow_cold, 18.05 us into the run, at the antenna node of the case where VDD rises first, while the same deck had run through in the sign-off run before it. The step cap is now 100 ns instead of 200 ns. Rerun by hand on the clean clone's decks, every corner runs through and the settling times agree with the earlier run to 0.003 us (55.32 us at slow_cold, 53.29 us at slow_hot, 33.00 us at typical, 17.92 us at fast_hot), and a slow_cold run with 10.01 us ramps gives 55.32 us. A run took 150 to 220 s by hand, five beside each other; the stalled run had taken 143 s to stop at 18 us.
+
+## Unconverged P1dB figure
+
+The same P1dB decks gave 16.42, 16.50, 16.59 and 16.72 dBm at slow_cold in four runs on two hosts, and on this machine 16.898 dBm at typical and 16.575 dBm at slow_cold (`signoff sim signoff/trswitch.toml p1db`, extracted arms). The figure was not a converged measurement.
+
+- The reference step at 10 dBm was not small-signal. Against a -10 dBm step in the same transient its gain was already 0.08 dB lower at typical and 0.20 dB lower at slow_cold (0.016 dB at 0 dBm), so the bench read the point 1.1 to 1.2 dB into compression. The -10 dBm step reads the TX loss of the `sparams` bench (2.963 and 3.247 dB) 0.03 dB high, which is gear's damping at the 10 ps step.
+- The steps were not settled, and the check let them through. The swing pumps the off RX arm's channel down with a time constant of 20 to 35 ns, and at slow_cold the on arm's channel follows through its feeds in about 100 ns. At typical the 15 dBm step still fell 0.035 dB over the last third of its dwell. The check allowed 0.05 dB of gain a step, which is 0.2 to 0.28 dB of P1dB on a curve that falls 0.18 to 0.27 dB per dB above 15 dBm.
+- The straight line from the compressed reference across 3 dB turned every 0.01 dB of gain at 10, 15 or 18 dBm into about 0.05 dB of P1dB. Halving the step and reltol moved the figure by 0.06 dB at slow_cold (16.513 dBm, a copy of the deck up to 18 dBm).
+
+The spread between hosts itself was not reproduced here. The runs at both speeds, whose control logic differs, agree to 0.0001 dB on this machine.
+
+The bench now steps from -10 dBm (20 ns) through 15, 16.5 and 18 dBm (70, 110 and 70 ns), which brackets P1dB at every corner, and runs with KLU. The post reads P1dB against the -10 dBm gain, through the parabola of the three compression steps, and estimates what is left of each step's settling from the drifts over the last two thirds of its dwell as a geometric series. The figure is refused if these remainders, carried through the interpolation, would move it by more than 0.05 dB, or if P1dB lies outside 15 to 18 dBm, where the steps cannot bracket it. min_node_v is read over the last third of each step and is unchanged (0.1361 V at typical, 0.0180 V at slow_cold, -0.0502 V at slow_hot). Above 15 dBm the compression curve is nearly straight, so the parabola and a straight line differ by at most 0.02 dB.
+
+The figures after the change come from `signoff sim signoff/trswitch.toml p1db --corner X` on the extracted arms, identical at both speeds, and the halved runs from a copy of its run folder with a 5 ps step and reltol 5e-4.
+
+| corner | before | after | after, step and reltol halved |
+|---|---|---|---|
+| typical | 16.898 dBm | 16.590 dBm | 16.560 dBm |
+| slow_cold | 16.575 dBm | 15.616 dBm | 15.535 dBm |
+| slow_hot | 16.5 dBm (sign-off run) | 15.237 dBm | |
+| fast_hot | 17.8 dBm (sign-off run) | 17.715 dBm | |
+
+The figure falls by 0.31 dB at typical and 0.96 dB at slow_cold, almost all of it from the small-signal reference. The margin to the 15 dBm row is now 0.24 dB at slow_hot. The halved runs read 0.03 and 0.08 dB lower. A 20 ps step is not usable. At slow_hot it reads 15.49 dBm with gear and 15.33 dBm with trapezoidal integration, against 15.19 dBm at 10 ps and 15.15 dBm at 5 ps (reltol 5e-4 and 2.5e-4, with dwells of 90, 75 and 70 ns).
+
+A copy of the deck, run by hand from a copy of the run folder on the extracted arms, held 16 dBm for 2 us at slow_cold after the -10 dBm step, with the 10 ps step and reltol 1e-4. The gain was -4.3625 dB after 70 ns and -4.3591 dB after 110 ns (VHALF 1.4990 and 1.4991 V), and -4.3475 dB at 2 us (VHALF 1.4979 V). The 0.012 dB still to come after the longest dwell would raise P1dB by about 0.06 dB, so the bench errs low by about that much at slow_cold. At the bench's reltol of 1e-3 the same hold drifted three times as fast (-4.3577 dB and 1.4991 V at 110 ns, -4.3211 dB and 1.4936 V at 2 us). That creep of the slow bias nodes comes from the Newton tolerance, because it halves at 5e-4 and falls to a third at 1e-4, and it adds less than 0.005 dB of gain over the bench's 272 ns.
+
+Run side by side at typical, the old deck took 622 s of CPU and the new one 438 s (31104 against 27232 time points). The new bench costs 0.70 of the old one, not the third that was aimed at, because the settling sets the dwells and the 10 ps step cannot grow. In the four sign-off corners a run took 355 to 405 s of CPU with both speeds running together.
