@@ -4,10 +4,10 @@ trswitch p1db, tx mode, tx to ant in power steps
 .include benches/harness.sp
 
 * available power steps in dBm, the first one small-signal
-* 10 dBm is already up to 0.3 dB into compression, so the reference is -10 dBm. The steps above bracket
-* P1dB at every corner (15.2 to 17.7 dBm). The swing pumps the off RX arm's channel down in 20 to 35 ns and
-* moves the on arm's channel through its feeds in about 100 ns at slow_cold, hence the dwells; the post
-* refuses steps whose remaining settling would move P1dB by more than 0.05 dB.
+* 10 dBm is already 0.08 dB (typical) to 0.2 dB (slow_cold) into compression, so the reference is -10 dBm.
+* The steps above bracket P1dB at every corner (15.2 to 17.7 dBm). The swing pumps the off RX arm's channel
+* down in 20 to 35 ns and moves the on arm's channel through its feeds in about 100 ns at slow_cold, which
+* sets the dwells. The post refuses steps whose remaining settling would move P1dB by more than 0.05 dB.
 .param p0=-10
 .param p1=15
 .param p2=16.5
