@@ -68,7 +68,7 @@ Plan findings
    * - 11
      - Benches that wait for a divider-fed VHALF would need millions of time points per power step.
      - medium
-     - The follower settles VHALF in nanoseconds. The function bench gates its tones to the measurement windows, so the steps grow in between. P1dB uses four power steps, and the fine compression sweep and the 1 to 6 GHz two-tone runs run on the Verilog-A model (``make model``).
+     - The follower settles VHALF in nanoseconds. The function bench gates its tones to the measurement windows, so the steps grow in between. P1dB uses a small-signal step and three compression steps, each held until the bias nodes settle, and the fine compression sweep and the 1 to 6 GHz two-tone runs run on the Verilog-A model (``make model``).
      - ``.ci/run`` prints its wall time. ``make model`` took 2.5 minutes on two workers for all four corners.
 
 Cases from the second review
@@ -87,7 +87,7 @@ Cases from the second review
      - An open boost transmission gate clamps the on arm's gate swing above VDD + 0.7 V and takes the off arm's diffusion below ground at 15 dBm.
      - high
      - The bypasses are pMOS only, with their gates and n-wells fed through rhigh so that they follow the RF.
-     - ``p1db`` includes the bypass gate and well nodes of both the on TX arm and the off RX arm in min_node_v. P1dB is 16.5 dBm or more at every corner on the extracted arms, so the bypasses do not compress the arm early.
+     - ``p1db`` includes the bypass gate and well nodes of both the on TX arm and the off RX arm in min_node_v. P1dB is 15.2 dBm or more at every corner on the extracted arms (15.24 dBm at slow_hot, the worst), so the bypasses do not compress the arm early.
    * - 2
      - A 7 ns boost time constant into 42 pF of TX arm needs 167 ohm to VHALF, which loads a 50-ohm path by 1.2 dB, so the envelope cannot settle inside the window.
      - high
@@ -183,3 +183,53 @@ The change to the switching sequence (gate bypass on both arms, channel bypasses
      - ``sparams`` prints rx_iso_tx_db.
 
 Checked and found sound by the reviewer: make before break in both directions at both speeds at fast_hot and slow_cold with 15 dBm at TX (RX port at most -20.0 dBm, against -12.4 dBm before); the largest VDS across those changes (2.15 V, against 4.48 V before); the rppd spread (6.08 kohm typical, 6.74 kohm slow_hot); four changes 10 ns apart and a 1 ns mode pulse; RST_N to isolation and back and SPEED changed inside a window at fast_hot with 15 dBm at TX; identical sparams and noise at both speeds at slow_hot. The reviewer also found the gates of the arm turning off below its channel only 7 ns after a fast edge, not within a few nanoseconds as proposed, with isolation held throughout, and two stale comments in trsw_boost and trsw_drv, which were mended.
+
+Review of the finished SPDT
+---------------------------
+
+After the arms were drawn and the model, logic and datasheet were built, a reviewer who had no part in them read the netlists, benches, model and documents and ran short simulations on a copy, always on the extracted arms. A clean-clone CI run and a held-out Bosma computation from the macro's three-port S-matrix (3.80 against 3.83 dB at slow_hot, 2.46 against 2.47 dB at typical) were read beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 17
+     - The model's IIP3 away from 2.4 GHz was 8 to 10 dB above the transistors' (42.0, 30.0 and 41.1 dBm against 31.9, 30.1 and 32.9 dBm at 1, 2.4 and 5 GHz, typical), because its compression was one current at ANT, which the coil shunts off resonance.
+     - high
+     - The compression now lowers the on TX arm's channel conductance, driven by the channel's own voltage and its potential against the substrate, and is fitted from the arms' two-tone runs at 1 and 2.4 GHz. The 5 GHz run is a check only.
+     - ``model`` at every corner prints the model's IIP3 against the arms' at 1, 2.4 and 5 GHz (row model_iip3_agreement, at most 1 dB): 0.34 dB at typical and 0.76 dB worst, at slow_hot and 5 GHz (``signoff sim`` of each corner). ``make model`` tabulates both in Model runs, and the datasheet shows the arms' points beside the model's curve.
+   * - 18
+     - SPEED = 1 with 15 dBm at TX: a TX, RX, TX sequence with an 8 ns RX pulse gives 25.1 dB of change isolation at typical (32.8 dB for one change), because the TX arm's channel is still at VDD/2 when its gates rise again.
+     - medium
+     - Not built yet. Break before make for any MODE pattern is the planned fix. Listed in signoff/pending.
+     - The short pulse in the stress bench, judged by change_isolation at every corner, once built.
+   * - 19
+     - VDDL lost in RX mode takes VHALF from 1.651 to 2.02 V with no kick, still 1.744 V after 3.5 us, although every arm reaches isolation without contention.
+     - low
+     - Not built yet. What a user sees is to be recorded from a run. Listed in signoff/pending.
+     - A run of VDDL dropping and returning, once made.
+   * - 20
+     - The drawn series arms' wiring more than doubles their off capacitance (39.3 and 36.9 fF against 16.8 and 15.8 fF), which lowers TX isolation from 38.6 to 31.5 dB and loads the antenna node.
+     - medium
+     - Not built yet. A floorplan in which the n0 and n3 wiring never face each other is the planned fix. Listed in signoff/pending.
+     - The arm configurations' off_capacitance rows, tightened once redrawn; ``sparams`` tx_iso_db.
+   * - 21
+     - P1dB repeated only within 0.3 dB across hosts (16.42 to 16.72 dBm at slow_cold), and the dwell was not shown to cover slow drift.
+     - medium
+     - The bench's reference step at 10 dBm was already 0.08 to 0.20 dB compressed, its steps were not settled, and a straight line across 3 dB amplified both. It now reads compression against a -10 dBm step, brackets P1dB with steps at 15, 16.5 and 18 dBm through a parabola, and refuses the figure if the steps' remaining settling would move it by more than 0.05 dB. The figure fell to 16.59 dBm at typical and 15.24 dBm at slow_hot, 0.24 dB above the row.
+     - ``p1db`` at every corner. Reruns of copies with the step and reltol halved read 0.03 dB (typical) and 0.08 dB (slow_cold) lower. A 16 dBm tone held for 2 us at slow_cold moved the gain by a further 0.012 dB and VHALF by 1.2 mV after the longest dwell, which leaves the figure about 0.06 dB low (Design failures, Unconverged P1dB figure).
+   * - 22
+     - ``make sim MODE=rx CORNER=typical`` simulated the arm schematics with the coil tuned for the extracted arms and printed 2.77 dB against the signed-off 2.47 dB.
+     - low
+     - ``make sim``, ``make p1db`` and ``make switching`` simulate the extracted arms, drawing them first when build/merged lacks them, and SCHEMATIC=1 selects the schematics.
+     - ``make sim MODE=rx CORNER=typical`` prints 2.4726 dB (2.7748 dB with SCHEMATIC=1). tests/test_sim.py checks that the extracted netlists replace the arm schematics and that missing ones fail.
+   * - 23
+     - CI had no room for the SP4T on a 2-core machine: 161 CPU-min of sign-off runs on a quiet 8-core machine and 315 on a contended one, against a 120-minute limit.
+     - high
+     - Every long transient bench was cut with its figures shown unchanged at typical and its worst corner (Design failures, Sign-off runs too long for a 2-core machine, Switching bench cost, and the P1dB entry). KLU solves every transient.
+     - ``.ci/run`` prints the sign-off runs' wall and CPU time.
