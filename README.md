@@ -104,7 +104,7 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | `make logic` | the Icarus testbench of the control logic, which prints its failures |
 | `make flow` | the control logic through the stock OpenROAD flow, with slack at the slow and fast corners and the violation count; it fails if the routed netlist differs from spice/trsw_ctrl.sp |
 | `make netlist` | the flow again, writing its netlist into spice/trsw_ctrl.sp |
-| `make model` | compiles the Verilog-A model into build/model, fits it at every corner from the extracted arms (after `make layout`) with a model card for each corner, and runs the compression sweep at both speeds and the two-tone runs from 1 to 6 GHz on the model, into doc/model_runs.md and build/model/*.csv |
+| `make model` | compiles the Verilog-A model into build/model, fits it at every corner from the extracted arms (after `make layout`) with a model card for each corner, runs the compression sweep at both speeds and the two-tone runs from 1 to 6 GHz on the model, and prints the model's IIP3 error against the arms' own two-tone runs at 1, 2.4 and 5 GHz, into doc/model_runs.md and build/model/*.csv |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off run, an AC sweep from 1 to 6 GHz on the extracted arms at every corner and the model's tables, with the sweep's Touchstone files in build/touchstone |
 
 ## Layout of the project
