@@ -384,7 +384,8 @@ def draw_bank(drawing, devices, x, top, bottom):
 
     tracks = {}
     for side, start, step in (("top", top + 0.8, TRACK_PITCH), ("bottom", low - 0.8, -TRACK_PITCH)):
-        nets = sorted({net for net, _, _ in stubs[side]}, key=lambda net: (TRACKS + [net]).index(net))
+        # local nets tie on the index, so the name breaks the tie; set order follows the hash seed
+        nets = sorted({net for net, _, _ in stubs[side]}, key=lambda net: ((TRACKS + [net]).index(net), net))
         tracks[side] = {net: [start + step * index, None, None] for index, net in enumerate(nets)}
         for net, sx, sy in stubs[side]:
             entry = tracks[side][net]

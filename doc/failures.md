@@ -204,3 +204,9 @@ The figure falls by 0.31 dB at typical and 0.96 dB at slow_cold, almost all of i
 A copy of the deck, run by hand from a copy of the run folder on the extracted arms, held 16 dBm for 2 us at slow_cold after the -10 dBm step, with the 10 ps step and reltol 1e-4. The gain was -4.3625 dB after 70 ns and -4.3591 dB after 110 ns (VHALF 1.4990 and 1.4991 V), and -4.3475 dB at 2 us (VHALF 1.4979 V). The 0.012 dB still to come after the longest dwell would raise P1dB by about 0.06 dB, so the bench errs low by about that much at slow_cold. At the bench's reltol of 1e-3 the same hold drifted three times as fast (-4.3577 dB and 1.4991 V at 110 ns, -4.3211 dB and 1.4936 V at 2 us). That creep of the slow bias nodes comes from the Newton tolerance, because it halves at 5e-4 and falls to a third at 1e-4, and it adds less than 0.005 dB of gain over the bench's 272 ns.
 
 Run side by side at typical, the old deck took 622 s of CPU and the new one 438 s (31104 against 27232 time points). The new bench costs 0.70 of the old one, not the third that was aimed at, because the settling sets the dwells and the 10 ps step cannot grow. In the four sign-off corners a run took 355 to 405 s of CPU with both speeds running together.
+
+## Arms drawn differently on each build
+
+The clean-clone `.ci/run` of 2026-12-24 read P1dB 0.058 to 0.072 dB lower than the runs of the same deck in Unconverged P1dB figure (16.532 against 16.590 dBm at typical, 15.165 against 15.237 dBm at slow_hot), and the model's IIP3 error at fast_hot 0.586 against 0.619 dB. `signoff sim` of the deck at typical repeated each figure on its own extraction (16.532 dBm on the clean clone's, 16.590 dBm on the one of the earlier runs), so the two extractions differed: the arm generator drew some 50 of the 39,850 shapes of each arm differently whenever Python's hash seed changed, which moves up to 1.5 fF between the bypass nets, vdd and vss. A bank's local nets (the bypass gates and wells) all tie on the track order, and the sort took them from a set, whose order follows the hash seed. Every build, on every host, therefore simulated a slightly different drawn arm. The same cause may account for part of the host-to-host spread of the old P1dB bench, which was not rerun to show it.
+
+The tie is now broken by the net's name, and tests/test_layout.py draws the arms under three hash seeds and requires the same shapes.
