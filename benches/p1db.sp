@@ -5,16 +5,17 @@ trswitch p1db, tx mode, tx to ant in power steps
 
 * available power steps in dBm, the first one small-signal
 * 10 dBm is already 0.08 dB (typical) to 0.2 dB (slow_cold) into compression, so the reference is -10 dBm.
-* The steps above bracket P1dB at every corner (15.2 to 17.7 dBm). The swing pumps the off RX arm's channel
-* down in 20 to 35 ns and moves the on arm's channel through its feeds in about 100 ns at slow_cold, which
-* sets the dwells. The post refuses steps whose remaining settling would move P1dB by more than 0.05 dB.
+* The steps above bracket P1dB at every corner (15.2 to 17.8 dBm). The swing pumps the off RX arm's channel
+* down in 20 to 35 ns, but at slow_cold the gain at 15 and 16.5 dBm still recovers with a time constant of
+* about 150 ns, which sets those two dwells. The post refuses steps whose remaining settling would move P1dB
+* by more than 0.05 dB.
 .param p0=-10
 .param p1=15
 .param p2=16.5
 .param p3=18
 .param dwell0=20n
-.param dwell1=70n
-.param dwell2=110n
+.param dwell1=150n
+.param dwell2=200n
 .param dwell3=70n
 .param ramp=1n
 .param t_start=2n
