@@ -205,6 +205,15 @@ A copy of the deck, run by hand from a copy of the run folder on the extracted a
 
 Run side by side at typical, the old deck took 622 s of CPU and the new one 438 s (31104 against 27232 time points). The new bench costs 0.70 of the old one, not the third that was aimed at, because the settling sets the dwells and the 10 ps step cannot grow. In the four sign-off corners a run took 355 to 405 s of CPU with both speeds running together.
 
+Once the arms were drawn alike on every build (Arms drawn differently on each build), the clean-clone run refused the figure at slow_cold: what was left of the settling would have moved it by 0.096 dB. At slow_cold the gain at 15 and 16.5 dBm still rises by about 0.0015 dB every 10 ns at the end of the 70 and 110 ns dwells, a recovery with a time constant of about 150 ns. The dwells of those two steps are now 150 and 200 ns, and the run is 442 ns long instead of 272 ns. Runs of copies of the clean-clone run folders at speed 0, on the arms as now drawn:
+
+| corner | 70 and 110 ns | 150 and 200 ns | settling shift | 150 and 200 ns, step and reltol halved |
+|---|---|---|---|---|
+| typical | 16.684 dBm | 16.664 dBm | 0.004 dB | 16.630 dBm |
+| slow_cold | refused (0.096 dB; 15.719 dBm) | 15.763 dBm | 0.025 dB | 15.669 dBm |
+| slow_hot | 15.340 dBm | 15.351 dBm | 0.037 dB | |
+| fast_hot | 17.843 dBm | 17.816 dBm | 0.016 dB | |
+
 ## Arms drawn differently on each build
 
 The clean-clone `.ci/run` of 2026-12-24 read P1dB 0.058 to 0.072 dB lower than the runs of the same deck in Unconverged P1dB figure (16.532 against 16.590 dBm at typical, 15.165 against 15.237 dBm at slow_hot), and the model's IIP3 error at fast_hot 0.586 against 0.619 dB. `signoff sim` of the deck at typical repeated each figure on its own extraction (16.532 dBm on the clean clone's, 16.590 dBm on the one of the earlier runs), so the two extractions differed: the arm generator drew some 50 of the 39,850 shapes of each arm differently whenever Python's hash seed changed, which moves up to 1.5 fF between the bypass nets, vdd and vss. A bank's local nets (the bypass gates and wells) all tie on the track order, and the sort took them from a set, whose order follows the hash seed. Every build, on every host, therefore simulated a slightly different drawn arm. The same cause may account for part of the host-to-host spread of the old P1dB bench, which was not rerun to show it.
