@@ -87,7 +87,7 @@ Cases from the second review
      - An open boost transmission gate clamps the on arm's gate swing above VDD + 0.7 V and takes the off arm's diffusion below ground at 15 dBm.
      - high
      - The bypasses are pMOS only, with their gates and n-wells fed through rhigh so that they follow the RF.
-     - ``p1db`` includes the bypass gate and well nodes of both the on TX arm and the off RX arm in min_node_v. P1dB is 15.2 dBm or more at every corner on the extracted arms (15.24 dBm at slow_hot, the worst), so the bypasses do not compress the arm early.
+     - ``p1db`` includes the bypass gate and well nodes of both the on TX arm and the off RX arm in min_node_v. P1dB is 15.3 dBm or more at every corner on the extracted arms (15.35 dBm at slow_hot, the worst), so the bypasses do not compress the arm early.
    * - 2
      - A 7 ns boost time constant into 42 pF of TX arm needs 167 ohm to VHALF, which loads a 50-ohm path by 1.2 dB, so the envelope cannot settle inside the window.
      - high
@@ -202,7 +202,7 @@ After the arms were drawn and the model, logic and datasheet were built, a revie
      - The model's IIP3 away from 2.4 GHz was 8 to 10 dB above the transistors' (42.0, 30.0 and 41.1 dBm against 31.9, 30.1 and 32.9 dBm at 1, 2.4 and 5 GHz, typical), because its compression was one current at ANT, which the coil shunts off resonance.
      - high
      - The compression now lowers the on TX arm's channel conductance, driven by the channel's own voltage and its potential against the substrate, and is fitted from the arms' two-tone runs at 1 and 2.4 GHz. The 5 GHz run is a check only.
-     - ``model`` at every corner prints the model's IIP3 against the arms' at 1, 2.4 and 5 GHz (row model_iip3_agreement, at most 1 dB): 0.34 dB at typical and 0.76 dB worst, at slow_hot and 5 GHz (``signoff sim`` of each corner). ``make model`` tabulates both in Model runs, and the datasheet shows the arms' points beside the model's curve.
+     - ``model`` at every corner prints the model's IIP3 against the arms' at 1, 2.4 and 5 GHz (row model_iip3_agreement, at most 1 dB): 0.32 dB at typical and 0.73 dB worst, at slow_hot and 5 GHz, in the clean-clone ``.ci/run`` of 2026-12-24. ``make model`` tabulates both in Model runs, and the datasheet shows the arms' points beside the model's curve.
    * - 18
      - SPEED = 1 with 15 dBm at TX: a TX, RX, TX sequence with an 8 ns RX pulse gives 25.1 dB of change isolation at typical (32.8 dB for one change), because the TX arm's channel is still at VDD/2 when its gates rise again.
      - medium
@@ -221,8 +221,8 @@ After the arms were drawn and the model, logic and datasheet were built, a revie
    * - 21
      - P1dB repeated only within 0.3 dB across hosts (16.42 to 16.72 dBm at slow_cold), and the dwell was not shown to cover slow drift.
      - medium
-     - The bench's reference step at 10 dBm was already 0.08 to 0.20 dB compressed, its steps were not settled, and a straight line across 3 dB amplified both. It now reads compression against a -10 dBm step, brackets P1dB with steps at 15, 16.5 and 18 dBm through a parabola, and refuses the figure if the steps' remaining settling would move it by more than 0.05 dB. The figure fell to 16.59 dBm at typical and 15.24 dBm at slow_hot, 0.24 dB above the row.
-     - ``p1db`` at every corner. Reruns of copies with the step and reltol halved read 0.03 dB (typical) and 0.08 dB (slow_cold) lower. A 16 dBm tone held for 2 us at slow_cold moved the gain by a further 0.012 dB and VHALF by 1.2 mV after the longest dwell, which leaves the figure about 0.06 dB low (Design failures, Unconverged P1dB figure).
+     - The bench's reference step at 10 dBm was already 0.08 to 0.20 dB compressed, its steps were not settled, and a straight line across 3 dB amplified both. It now reads compression against a -10 dBm step, brackets P1dB with steps at 15, 16.5 and 18 dBm through a parabola, and refuses the figure if the steps' remaining settling would move it by more than 0.05 dB. At slow_cold the gain recovers with a time constant of about 150 ns, so the 15 and 16.5 dBm steps are held for 150 and 200 ns. The figure is now 16.66 dBm at typical and 15.35 dBm at slow_hot, 0.35 dB above the row.
+     - ``p1db`` at every corner in the clean-clone ``.ci/run`` of 2026-12-24. Reruns of copies of its typical and slow_cold folders with the step and reltol halved read 0.034 and 0.094 dB lower. A 16 dBm tone held for 2 us at slow_cold moved the gain by 0.012 dB and VHALF by 1.2 mV after 110 ns, so less is left after the 200 ns dwell, and what is left raises the figure. The figure also moved by up to 0.15 dB from one build to the next, because the arm generator drew the bypass nets' tracks in an order that followed Python's hash seed; the arms are now drawn alike under any seed, which tests/test_layout.py checks (Design failures, Unconverged P1dB figure and Arms drawn differently on each build).
    * - 22
      - ``make sim MODE=rx CORNER=typical`` simulated the arm schematics with the coil tuned for the extracted arms and printed 2.77 dB against the signed-off 2.47 dB.
      - low
@@ -232,4 +232,4 @@ After the arms were drawn and the model, logic and datasheet were built, a revie
      - CI had no room for the SP4T on a 2-core machine: 161 CPU-min of sign-off runs on a quiet 8-core machine and 315 on a contended one, against a 120-minute limit.
      - high
      - Every long transient bench was cut with its figures shown unchanged at typical and its worst corner (Design failures, Sign-off runs too long for a 2-core machine, Switching bench cost, and the P1dB entry). KLU solves every transient.
-     - ``.ci/run`` prints the sign-off runs' wall and CPU time.
+     - ``.ci/run`` prints the sign-off runs' wall and CPU time. On one 8-core machine with nothing else running, clean clones printed 22,990 s of CPU before the cuts and 14,328 s after them (0.62), which is about 100 CPU-min on the quiet machine of the 161 CPU-min figure, against 110 (Design failures, Sign-off runs too long for a 2-core machine).

@@ -24,30 +24,31 @@ The SPEED pin selects one of two switching speeds. At both speeds the arms keep 
 
 ## Results
 
-All figures come from `signoff run signoff/trswitch.toml` on the extracted arms (Magic's netlists with the parallel fingers joined, Arm layout, Extracted netlist), the schematics of the analog blocks, the stock flow's netlist of the control logic without its routing parasitics, the kit's models and the external coil, unless another run is named. The model rows come from the model bench, whose transistor runs use the same netlists, and the logic rows from the Icarus testbench and the stock flow (Control logic). Typical is tt, 3.3 V, 27 C. The worst corner is the worst of typical, slow_cold, slow_hot and fast_hot at both speeds.
+All figures come from `signoff run signoff/trswitch.toml` in the clean-clone `.ci/run` of 2026-12-24, on the extracted arms (Magic's netlists with the parallel fingers joined, Arm layout, Extracted netlist), the schematics of the analog blocks, the stock flow's netlist of the control logic without its routing parasitics, the kit's models and the external coil, unless another run is named. The model rows come from the model bench, whose transistor runs use the same netlists, and the logic rows from the Icarus testbench and the stock flow (Control logic). Typical is tt, 3.3 V, 27 C. The worst corner is the worst of typical, slow_cold, slow_hot and fast_hot at both speeds.
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
 | function (loss at the end of each TDD slot) | at most 3.0 dB | 2.99 dB | 4.07 dB, slow_hot | met at typical (2.993 dB) and fast_hot, unmet at the slow corners |
 | RX noise figure | at most 1.8 dB | 2.47 dB | 3.83 dB, slow_hot | unmet |
-| TX insertion loss | at most 1.5 dB | 2.96 dB | 4.04 dB, slow_hot | unmet |
+| TX insertion loss | at most 1.5 dB | 2.96 dB | 4.05 dB, slow_hot | unmet |
 | TX isolation | at least 25 dB | 32.3 dB | 31.5 dB, slow_hot | met |
 | ANT return loss, worse mode | at least 10 dB | 15.6 dB | 15.2 dB, slow_cold | met |
-| input P1dB, normal and fast | at least 15 and 12 dBm | 16.8 dBm | 16.4 dBm, slow_cold | met |
+| input P1dB, normal and fast | at least 15 and 12 dBm | 16.7 dBm | 15.4 dBm, slow_hot | met |
 | switching, fast | at most 30 ns | 19.9 ns | 25.7 ns, slow_hot | met |
 | switching, normal | at most 400 ns | 231 ns | 320 ns, slow_hot | met |
 | static current | at most 10 uA | 3.42 uA | typical only | met |
 | off RX arm share, 20 mismatch samples | at most 0.45 | 0.380 | 0.380 | met |
 | start-up | at most 200 us | 33.0 us | 55.3 us, slow_cold | met |
 | model RX noise figure against the transistors' | at most 0.3 dB | 0.022 dB | 0.030 dB, fast_hot | met |
-| TX IIP3 from the model (stretch) | at least 25 dBm | 30.0 dBm | 24.9 dBm, slow_hot | printed only, unmet at slow_hot |
+| TX IIP3 from the model (stretch) | at least 25 dBm | 30.1 dBm | 24.97 dBm, slow_hot | printed only, unmet at slow_hot |
 | logic testbench failures | 0 | 0 | no corners | met |
 | logic slack after routing, slow and fast Liberty, 5% derate | at least 0 ns | 1.61 ns | 1.61 ns, slow, setup | met |
 | logic routing and DRC violations | 0 | 0 | no corners | met |
 | off TX arm share, RX and isolation modes, 20 samples (project row) | at most 0.45 | 0.381 | 0.381 | met |
 | isolation across an RX-to-TX change with 15 dBm at TX (project row) | at least 25 dB | 32.8 dB | 31.5 dB, fast_hot, fast | met |
-| largest VDS of a stacked device across that change (project row) | at most 3.0 V | 2.09 V | 2.13 V, slow_cold, normal | met |
+| largest VDS of a stacked device across that change (project row) | at most 3.0 V | 2.12 V | 2.16 V, slow_cold, normal | met |
 | largest gate-to-channel voltage over VDD plus own VDS (project row) | at most 1.0 | 1.11 | 1.13, slow_hot, fast | unmet |
+| model IIP3 against the arms' two-tone runs at 1, 2.4 and 5 GHz, largest error (project row) | at most 1 dB | 0.32 dB | 0.73 dB, slow_hot, 5 GHz | met |
 
 The function row at typical has only 0.007 dB of margin. Against the arm schematics (the same run before the arms were drawn, with estimated wire loads and a 2.55 nH coil) the extracted arms cost isolation (38.6 to 31.5 dB worst) and raise the off arms' largest device share (0.353 to 0.380), because the wiring between neighbouring n0 and n3 strips more than doubles the off arm's capacitance (Arm layout, Results). They lower the noise figure and TX loss at slow_hot by 0.13 and 0.05 dB, with the coil retuned to 2.2 nH for the smaller node capacitance of the uncontacted islands.
 
@@ -82,6 +83,8 @@ While VDDL is absent, the shifters hold the isolation state from VDD alone.
 ## Use
 
 The machine needs ngspice 45, OpenVAF, Icarus Verilog, KLayout, Magic, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+In the clean-clone `.ci/run` of 2026-12-24 the sign-off runs of the macro and its arms took 1,990 s of wall time and 14,328 s (239 min) of CPU on an 8-core machine with nothing else running. On the same machine that day, the same runs of the benches before they were cut took 22,990 s of CPU. That machine is 2.4 times slower than the one on which those took 161 CPU-min, so the runs come to about 100 CPU-min there.
 
 These two commands do all the set-up on a fresh machine. The first draws and extracts the arms (`make layout`, about a minute), then runs the switch at typical in RX mode on them and prints its S-parameters and noise figure (2.47 dB, as in the sign-off run), and the second passes the tests.
 

@@ -137,6 +137,8 @@ The stress bench's row figures at every corner were read from runs with the old 
 | slow_hot | 2.1107, 1.7481 | 1.0091, 1.1339 | 33.570, 32.317 |
 | fast_hot | 2.0320, 1.7768 | 0.9810, 1.0975 | 31.631, 31.505 |
 
+On one 8-core machine on 2026-12-24, with nothing else running, `.ci/run` on clean clones printed 22,990 s of CPU (3,316 s wall) for the sign-off runs before these cuts and 14,328 s (1,990 s wall) after them and the longer P1dB dwells, 0.62 of the old. The old runs took 161 CPU-min on the quiet machine of the first figure, so this machine is 2.4 times slower, and the new runs come to about 100 CPU-min there, against 110. The longer P1dB dwells added 1,200 to 1,700 s here (two runs before them printed 13,148 and 12,667 s). A run's CPU time also grows by about a third when eight runs share the machine, against one or two.
+
 ## Switching bench cost
 
 The switching bench took about 780 s of CPU a run at normal speed and 660 s at fast speed at typical and slow_hot, with eight runs sharing eight cores, and 679 s and 526 s when the same decks were rerun at typical two at a time. Inside the tone gear takes steps of about 11 ps, so each 2.5 ns burst cost about 230 accepted points and the continuous tone about 84 points a nanosecond. The bursts came every 20 or 25 ns up to 200 or 800 ns after each edge, well past the 1 dB crossing, and the free-running pulse trains behind the burst gates broke the step in every gap, which took a 100 ns gap from about 120 to about 290 points.
@@ -214,8 +216,10 @@ Once the arms were drawn alike on every build (Arms drawn differently on each bu
 | slow_hot | 15.340 dBm | 15.351 dBm | 0.037 dB | |
 | fast_hot | 17.843 dBm | 17.816 dBm | 0.016 dB | |
 
+The halved runs read 0.034 dB (typical) and 0.094 dB (slow_cold) lower, so the figure repeats within 0.1 dB with no room to spare at slow_cold, and the 10 ps step errs high there by about that much, against 0.76 dB of margin. The 2 us hold above puts what is left after the 200 ns dwell at under 0.012 dB of gain, which would raise the figure. The longer dwells make the P1dB bench cost about 1.6 times the 272 ns run, and more than the old deck.
+
 ## Arms drawn differently on each build
 
 The clean-clone `.ci/run` of 2026-12-24 read P1dB 0.058 to 0.072 dB lower than the runs of the same deck in Unconverged P1dB figure (16.532 against 16.590 dBm at typical, 15.165 against 15.237 dBm at slow_hot), and the model's IIP3 error at fast_hot 0.586 against 0.619 dB. `signoff sim` of the deck at typical repeated each figure on its own extraction (16.532 dBm on the clean clone's, 16.590 dBm on the one of the earlier runs), so the two extractions differed: the arm generator drew some 50 of the 39,850 shapes of each arm differently whenever Python's hash seed changed, which moves up to 1.5 fF between the bypass nets, vdd and vss. A bank's local nets (the bypass gates and wells) all tie on the track order, and the sort took them from a set, whose order follows the hash seed. Every build, on every host, therefore simulated a slightly different drawn arm. The same cause may account for part of the host-to-host spread of the old P1dB bench, which was not rerun to show it.
 
-The tie is now broken by the net's name, and tests/test_layout.py draws the arms under three hash seeds and requires the same shapes.
+The tie is now broken by the net's name, and tests/test_layout.py draws the arms under three hash seeds and requires the same shapes. On the arms as now drawn the same deck read 16.684 dBm at typical and 15.340 dBm at slow_hot, so three draws that differ only in these tracks span 0.15 dB of P1dB, while the small-signal rows moved by less than 0.01 dB and the largest VDS across a change by 0.03 V. Compression from 15 dBm up depends on the parasitics of the channel bypasses' gates and wells, which ties it to the open item on the bypass junctions.

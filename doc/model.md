@@ -55,7 +55,7 @@ Every parameter is taken from runs made at the corner in question, with the kit'
 | slow_hot | 0.0069 | 0.0093 | -0.0022 | 25.1, 24.9, 27.9 dBm | 25.0, 24.9, 27.1 dBm | 0.75 dB | 0.007 dB |
 | fast_hot | 0.0066 | 0.0053 | 0.00060 | 35.5, 32.1, 35.1 dBm | 35.4, 32.1, 35.7 dBm | 0.62 dB | 0.030 dB |
 
-These figures come from `signoff sim signoff/trswitch.toml model` at each corner, with the extracted arms and the model. The largest error falls at 5 GHz at every corner.
+These figures come from `signoff sim signoff/trswitch.toml model` at each corner, with the extracted arms as drawn before their drawing was made the same on every build, and the model. The largest error falls at 5 GHz at every corner. On the arms as now drawn, the clean-clone `.ci/run` of 2026-12-24 gives IIP3 errors of 0.32, 0.50, 0.73 and 0.59 dB.
 
 `make model` makes the same fit at every corner, writes a model card for each into build/model, and then runs on the model alone what is too long for CI: the compression sweep from -10 to 25 dBm in 0.5 dB steps at both speeds and the two-tone runs from 1 to 6 GHz. Its tables and plots, with the arms' two-tone points beside the model's curve, are in Model runs, and it writes build/model/fit.csv, compression.csv, two_tone.csv and two_tone_arms.csv for the datasheet.
 
