@@ -9,6 +9,7 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
@@ -210,7 +211,8 @@ def read_report(folder=RUN):
         raise DatasheetError(f"{path} is missing: run signoff run signoff/trswitch.toml first")
     try:
         report = json.loads(path.read_text())
-        return {"version": report["version"], "verdict": report["verdict"], "inputs": dict(report["inputs"])}
+        day = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).date().isoformat()
+        return {"version": report["version"], "verdict": report["verdict"], "inputs": dict(report["inputs"]), "day": day}
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: unreadable ({error})") from None
 
@@ -750,7 +752,8 @@ def document(config, values, pending, others, report, stale, fit, compression, t
              markdown_table(("corner", "MOS", "passives", "VDD", "VDDL", "temperature"), corner_lines(config)),
              "", "## Performance", ""]
 
-    run = f"the last `signoff run signoff/trswitch.toml` (signoff {report['version']}, verdict {report['verdict']})"
+    run = (f"the `signoff run signoff/trswitch.toml` of {report['day']} (signoff {report['version']}, "
+           f"verdict {report['verdict']})")
     lines.append(
         f"Every figure in the table comes from {run}. The macro's benches simulate the transistors, with "
         f"{extracted} from their extracted layouts (Magic's netlists with parallel fingers joined, as "

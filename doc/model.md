@@ -80,7 +80,7 @@ The linear elements are fitted at 2.4 GHz and held constant over frequency. The 
 
 The compression terms describe the on TX channel alone. A common-mode drive of the on TX arm (both ends together) and a drive of the off RX arm at ANT gave third-order currents of a few microamperes, against tens to hundreds of microamperes from the channel, so neither the ends' junction capacitance nor the off arms are modelled as nonlinear. The terms are fitted on the arms with ideal buses, so they leave out the pumping of VHALF and of the driver outputs.
 
-The compression terms are fitted at 6 and 10 dBm a tone. The model's P1dB is 17.1 dBm at typical, 15.5 dBm at slow_hot and 18.9 dBm at fast_hot (Model runs), where the macro's P1dB bench on the extracted arms gives 16.6, 15.2 and 17.7 dBm (`signoff sim signoff/trswitch.toml p1db` at each corner). Above about 18 dBm (19.5 dBm at the slow corners) the fall reaches g_tx, the model's channel pinches and its gain drops by 8 to 11 dB within 2 dB of input, which the transistors do not show. Just below that point at the slow corners the gain rises by up to 0.3 dB, where the negative k_sb5 shrinks the substrate share. The model's switching times are not compared with the transistors'.
+The compression terms are fitted at 6 and 10 dBm a tone. The model's P1dB is 17.15 dBm at typical, 15.52 dBm at slow_hot and 18.96 dBm at fast_hot (Model runs), where the macro's P1dB bench on the extracted arms gives 16.66, 15.35 and 17.82 dBm (`p1db` in the clean-clone `.ci/run` of 2026-12-24). Above about 18 dBm (19.5 dBm at the slow corners) the fall reaches g_tx, the model's channel pinches and its gain drops by 8 to 11 dB within 2 dB of input, which the transistors do not show. Just below that point at the slow corners the gain rises by up to 0.3 dB, where the negative k_sb5 shrinks the substrate share. The model's switching times are not compared with the transistors'.
 
 The control filter is first order. It follows the arms' bias feeds, and it does not hold the boost window, so at fast speed it is a time constant of the open bypasses only.
 
