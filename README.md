@@ -28,7 +28,7 @@ All figures come from `signoff run signoff/trswitch.toml` in the clean-clone `.c
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
-| function (loss at the end of each TDD slot) | at most 3.0 dB | 2.99 dB | 4.07 dB, slow_hot | met at typical (2.993 dB) and fast_hot, unmet at the slow corners |
+| function (loss at the end of each TDD slot) | at most 3.0 dB | 2.99 dB | 4.07 dB, slow_hot | met at typical (2.994 dB) and fast_hot, unmet at the slow corners |
 | RX noise figure | at most 1.8 dB | 2.47 dB | 3.83 dB, slow_hot | unmet |
 | TX insertion loss | at most 1.5 dB | 2.96 dB | 4.05 dB, slow_hot | unmet |
 | TX isolation | at least 25 dB | 32.3 dB | 31.5 dB, slow_hot | met |
@@ -50,7 +50,7 @@ All figures come from `signoff run signoff/trswitch.toml` in the clean-clone `.c
 | largest gate-to-channel voltage over VDD plus own VDS (project row) | at most 1.0 | 1.11 | 1.13, slow_hot, fast | unmet |
 | model IIP3 against the arms' two-tone runs at 1, 2.4 and 5 GHz, largest error (project row) | at most 1 dB | 0.32 dB | 0.73 dB, slow_hot, 5 GHz | met |
 
-The function row at typical has only 0.007 dB of margin. Against the arm schematics (the same run before the arms were drawn, with estimated wire loads and a 2.55 nH coil) the extracted arms cost isolation (38.6 to 31.5 dB worst) and raise the off arms' largest device share (0.353 to 0.380), because the wiring between neighbouring n0 and n3 strips more than doubles the off arm's capacitance (Arm layout, Results). They lower the noise figure and TX loss at slow_hot by 0.13 and 0.05 dB, with the coil retuned to 2.2 nH for the smaller node capacitance of the uncontacted islands.
+The function row at typical has only 0.006 dB of margin. Against the arm schematics (the same run before the arms were drawn, with estimated wire loads and a 2.55 nH coil) the extracted arms cost isolation (38.6 to 31.5 dB worst) and raise the off arms' largest device share (0.353 to 0.380), because the wiring between neighbouring n0 and n3 strips more than doubles the off arm's capacitance (Arm layout, Results). They lower the noise figure and TX loss at slow_hot by 0.13 and 0.05 dB, with the coil retuned to 2.2 nH for the smaller node capacitance of the uncontacted islands.
 
 The lowest arm node voltage in the P1dB run up to 15 dBm is +0.14 V at typical and -0.05 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.05 V at 15 dBm and 3.0 V. The specified bias cannot avoid this (Design review, finding 10). Across a normal-speed RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 while the arm does not yet conduct, so its TX-side node carries the whole open-port swing and reaches -0.42 V at slow_cold (stress bench). The transmit power should therefore follow the switching time.
 

@@ -191,7 +191,7 @@ The reasons below are those of signoff/pending. An unmet row shows its worst fig
 
 | row | best figure | reason |
 |---|---|---|
-| function | 2.90 dB at fast_hot, both speeds | 4.07 dB at slow_hot (3.25 dB at slow_cold) on the extracted arms; met at typical (2.993 dB, 0.007 dB of margin) and fast_hot. The on arm with its channel at VDD/2 has about 0.56 V of overdrive at slow_hot, and the device-and-coil bound is 2.47 dB there; three attempts are recorded in Arm sizing, Attempts on the loss rows, the third the drawn stack after extraction |
+| function | 2.90 dB at fast_hot, both speeds | 4.07 dB at slow_hot (3.25 dB at slow_cold) on the extracted arms; met at typical (2.994 dB, 0.006 dB of margin) and fast_hot. The on arm with its channel at VDD/2 has about 0.56 V of overdrive at slow_hot, and the device-and-coil bound is 2.47 dB there; three attempts are recorded in Arm sizing, Attempts on the loss rows, the third the drawn stack after extraction |
 | rx_noise_figure | 2.21 dB at slow_cold, both speeds | 3.83 dB at slow_hot on the extracted arms (3.96 dB on the schematic with the worst-corner sizing, 3.72 dB with the sizing for typical, which fails the function row at typical with the faster networks); make sizing bounds the on arm and coil alone at 2.90 dB at slow_hot; three attempts are recorded in Arm sizing, Attempts on the loss rows |
 | tx_insertion_loss | 2.85 dB at fast_hot, both speeds | 4.05 dB at slow_hot on the extracted arms (2.85 dB at best, fast_hot); the device-and-coil bound is 2.47 dB of loss at slow_hot; three attempts are recorded in Arm sizing, Attempts on the loss rows |
 | tx_iip3 | 32.1 dBm at fast_hot | a stretch row, which signoff prints and which gates nothing |
