@@ -137,7 +137,7 @@ The stress bench's row figures at every corner were read from runs with the old 
 | slow_hot | 2.1107, 1.7481 | 1.0091, 1.1339 | 33.570, 32.317 |
 | fast_hot | 2.0320, 1.7768 | 0.9810, 1.0975 | 31.631, 31.505 |
 
-On one 8-core machine on 2026-12-24, with nothing else running, `.ci/run` on clean clones printed 22,990 s of CPU (3,316 s wall) for the sign-off runs before these cuts and 14,328 s (1,990 s wall) after them and the longer P1dB dwells, 0.62 of the old. The old runs took 161 CPU-min on the quiet machine of the first figure, so this machine is 2.4 times slower, and the new runs come to about 100 CPU-min there, against 110. The longer P1dB dwells added 1,200 to 1,700 s here (two runs before them printed 13,148 and 12,667 s). A run's CPU time also grows by about a third when eight runs share the machine, against one or two.
+On one 8-core machine on 2026-12-24, with nothing else running, `.ci/run` on clean clones printed 22,990 s of CPU (3,316 s wall) for the sign-off runs before these cuts, and 14,328 and 16,012 s (1,990 and 2,242 s wall) in two runs after them and the longer P1dB dwells, 0.62 and 0.70 of the old. The second run gave the same figures, and every bench in it took 5 to 15% longer, which is the machine's own drift. The old runs took 161 CPU-min on the quiet machine of the first figure, so this machine is about 2.4 times slower, and the new runs come to 100 to 112 CPU-min there, against 110. The cuts do not yet show a clear margin under 110; the P1dB bench, now the largest at about 40% of the total, is where the next cut lies. The longer P1dB dwells added 1,200 to 1,700 s here (two runs before them printed 13,148 and 12,667 s). A run's CPU time also grows by about a third when eight runs share the machine, against one or two.
 
 ## Switching bench cost
 
