@@ -1,5 +1,6 @@
 trswitch function, rx tx rx sequence
 .include sg13g2_stdcell.spice
+.include spice/trsw_core.sp
 .include spice/trsw_top.sp
 .include benches/harness.sp
 
@@ -28,12 +29,12 @@ bant ant_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_ant)
 xharness ant tx rx mode speed rst_n ant_source tx_source 0 mode_source speed_source rst_source harness
 xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 
-.save v(ant) v(rx) v(gate_tx) v(tx_source) v(ant_source) v(xdut.vhalf)
+.save v(ant) v(rx) v(gate_tx) v(tx_source) v(ant_source) v(xdut.xcore.vhalf)
 .csparam t_end={t_end}
 .control
 option trtol=1 klu
 tran 20p $&t_end 0 1n
 write function.raw v(ant) v(rx) v(gate_tx) v(tx_source) v(ant_source)
-meas tran vhalf_end_v find v(xdut.vhalf) at=$&t_end
+meas tran vhalf_end_v find v(xdut.xcore.vhalf) at=$&t_end
 .endc
 .end

@@ -1,5 +1,6 @@
 trswitch idle current, tx then rx
 .include sg13g2_stdcell.spice
+.include spice/trsw_core.sp
 .include spice/trsw_top.sp
 .include benches/harness.sp
 
@@ -20,7 +21,7 @@ vrst_source rst_source 0 {vddl}
 xharness ant tx rx mode speed rst_n 0 0 0 mode_source speed_source rst_source harness
 xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 
-.save i(vvdd) i(vvddl) v(xdut.vhalf) v(xdut.kick)
+.save i(vvdd) i(vvddl) v(xdut.xcore.vhalf) v(xdut.kick)
 .csparam t_rx={t_rx}
 .csparam t_end={t_end}
 .csparam tx_from={t_rx-1u}

@@ -1,5 +1,6 @@
 trswitch rx noise figure at 2.4 GHz
 .include sg13g2_stdcell.spice
+.include spice/trsw_core.sp
 .include spice/trsw_top.sp
 .include benches/harness.sp
 

@@ -1,5 +1,6 @@
 trswitch p1db, tx mode, tx to ant in power steps
 .include sg13g2_stdcell.spice
+.include spice/trsw_core.sp
 .include spice/trsw_top.sp
 .include benches/harness.sp
 
@@ -46,13 +47,13 @@ btx tx_source 0 v = v(amp)*sin(2*3.14159265*2.4e9*time)
 xharness ant tx rx mode speed rst_n 0 tx_source 0 mode_source speed_source rst_source harness
 xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 
-.save v(ant) v(tx_source) v(step) v(xdut.vhalf)
-+ v(xdut.xatx.n0) v(xdut.xatx.n1) v(xdut.xatx.n2) v(xdut.xatx.n3) v(xdut.xatx.pgg) v(xdut.xatx.pgw)
-+ v(xdut.xatx.pcg0) v(xdut.xatx.pcg1) v(xdut.xatx.pcg2) v(xdut.xatx.pcg3)
-+ v(xdut.xatx.pcw0) v(xdut.xatx.pcw1) v(xdut.xatx.pcw2) v(xdut.xatx.pcw3)
-+ v(xdut.xarx.n0) v(xdut.xarx.n1) v(xdut.xarx.n2) v(xdut.xarx.n3) v(xdut.xarx.pgg) v(xdut.xarx.pgw)
-+ v(xdut.xarx.pcg0) v(xdut.xarx.pcg1) v(xdut.xarx.pcg2) v(xdut.xarx.pcg3)
-+ v(xdut.xarx.pcw0) v(xdut.xarx.pcw1) v(xdut.xarx.pcw2) v(xdut.xarx.pcw3)
+.save v(ant) v(tx_source) v(step) v(xdut.xcore.vhalf)
++ v(xdut.xcore.xatx.n0) v(xdut.xcore.xatx.n1) v(xdut.xcore.xatx.n2) v(xdut.xcore.xatx.n3) v(xdut.xcore.xatx.pgg) v(xdut.xcore.xatx.pgw)
++ v(xdut.xcore.xatx.pcg0) v(xdut.xcore.xatx.pcg1) v(xdut.xcore.xatx.pcg2) v(xdut.xcore.xatx.pcg3)
++ v(xdut.xcore.xatx.pcw0) v(xdut.xcore.xatx.pcw1) v(xdut.xcore.xatx.pcw2) v(xdut.xcore.xatx.pcw3)
++ v(xdut.xcore.xarx.n0) v(xdut.xcore.xarx.n1) v(xdut.xcore.xarx.n2) v(xdut.xcore.xarx.n3) v(xdut.xcore.xarx.pgg) v(xdut.xcore.xarx.pgw)
++ v(xdut.xcore.xarx.pcg0) v(xdut.xcore.xarx.pcg1) v(xdut.xcore.xarx.pcg2) v(xdut.xcore.xarx.pcg3)
++ v(xdut.xcore.xarx.pcw0) v(xdut.xcore.xarx.pcw1) v(xdut.xcore.xarx.pcw2) v(xdut.xcore.xarx.pcw3)
 .csparam t_end={t_end}
 .control
 option klu

@@ -1,5 +1,6 @@
 trswitch s-parameters at 2.4 GHz
 .include sg13g2_stdcell.spice
+.include spice/trsw_core.sp
 .include spice/trsw_top.sp
 .include benches/harness.sp
 
@@ -40,7 +41,7 @@ alter vrx ac = 2
 ac lin 1 2.4g 2.4g
 let rx_rx_rl_db = -db(v(rx) - 1)
 op
-let vhalf_v = v(xdut.vhalf)
+let vhalf_v = v(xdut.xcore.vhalf)
 
 let tx_il_db = ac1.tx_il_db
 let tx_tx_rl_db = ac1.tx_tx_rl_db

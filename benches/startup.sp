@@ -2,6 +2,7 @@ trswitch start-up, vdd first, vddl first and vdd alone
 * 1 Tohm from every node to ground: without it the ramps stall on nodes that float before the supplies rise
 .option rshunt=1e12
 .include sg13g2_stdcell.spice
+.include spice/trsw_core.sp
 .include spice/trsw_top.sp
 .include benches/harness.sp
 
@@ -39,7 +40,7 @@ set probes = ( vhalf gtx ctx grx crx gsh csh )
 set vectors = ( v(vdd_first) v(vddl_first) v(vdd_late) v(vddl_early) v(vdd_alone) )
 foreach case $cases
   foreach probe $probes
-    set vectors = ( $vectors v(x{$case}.xdut.{$probe}) )
+    set vectors = ( $vectors v(x{$case}.xdut.xcore.{$probe}) )
   end
 end
 save $vectors

@@ -1,5 +1,6 @@
 trswitch device stress and isolation across an rx to tx change with 15 dBm at tx
 .include sg13g2_stdcell.spice
+.include spice/trsw_core.sp
 .include spice/trsw_top.sp
 .include benches/harness.sp
 
@@ -30,7 +31,7 @@ set nodes = ( n0 n1 n2 n3 g1 g2 g3 )
 set vectors = ( v(vdd) v(vddl) v(mode) v(rx) v(tx_source) )
 foreach arm $arms
   foreach node $nodes
-    set vectors = ( $vectors v(xdut.{$arm}.{$node}) )
+    set vectors = ( $vectors v(xdut.xcore.{$arm}.{$node}) )
   end
 end
 save $vectors

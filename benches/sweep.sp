@@ -3,6 +3,7 @@ trswitch s-parameters from 1 to 6 GHz in tx, rx and isolation states
 .include build/merged/trsw_arm_tx.spice
 .include build/merged/trsw_arm_rx.spice
 .include build/merged/trsw_arm_sh.spice
+.include spice/trsw_core.sp
 .include spice/trsw_top.sp
 .include benches/harness.sp
 

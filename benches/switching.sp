@@ -1,5 +1,6 @@
 trswitch switching, rx to tx and back to rx
 .include sg13g2_stdcell.spice
+.include spice/trsw_core.sp
 .include spice/trsw_top.sp
 .include benches/harness.sp
 .option klu

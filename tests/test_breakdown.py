@@ -59,9 +59,9 @@ def test_hot_network_has_more_noise_than_loss():
 # netlist copies
 def test_copy_renames_arms(tmp_path):
     breakdown.Netlist().write(tmp_path)
-    top = (tmp_path / "spice" / "trsw_top.sp").read_text()
+    core = (tmp_path / "spice" / "trsw_core.sp").read_text()
     for cell in breakdown.ARMS.values():
-        assert f"{cell}_copy" in top
+        assert f"{cell}_copy" in core
         assert f".subckt {cell}_copy " in (tmp_path / "spice" / f"{cell}.sp").read_text()
 
 

@@ -103,10 +103,10 @@ def p1db_raw(path, powers, p1db_dbm, drift_db=(0, 0, 0, 0), lows=(1.0, 0.2, -0.5
     columns = {"v(step)": step, "v(tx_source)": emf * tone, "v(ant)": emf / 2 * 10 ** (gain / 20) * tone}
     for arm in ("xatx", "xarx"):
         for node in range(14):
-            columns[f"v(xdut.{arm}.n{node})"] = np.full(time.size, 1.5)
-    columns["v(xdut.xatx.n0)"] = np.where(step < 0, 1.5, np.asarray(lows)[index])
+            columns[f"v(xdut.xcore.{arm}.n{node})"] = np.full(time.size, 1.5)
+    columns["v(xdut.xcore.xatx.n0)"] = np.where(step < 0, 1.5, np.asarray(lows)[index])
     if onset_v is not None:
-        columns["v(xdut.xatx.n0)"] = np.where((step >= 0) & (into * dwell < 3e-9), onset_v, columns["v(xdut.xatx.n0)"])
+        columns["v(xdut.xcore.xatx.n0)"] = np.where((step >= 0) & (into * dwell < 3e-9), onset_v, columns["v(xdut.xcore.xatx.n0)"])
     rows = [(t, *(values[i] for values in columns.values())) for i, t in enumerate(time)]
     path.write_text(ascii_plot(variables=("time time", *(f"{name} voltage" for name in columns)), rows=rows))
 
@@ -212,9 +212,9 @@ def stress_raw(path, vdd, tx_gate_follow, rx_amplitude):
         fractions = np.concatenate(([0.0], np.cumsum((0.5, 0.3, 0.2))))
         nodes = [vdd + level * (1 - fraction) * swing for fraction in fractions]
         for index, node in enumerate(nodes):
-            columns[f"v(xdut.{arm}.n{index})"] = node
+            columns[f"v(xdut.xcore.{arm}.n{index})"] = node
         for index in (1, 2, 3):
-            columns[f"v(xdut.{arm}.g{index})"] = tx_gate_follow * (nodes[index - 1] - vdd) if arm == "xatx" else 0.0 * swing
+            columns[f"v(xdut.xcore.{arm}.g{index})"] = tx_gate_follow * (nodes[index - 1] - vdd) if arm == "xatx" else 0.0 * swing
     rows = [(t, *(values[i] for values in columns.values())) for i, t in enumerate(time)]
     path.write_text(ascii_plot(variables=("time time", *(f"{name} voltage" for name in columns)), rows=rows))
 

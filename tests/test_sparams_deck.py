@@ -81,7 +81,7 @@ def run_stub(folder, deck, empty=()):
         (folder / name).mkdir(exist_ok=True)
     shutil.copy(CASES / "sparams_stub_top.sp", folder / "spice" / "trsw_top.sp")
     shutil.copy(ROOT / "benches" / "harness.sp", folder / "benches" / "harness.sp")
-    for name in ("sg13g2_stdcell.spice", *empty):
+    for name in ("sg13g2_stdcell.spice", "spice/trsw_core.sp", *empty):
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text("")
     lines = (ROOT / deck).read_text().splitlines()

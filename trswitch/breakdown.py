@@ -61,7 +61,7 @@ def substitute(text, pattern, replacement, where, count=None):
 
 
 class Netlist:
-    """The arms, the top cell and the bench harness as text, edited on a copy."""
+    """The arms, the analog core and the bench harness as text, edited on a copy."""
 
     def __init__(self, extracted=False):
         # extracted: the arms as drawn, from make layout; otherwise their schematics
@@ -71,7 +71,7 @@ class Netlist:
             if not path.exists():
                 raise BreakdownError(f"{path} is missing; make layout writes it")
         self.arms = {arm: path.read_text() for arm, path in paths.items()}
-        self.top = (ROOT / "spice" / "trsw_top.sp").read_text()
+        self.core = (ROOT / "spice" / "trsw_core.sp").read_text()
         self.harness = (ROOT / "benches" / "harness.sp").read_text()
 
     def edited(self, edits):
@@ -88,13 +88,13 @@ class Netlist:
         # two definitions, so the copies of the arms are renamed.
         (folder / "spice").mkdir(parents=True, exist_ok=True)
         (folder / "benches").mkdir(parents=True, exist_ok=True)
-        top = self.top
+        core = self.core
         for arm, cell in ARMS.items():
             text = substitute(self.arms[arm], rf"^\.subckt {cell}\b", f".subckt {cell}_copy", cell, 1)
             (folder / "spice" / f"{cell}.sp").write_text(text)
-            top = substitute(top, rf"\b{cell}$", f"{cell}_copy", "trsw_top", 1)
+            core = substitute(core, rf"\b{cell}$", f"{cell}_copy", "trsw_core", 1)
         includes = "".join(f".include {folder / 'spice' / cell}.sp\n" for cell in ARMS.values())
-        (folder / "spice" / "trsw_top.sp").write_text(includes + top)
+        (folder / "spice" / "trsw_core.sp").write_text(includes + core)
         (folder / "benches" / "harness.sp").write_text(self.harness)
 
 
@@ -143,7 +143,7 @@ def disconnect(arm):
             words = found[0].split()
             words[position] = f"open_{arm}"
             return " ".join(words) + f"\nropen_{arm} open_{arm} vss {OPEN_OHM} noisy=0"
-        netlist.top = substitute(netlist.top, rf"^{INSTANCES[arm]}\s.*$", rewire, "trsw_top", 1)
+        netlist.core = substitute(netlist.core, rf"^{INSTANCES[arm]}\s.*$", rewire, "trsw_core", 1)
     return edit
 
 
@@ -231,7 +231,7 @@ def coil(nanohenry):
 
 def deck(name, folder):
     text = (ROOT / "benches" / f"{name}.sp").read_text()
-    text = substitute(text, r"^\.include spice/trsw_top\.sp$", f".include {folder / 'spice' / 'trsw_top.sp'}", name, 1)
+    text = substitute(text, r"^\.include spice/trsw_core\.sp$", f".include {folder / 'spice' / 'trsw_core.sp'}", name, 1)
     return substitute(text, r"^\.include benches/harness\.sp$", f".include {folder / 'benches' / 'harness.sp'}", name, 1)
 
 
@@ -242,12 +242,12 @@ def ports_deck(folder):
     if not found:
         raise BreakdownError("sparams: no .control section")
     waves = " ".join(f"v({port}) v({port}_source)" for port in PORTS)
-    nodes = " ".join(f"v(xdut.{instance}.{node})" for instance in INSTANCES.values() for node in NODES)
+    nodes = " ".join(f"v(xdut.xcore.{instance}.{node})" for instance in INSTANCES.values() for node in NODES)
     lines = [".control", "set appendwrite"]
     for mode in ("tx", "rx"):
         if mode == "rx":
             lines.append("alter vmode_source dc = 0")
-        lines += ["op", f"write ports.raw {nodes} v(xdut.vhalf)"]
+        lines += ["op", f"write ports.raw {nodes} v(xdut.xcore.vhalf)"]
         for port in PORTS:
             lines += [f"alter v{port} ac = 2", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"write ports.raw {waves}",
                       f"alter v{port} ac = 0"]

@@ -171,7 +171,7 @@ def bench_deck(deck, header, card_path):
     swapped = 0
     for line in lines[1:]:
         stripped = line.strip().lower()
-        if stripped.startswith(".include") and ("trsw_top" in stripped or "sg13g2_stdcell" in stripped):
+        if stripped.startswith(".include") and any(name in stripped for name in ("trsw_top", "trsw_core", "sg13g2_stdcell")):
             continue
         match = instance.match(line.strip())
         if match:

@@ -35,12 +35,12 @@ def arrival(time, supply):
 def error(data, case, vdd, state, keep):
     """Worst deviation from the commanded levels, in units of each level's own tolerance."""
     vdd = vdd[keep]
-    vhalf = data[f"v(x{case}.xdut.vhalf)"][keep]
+    vhalf = data[f"v(x{case}.xdut.xcore.vhalf)"][keep]
     half = vdd / 2
     worst = np.abs(vhalf - half) / (VHALF_TOLERANCE * half)
     for bus, level in state.items():
         target = {"vdd": vdd, "vhalf": vhalf, 0: 0.0}[level]
-        deviation = np.abs(data[f"v(x{case}.xdut.{bus})"][keep] - target) / (BUS_TOLERANCE * vdd)
+        deviation = np.abs(data[f"v(x{case}.xdut.xcore.{bus})"][keep] - target) / (BUS_TOLERANCE * vdd)
         worst = np.maximum(worst, deviation)
     return worst
 

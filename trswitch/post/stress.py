@@ -16,9 +16,9 @@ RF_FLOOR = 0.1
 
 def device_stress(data, arm, index, keep):
     """Peak |VDS| and the larger of peak |VGS| and |VGD| of one stacked device."""
-    lower = data[f"v(xdut.{arm}.n{index - 1})"][keep]
-    upper = data[f"v(xdut.{arm}.n{index})"][keep]
-    gate = data[f"v(xdut.{arm}.g{index})"][keep]
+    lower = data[f"v(xdut.xcore.{arm}.n{index - 1})"][keep]
+    upper = data[f"v(xdut.xcore.{arm}.n{index})"][keep]
+    gate = data[f"v(xdut.xcore.{arm}.g{index})"][keep]
     vds = float(np.max(np.abs(upper - lower)))
     vg = float(max(np.max(np.abs(gate - lower)), np.max(np.abs(gate - upper))))
     return vds, vg
@@ -52,7 +52,7 @@ def main():
             if vds >= RF_FLOOR:
                 ratios.append(vg / (vdd + vds))
         for index in range(4):
-            lowest = min(lowest, float(np.min(data[f"v(xdut.{arm}.n{index})"][keep])))
+            lowest = min(lowest, float(np.min(data[f"v(xdut.xcore.{arm}.n{index})"][keep])))
     if not ratios:
         raise MeasureError(f"no arm device carries {RF_FLOOR} V of rf")
     print(f"vds_max_v = {vds_max:.4f}")

@@ -114,7 +114,7 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 
 | path | contents |
 |---|---|
-| spice/ | one block a file: trsw_arm_tx, trsw_arm_rx, trsw_arm_sh, trsw_lvl, trsw_drv, trsw_boost (the one-shot's RC timers), trsw_bias and trsw_top, and trsw_ctrl, which the stock flow writes |
+| spice/ | one block a file: trsw_arm_tx, trsw_arm_rx, trsw_arm_sh, trsw_lvl, trsw_drv, trsw_boost (the one-shot's RC timers), trsw_bias, trsw_core (the shifters, drivers, bias and arms), trsw_top (trsw_ctrl, trsw_boost and trsw_core), and trsw_ctrl, which the stock flow writes |
 | rtl/ | the control logic trsw_ctrl in SystemVerilog and its Icarus testbench (Control logic) |
 | flow/ | the stock OpenROAD flow's configuration, constraints and slack script for trsw_ctrl |
 | benches/ | the shared harness (coil, ports, control resistors), the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup, stress), the arm benches (arm_rx, arm_tx, arm_sh, with their shared measurement arm_measure), the block benches under blocks/ and the sizing decks under sizing/ |

@@ -122,9 +122,14 @@ The sign-off run of the macro took 161 CPU-min on a quiet 8-core machine and 315
 |---|---|---|---|---|---|
 | function | KLU, first RX slot 100 ns instead of a whole slot, its unread antenna tone dropped | 2.9929 and 2.9802 dB typical, 4.0678 and 4.0648 dB slow_hot (speed 0 and 1) | 2.9929 and 2.9801 dB, 4.0678 and 4.0648 dB | 15,777 to 11,364 (normal, typical) | 654 to 294 s (typical) |
 | division | KLU, gear's default truncation tolerance under the 10 ps cap | shares 0.3794 and 0.3807 (nominal, typical) | 0.3794 and 0.3806; over 20 samples 0.3798 and 0.3808 | 6,255 to 5,221 | 156 to 80 s a sample |
+| division, second cut | the controller left out (below) | 0.3794 and 0.3806 (nominal, typical); over 20 samples 0.3798 and 0.3807 | 0.3793 and 0.3805; over 20 new samples 0.3797 and 0.3809 | 5,221 | 1,772 to 989 s for the 20 samples |
 | stress | KLU, default truncation tolerance, normal run ends 120 ns after the edge instead of 150 ns | see below | see below | 21,120 to 14,095 (normal, typical) | 663 to 280 s (typical) |
 | startup | KLU | 33.00 us typical | 33.00 us | 4,048 | 251 to 225 s |
 | idle | KLU | 3.4186 uA typical | 3.4186 uA | 1,577 | 54 to 32 s |
+
+The control logic is half of the macro's transistors: 194 in the stock flow's netlist of trsw_ctrl and 24 in the boost timers, against 165 in the shifters, drivers, bias generator and arms. It is static in the division bench, whose modes are each held from their own operating point. trsw_top is therefore split into the controller, the boost timers and trsw_core, which holds the shifters, drivers, bias generator and arms with the same devices and wiring, and the division bench drives trsw_core alone with tx_on, rx_on, boost and kick held at the levels the controller gives with no change pending (its operating point at typical gives them within 0.1 uV of the rails in TX mode, RX mode and isolation). The sparams, noise, idle, function, stress and startup benches on the split top gave the clean-clone figures at typical to the printed digits. The mismatch samples draw their numbers in netlist order, so the 20 samples are new draws. The CPU of the 20 samples is the user time of `signoff sim`, taken under different loads.
+
+The P1dB bench could not take the same cut. A copy of its typical run with the controller held read the same P1dB (16.664 dBm, every step's gain within 0.0001 dB) in 314 s instead of 563 s, with the same 44,232 points. But the P1dB rows are set at both speeds, SPEED reaches only the controller, and signoff refuses a deck that never uses {speed}, so the deck keeps the controller. A copy with the controller co-simulated from its RTL in Icarus (d_cosim) began from an operating point with every controller output low, so the macro would start in isolation with its timers charged and change to TX mode at the first step; it was not taken. Steps capped at 15 and 20 ps read 0.096 and 0.207 dB high at typical (gear stays at second order, and ngspice's maxord does not raise it), and reltol 2e-3 saved 3% of the Newton iterations and read 0.018 dB high; none was taken.
 
 The operating point of the function bench is already the settled RX state, so the first RX slot only has to lead into the change, and the antenna tone of that slot was never read. The division shares are ratios of peaks, which the truncation tolerance does not move, and a 20 ps cap saved nothing, because gear's error control already holds the step below 10 ps. Shortening the division windows moved the shares by up to 0.0006 and was not taken.
 
