@@ -231,5 +231,5 @@ After the arms were drawn and the model, logic and datasheet were built, a revie
    * - 23
      - CI had no room for the SP4T on a 2-core machine: 161 CPU-min of sign-off runs on a quiet 8-core machine and 315 on a contended one, against a 120-minute limit.
      - high
-     - Every long transient bench was cut with its figures shown unchanged at typical and its worst corner (Design failures, Sign-off runs too long for a 2-core machine, Switching bench cost, and the P1dB entry). KLU solves every transient.
-     - ``.ci/run`` prints the sign-off runs' wall and CPU time. On one 8-core machine with nothing else running, clean clones printed 22,990 s of CPU before the cuts and 14,328 and 16,012 s in two runs after them (0.62 and 0.70), which is 100 to 112 CPU-min on the quiet machine of the 161 CPU-min figure, against 110, with no clear margin (Design failures, Sign-off runs too long for a 2-core machine).
+     - Every long transient bench was cut with its figures shown unchanged at typical and its worst corner (Design failures, Sign-off runs too long for a 2-core machine, Switching bench cost, and the P1dB entry). KLU solves every transient. The division bench drives the macro's analog part (trsw_core) with the static controller's outputs held.
+     - ``.ci/run`` prints the sign-off runs' wall and CPU time. On one 8-core machine with nothing else running, the clean clone of the figures printed 13,993 s of CPU (1,977 s wall) for the sign-off runs, and a clean clone with the benches before the cuts, run straight after it, printed 21,690 s. That is 0.645 of the old cost, about 104 CPU-min on the quiet machine of the 161 CPU-min figure, against 110. The figure is scaled, not measured on that machine (Design failures, Sign-off runs too long for a 2-core machine).

@@ -84,7 +84,7 @@ While VDDL is absent, the shifters hold the isolation state from VDD alone.
 
 The machine needs ngspice 45, OpenVAF, Icarus Verilog, KLayout, Magic, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-In two clean-clone `.ci/run` runs of 2026-12-24, with the same figures, the sign-off runs of the macro and its arms took 1,990 and 2,242 s of wall time and 14,328 and 16,012 s (239 and 267 min) of CPU on an 8-core machine with nothing else running. On the same machine that day, the sign-off runs of the benches before they were cut took 22,990 s of CPU. That machine is about 2.4 times slower than the one on which those took 161 CPU-min, so the runs come to 100 to 112 CPU-min there. The spread is the machine's own: every bench took 5 to 15% longer in the second run.
+In the clean-clone `.ci/run` of 2026-12-24 that gave the figures below, the sign-off runs of the macro and its arms took 1,977 s of wall time and 13,993 s (233 min) of CPU on an 8-core machine with nothing else running, and the whole run 2,042 s. A clean clone with the benches before they were cut ran `.ci/run` on the same machine straight after it, and its sign-off runs took 21,690 s of CPU (3,076 s wall). The cut runs cost 0.645 of the old ones. The old ones took 161 CPU-min on the quiet machine of the specification's budget, so the cut runs come to about 104 CPU-min there, against 110. That figure is scaled, not measured on that machine. Earlier runs of the same day, before the division bench dropped the static controller, printed 14,328 and 16,012 s against 22,990 s for the old benches, which is 0.62 and 0.70: the machine's own speed moves by 5 to 15% between runs. On two cores of the quiet machine the sign-off runs would take about 52 min of wall time.
 
 These two commands do all the set-up on a fresh machine. The first draws and extracts the arms (`make layout`, about a minute), then runs the switch at typical in RX mode on them and prints its S-parameters and noise figure (2.47 dB, as in the sign-off run), and the second passes the tests.
 

@@ -83,14 +83,14 @@ Every committed source that the run recorded is unchanged in this tree.
 | switching_fast | at most 30 ns | 19.9 ns | 25.7 ns | slow_hot | met | extracted arms, `switching` |
 | switching_normal | at most 400 ns | 231 ns | 320 ns | slow_hot | met | extracted arms, `switching` |
 | static_current | at most 10 uA | 3.42 uA | 3.42 uA | typical only | met | extracted arms, `idle` |
-| off_stack_share | at most 0.45 | 0.380 | 0.380 | typical, sample 2 of 20 | met | extracted arms, `division` |
+| off_stack_share | at most 0.45 | 0.380 | 0.380 | typical, sample 4 of 20 | met | extracted arms, `division` |
 | startup | at most 200 us | 33.0 us | 55.3 us | slow_cold | met | extracted arms, `startup` |
 | model_nf_agreement | at most 0.3 dB | 0.0224 dB | 0.0302 dB | fast_hot | met | Verilog-A model, `model` |
 | tx_iip3 | at least 25 dBm | 30.1 dBm | 24.97 dBm | slow_hot | unmet (stretch) | Verilog-A model, `model` |
 | logic_bench | at most 0 | 0 | 0 | typical only | met | logic bench in Icarus, `logic` |
 | logic_slack | at least 0 ns | 1.61 ns | 1.61 ns | typical only | met | stock OpenROAD flow, `flow` |
 | logic_route | at most 0 | 0 | 0 | typical only | met | stock OpenROAD flow, `flow` |
-| tx_arm_share | at most 0.45 | 0.381 | 0.381 | typical, sample 15 of 20 | met | extracted arms, `division` |
+| tx_arm_share | at most 0.45 | 0.381 | 0.381 | typical, sample 10 of 20 | met | extracted arms, `division` |
 | change_isolation | at least 25 dB | 32.8 dB | 31.5 dB | fast_hot, fast | met | extracted arms, `stress` |
 | stress_vds | at most 3 V | 2.12 V | 2.16 V | slow_cold, normal | met | extracted arms, `stress` |
 | stress_gate | at most 1 | 1.11 | 1.13 | slow_hot, fast | unmet | extracted arms, `stress` |
@@ -205,7 +205,6 @@ Other open items of the project:
 | short_mode_pulse | SPEED = 1 with 15 dBm at TX: a TX, RX, TX sequence with an 8 ns RX pulse leaves the TX arm's channel at VDD/2, so it conducts as soon as its gates rise, and the change isolation falls to 25.1 dB at typical and 25.5 dB at fast_hot (32.8 dB for one change; design review, finding 18); break before make for any MODE pattern is not built yet, and the stress bench does not yet hold the short pulse |
 | vddl_loss | VDDL ramped from 1.2 V to 0 in RX mode at typical takes VHALF from 1.651 to 2.02 V with no kick, still 1.744 V after 3.5 us (design review, finding 19); what a user sees when VDDL drops and returns has not been recorded from a run yet |
 | arm_floorplan | the drawn series arms' off capacitance is 39.3 fF (RX) and 36.9 fF (TX) against 16.8 and 15.8 fF on the schematic, from the n0 and n3 wiring facing each other along the row, which lowers TX isolation from 38.6 to 31.5 dB (design review, finding 20); the floorplan has not been redrawn and the off_capacitance rows not tightened yet |
-| signoff_cpu | two clean-clone runs of the same decks printed 14,328 and 16,012 s of CPU for the sign-off runs of the SPDT and its arms, on a machine on which the benches before the cuts printed 22,990 s and which is about 2.4 times slower than the quiet machine of the 161 CPU-min figure; that scales to 100 to 112 CPU-min against the 110 that leaves room for the SP4T within 150; the P1dB bench, about 40% of the total since its dwells grew to cover the slow_cold recovery, is the next cut |
 
 ## Specification conflicts
 

@@ -142,7 +142,7 @@ The stress bench's row figures at every corner were read from runs with the old 
 | slow_hot | 2.1107, 1.7481 | 1.0091, 1.1339 | 33.570, 32.317 |
 | fast_hot | 2.0320, 1.7768 | 0.9810, 1.0975 | 31.631, 31.505 |
 
-On one 8-core machine on 2026-12-24, with nothing else running, `.ci/run` on clean clones printed 22,990 s of CPU (3,316 s wall) for the sign-off runs before these cuts, and 14,328 and 16,012 s (1,990 and 2,242 s wall) in two runs after them and the longer P1dB dwells, 0.62 and 0.70 of the old. The second run gave the same figures, and every bench in it took 5 to 15% longer, which is the machine's own drift. The old runs took 161 CPU-min on the quiet machine of the first figure, so this machine is about 2.4 times slower, and the new runs come to 100 to 112 CPU-min there, against 110. The cuts do not yet show a clear margin under 110; the P1dB bench, now the largest at about 40% of the total, is where the next cut lies. The longer P1dB dwells added 1,200 to 1,700 s here (two runs before them printed 13,148 and 12,667 s). A run's CPU time also grows by about a third when eight runs share the machine, against one or two.
+On one 8-core machine on 2026-12-24, with nothing else running, `.ci/run` on clean clones printed 22,990 s of CPU (3,316 s wall) for the sign-off runs before these cuts, and 14,328 and 16,012 s (1,990 and 2,242 s wall) in two runs after them and the longer P1dB dwells, 0.62 and 0.70 of the old. The second run gave the same figures, and every bench in it took 5 to 15% longer, which is the machine's own drift. The old runs took 161 CPU-min on the quiet machine of the first figure, so this machine is about 2.4 times slower, and the new runs come to 100 to 112 CPU-min there, against 110. The longer P1dB dwells added 1,200 to 1,700 s here (two runs before them printed 13,148 and 12,667 s). A run's CPU time also grows by about a third when eight runs share the machine, against one or two. After the division bench dropped the static controller, a clean clone printed 13,993 s (1,977 s wall), and a clean clone of the benches before the cuts, run straight after it on the same machine, printed 21,690 s (3,076 s wall). That is 0.645, or about 104 CPU-min on the quiet machine, against 110. It is a scaled figure: the quiet machine was not available. In that pair the division bench's runs took 943 s of wall time in all, against 2,157 s in the run before the split. The P1dB bench is 43% of the runs' summed wall time (5,708 of 13,370 s), and its cut is blocked as told above.
 
 ## Switching bench cost
 
