@@ -10,7 +10,7 @@ temp_option = $(if $(TEMP),--temp $(TEMP))
 arms_option = $(if $(SCHEMATIC),--schematic)
 arms_needed = $(if $(SCHEMATIC),,arms)
 
-.PHONY: sizing breakdown sim p1db switching crossings test signoff layout arms logic flow netlist model datasheet
+.PHONY: sizing breakdown sim p1db switching crossings test signoff layout arms logic flow netlist view model datasheet
 
 sizing:
 	$(PYTHON) -m trswitch.sizing
@@ -56,6 +56,10 @@ flow:
 # renews the committed spice/trsw_ctrl.sp from the flow
 netlist:
 	$(PYTHON) -m trswitch.flow --write-netlist
+
+# renews the committed benches/ctrl_view_delays.sp from the flow's netlist in the macro
+view:
+	$(PYTHON) -m trswitch.view
 
 model: arms
 	$(PYTHON) -m trswitch.model.sweeps

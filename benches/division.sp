@@ -2,8 +2,8 @@ trswitch off-stack division at 15 dBm, rx arm in tx mode and tx arm in rx and is
 .include spice/trsw_core.sp
 .include benches/harness.sp
 
-.param t_end=20n
-* the off tx arm has no coil in its loop and settles sooner
+.param t_end=10n
+* the off tx arm's inner nodes settle more slowly, 0.004 higher shares at 8 ns
 .param t_tx_off=16n
 * 15 dBm available from the tx port
 .param emf={sqrt(8*50*1e-3*10**1.5)}

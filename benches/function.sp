@@ -1,7 +1,9 @@
 trswitch function, rx tx rx sequence
 .include sg13g2_stdcell.spice
 .include spice/trsw_core.sp
-.include spice/trsw_top.sp
+* the controller's event-driven view, whose gates cost nothing between edges
+.include benches/ctrl_view_delays.sp
+.include benches/ctrl_view.sp
 .include benches/harness.sp
 
 .param slot={speed > 0.5 ? 1u : 2u}
@@ -27,14 +29,15 @@ vgate_ant gate_ant 0 pwl(0 0 {t_end-lead} 0 {t_end-lead+100p} 1)
 btx tx_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_tx)
 bant ant_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_ant)
 xharness ant tx rx mode speed rst_n ant_source tx_source 0 mode_source speed_source rst_source harness
-xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
+xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top_view
 
-.save v(ant) v(rx) v(gate_tx) v(tx_source) v(ant_source) v(xdut.xcore.vhalf)
+.save v(ant) v(rx) v(gate_tx) v(tx_source) v(ant_source) v(xdut.xcore.vhalf) v(ctrl_point)
 .csparam t_end={t_end}
 .control
 option trtol=1 klu
-tran 20p $&t_end 0 1n
-write function.raw v(ant) v(rx) v(gate_tx) v(tx_source) v(ant_source)
+* the 5 ns cap between tones reads the same losses as 1 ns with a fifth fewer points
+tran 20p $&t_end 0 5n
+write function.raw v(ant) v(rx) v(gate_tx) v(tx_source) v(ant_source) v(ctrl_point)
 meas tran vhalf_end_v find v(xdut.xcore.vhalf) at=$&t_end
 .endc
 .end

@@ -1,6 +1,7 @@
 trswitch idle current, tx then rx
 .include sg13g2_stdcell.spice
 .include spice/trsw_core.sp
+* the flow's netlist, whose leakage is part of the static current
 .include spice/trsw_top.sp
 .include benches/harness.sp
 

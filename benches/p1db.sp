@@ -1,23 +1,29 @@
 trswitch p1db, tx mode, tx to ant in power steps
 .include sg13g2_stdcell.spice
 .include spice/trsw_core.sp
-.include spice/trsw_top.sp
+* the controller's event-driven view, whose gates cost nothing between edges
+.include benches/ctrl_view_delays.sp
+.include benches/ctrl_view.sp
 .include benches/harness.sp
 
 * available power steps in dBm, the first one small-signal
 * 10 dBm is already 0.08 dB (typical) to 0.2 dB (slow_cold) into compression, so the reference is -10 dBm.
-* The steps above bracket P1dB at every corner (15.2 to 17.8 dBm). The swing pumps the off RX arm's channel
-* down in 20 to 35 ns, but at slow_cold the gain at 15 and 16.5 dBm still recovers with a time constant of
-* about 150 ns, which sets those two dwells. The post refuses steps whose remaining settling would move P1dB
-* by more than 0.05 dB.
+* P1dB follows the supply, from 15.35 dBm at 3.0 V to 18.46 dBm at 3.6 V and -40 C, so the compression steps
+* move up by 1.5 dB at 3.6 V and down by 1.5 dB at 3.0 V, where the lowest step is 13.5 dBm. The swing
+* pumps the off RX arm's channel down in 20 to 35 ns, but at slow_cold the gain still recovers with a time
+* constant of about 150 ns, which sets the first dwell. 80 ns dwells read P1dB 0.035 dB high at typical and
+* 0.074 dB high at fast_hot. The post refuses steps whose remaining settling would move P1dB by more than
+* 0.05 dB.
+.param shift={vdd < 3.15 ? -1 : (vdd > 3.45 ? 1 : 0)}
 .param p0=-10
-.param p1=15
-.param p2=16.5
-.param p3=18
+.param p1={15+1.5*shift}
+.param p2={16.5+1.5*shift}
+.param p3={18+1.5*shift}
 .param dwell0=20n
 .param dwell1=150n
-.param dwell2=200n
-.param dwell3=70n
+* the later steps start near their settled state; at 3.0 V they recover for longer
+.param dwell2={shift < 0 ? 150n : 110n}
+.param dwell3={shift < 0 ? 100n : 70n}
 .param ramp=1n
 .param t_start=2n
 .param t1={t_start+dwell0}
@@ -45,7 +51,7 @@ vstep step 0 pwl(0 -1 {t_start} -1 {t_start+ramp} 0 {t1} 0 {t1+ramp} 1 {t2} 1 {t
 * tone into the tx port
 btx tx_source 0 v = v(amp)*sin(2*3.14159265*2.4e9*time)
 xharness ant tx rx mode speed rst_n 0 tx_source 0 mode_source speed_source rst_source harness
-xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
+xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top_view
 
 .save v(ant) v(tx_source) v(step) v(xdut.xcore.vhalf)
 + v(xdut.xcore.xatx.n0) v(xdut.xcore.xatx.n1) v(xdut.xcore.xatx.n2) v(xdut.xcore.xatx.n3) v(xdut.xcore.xatx.pgg) v(xdut.xcore.xatx.pgw)
@@ -56,6 +62,8 @@ xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 + v(xdut.xcore.xarx.pcw0) v(xdut.xcore.xarx.pcw1) v(xdut.xcore.xarx.pcw2) v(xdut.xcore.xarx.pcw3)
 .csparam t_end={t_end}
 .control
+* XSPICE devices cut trtol to 1 unless xtrtol is set, which doubles the time points, so the default is kept
+set xtrtol=7
 option klu
 * The 10 ps step cap holds gear's damping of the tone, so reltol is looser than the global 1e-4. With a
 * 20 ps cap P1dB reads 0.3 dB high at slow_hot, and trapezoidal integration at 20 ps 0.14 dB high.

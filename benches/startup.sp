@@ -3,6 +3,7 @@ trswitch start-up, vdd first, vddl first and vdd alone
 .option rshunt=1e12
 .include sg13g2_stdcell.spice
 .include spice/trsw_core.sp
+* the flow's netlist, whose behaviour on the supply ramps is judged here
 .include spice/trsw_top.sp
 .include benches/harness.sp
 

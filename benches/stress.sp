@@ -1,6 +1,8 @@
 trswitch device stress and isolation across an rx to tx change with 15 dBm at tx
 .include sg13g2_stdcell.spice
 .include spice/trsw_core.sp
+* The flow's netlist, not the event-driven view: the rx peak moves by 0.16 dB when the mode edge moves by
+* 5 ps, so change_iso_db follows the view's timing errors of a few ps.
 .include spice/trsw_top.sp
 .include benches/harness.sp
 

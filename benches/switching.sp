@@ -1,7 +1,9 @@
 trswitch switching, rx to tx and back to rx
 .include sg13g2_stdcell.spice
 .include spice/trsw_core.sp
-.include spice/trsw_top.sp
+* the controller's event-driven view, whose gates cost nothing between edges
+.include benches/ctrl_view_delays.sp
+.include benches/ctrl_view.sp
 .include benches/harness.sp
 .option klu
 
@@ -56,12 +58,14 @@ xgate_ant gate_ant tone_gate edge={t_txrx}
 btx tx_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_tx)
 bant ant_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_ant)
 xharness ant tx rx mode speed rst_n ant_source tx_source 0 mode_source speed_source rst_source harness
-xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
+xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top_view
 
-.save v(ant) v(rx) v(mode) v(vddl) v(gate_tx) v(gate_ant)
+.save v(ant) v(rx) v(mode) v(vddl) v(gate_tx) v(gate_ant) v(ctrl_point)
 .csparam t_end={t_end}
 .control
+* XSPICE devices cut trtol to 1 unless xtrtol is set, which doubles the time points, so the default is kept
+set xtrtol=7
 tran 20p $&t_end 0 1n
-write switching.raw v(ant) v(rx) v(mode) v(vddl) v(gate_tx) v(gate_ant)
+write switching.raw v(ant) v(rx) v(mode) v(vddl) v(gate_tx) v(gate_ant) v(ctrl_point)
 .endc
 .end

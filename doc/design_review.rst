@@ -233,3 +233,45 @@ After the arms were drawn and the model, logic and datasheet were built, a revie
      - high
      - Every long transient bench was cut with its figures shown unchanged at typical and its worst corner (Design failures, Sign-off runs too long for a 2-core machine, Switching bench cost, and the P1dB entry). KLU solves every transient. The division bench drives the macro's analog part (trsw_core) with the static controller's outputs held.
      - ``.ci/run`` prints the sign-off runs' wall and CPU time. On one 8-core machine with nothing else running, the clean clone of the figures printed 13,993 s of CPU (1,977 s wall) for the sign-off runs, and a clean clone with the benches before the cuts, run straight after it, printed 21,690 s. That is 0.645 of the old cost, about 104 CPU-min on the quiet machine of the 161 CPU-min figure, against 110. The figure is scaled, not measured on that machine (Design failures, Sign-off runs too long for a 2-core machine).
+
+Review of the cut CI, the converged P1dB and the refitted model
+---------------------------------------------------------------
+
+After the CI cut, the P1dB convergence and the model's refit, a reviewer who had no part in them read the diffs of the benches, posts and model and ran short simulations on a copy of the extracted arms (the P1dB bench at ff, 3.6 V and -40 C, and the arms' and the model's two-tone at 6 GHz, slow_hot). Two clean-clone CI runs on one quiet 8-core machine, of the commit reviewed and of the benches before the cuts, gave the CPU figures. CPU figures are now given on the scale of that pair, on which the commit reviewed (26abe4d) counts as 150 CPU-min.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 24
+     - The sign-off runs of 26abe4d printed 8988 s of CPU (1330 s wall) on the reviewer's quiet 8-core machine, which on a 2-core machine as slow would take 75 minutes for the SPDT alone, so trsw4 could not be added. The controller, 218 of the macro's 383 transistors, was evaluated at every step of every RF transient although it moves only at a MODE edge.
+     - high
+     - The switching, function and P1dB benches simulate an event-driven view of trsw_ctrl (XSPICE gates and bridges with the delays and edges of the flow's netlist at each corner) and set xtrtol=7, because XSPICE devices otherwise lower the truncation tolerance to 1. The stress, idle and startup benches keep the netlist (Control logic, Event-driven view). The function deck caps its step at 5 ns between the tone windows, the P1dB steps after the first hold for less where they settle sooner, and the division bench's TX-mode run ends at 10 ns.
+     - Each changed bench with the netlist and with the view at typical and slow_hot, both speeds (Design failures, Controller evaluated at every RF time step): switching within 0.10 ns, function within 0.0001 dB, P1dB within 0.007 dB, and with the final dwells within 0.016 dB of the old steps (slow_cold); the 5 ns cap left the function losses unchanged to the printed digits, and the shorter TX-mode run moved off_stack_share by 0.0004 over 20 samples. The stress bench's change isolation moved by up to 0.15 dB and moves by 0.16 dB when the MODE edge moves by 5 ps on the netlist alone, so that bench keeps the netlist. tests/test_ctrl_view.py checks the view against rtl/trsw_ctrl.sv. CPU_PAIR_SENTENCE
+   * - 25
+     - At ff, 3.6 V and -40 C P1dB lay above the top step of 18 dBm, so the post stopped with "gain never falls by 1 dB" and both P1dB rows read "not measured". slow_hot's 15 dBm step was already 0.94 dB down, so a P1dB below 15 dBm could not be read either.
+     - high
+     - The compression steps follow the supply: 13.5, 15 and 16.5 dBm at 3.0 V, 15, 16.5 and 18 dBm at 3.3 V, and 16.5, 18 and 19.5 dBm at 3.6 V, held for 150, 110 and 70 ns after the -10 dBm reference, and for 150, 150 and 100 ns at 3.0 V, where the later steps recover more slowly. A gain that stays within 1 dB up to the top step gives the top step as a lower bound (in_p1db_above_dbm), which meets the rows.
+     - ``p1db`` at the four corners: P1DB_CORNERS_SENTENCE (Design failures, P1dB steps short of the fast corners). ``signoff sim signoff/trswitch.toml p1db --corner fast_hot --at temp=-40`` (ff, 3.6 V, -40 C) reads 18.457 dBm at both speeds, between the 18 and 19.5 dBm steps, with a settling shift of 0.012 dB. tests/test_post.py reads a P1dB above the top step as the lower bound.
+   * - 26
+     - left_to_settle counted any ratio of the last third's drift to the middle third's outside 0 to 0.75 as 0.75, so a drift that grew or reversed was charged three times its last third and passed.
+     - medium
+     - A step whose last third drifts by more than 0.002 dB must have a ratio from 0 to 0.75, or the post refuses it as not settling. Below that floor the ratio still counts as 0.75.
+     - tests/test_post.py: a growing, a steady and a reversing drift above the floor are refused, and below it they are charged three times the last third. At the four sign-off corners every step passes, with settling shifts of 0.005 to 0.030 dB.
+   * - 27
+     - Two-tone at 6 GHz, slow_hot, 6 dBm a tone: arms 28.37 dBm, model 27.33 dBm, -1.04 dB against the 1 dB of model_iip3_agreement, which checks only 1, 2.4 and 5 GHz while the datasheet plots the model to 6 GHz.
+     - high
+     - Not built yet. The row is to cover every published centre, or the published range is to be cut to the checked centres. Listed in signoff/pending.
+     - The model bench's agreement row over the published centres, once built.
+   * - 28
+     - The model's compression is fitted at 6 and 10 dBm a tone only. Its P1dB is 18.96 dBm at fast_hot against the macro's 17.82 dBm, and the datasheet's compression plot and P1dB table come from it.
+     - high
+     - Not built yet. The compression is to be fitted to single-tone points up to and past P1dB, with a model P1dB agreement row. Listed in signoff/pending.
+     - A model_p1db_agreement row at every corner, once built.
+
+Checked and found sound by that reviewer: the switching bench's sampled windows, the division bench's held controller levels against rtl/trsw_ctrl.sv, KLU only in transient decks, trsw_core's devices and wire loads against the old trsw_top, and the 5 GHz two-tone figures, which it reproduced exactly. It also found tx_iip3 (24.97 dBm at slow_hot, a stretch row) missing from signoff/pending, where it is now listed.

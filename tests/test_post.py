@@ -22,14 +22,15 @@ def test_window_needs_samples():
         post.window(time, time, 1e-9, 1e-9)
 
 
-def function_raw(tmp_path, tx_gain, rx_gain):
+def function_raw(tmp_path, tx_gain, rx_gain, point=1):
     """tx slot from 20 to 40 ns, tones of 0.6 V emf, the load at the given share of emf / 2."""
     time = np.arange(0, 60e-9, 1 / F0 / 64)
     gate = ((time >= 20e-9) & (time < 40e-9)).astype(float)
     tone = 0.6 * np.sin(2 * np.pi * F0 * time)
     columns = {"v(ant)": np.where(gate > 0, tone * tx_gain / 2, 0.0),
                "v(rx)": np.where(gate > 0, 0.0, tone * rx_gain / 2),
-               "v(gate_tx)": gate, "v(tx_source)": tone * gate, "v(ant_source)": tone * (1 - gate)}
+               "v(gate_tx)": gate, "v(tx_source)": tone * gate, "v(ant_source)": tone * (1 - gate),
+               "v(ctrl_point)": np.full(time.size, float(point))}
     rows = [(t, *(values[i] for values in columns.values())) for i, t in enumerate(time)]
     text = ascii_plot(variables=("time time", *(f"{name} voltage" for name in columns)), rows=rows)
     (tmp_path / "function.raw").write_text(text)
@@ -44,6 +45,13 @@ def test_function_losses(tmp_path, monkeypatch, capsys, tx_gain, rx_gain, tx_los
     assert float(figures["tx_loss_db"]) == pytest.approx(tx_loss, abs=0.01)
     assert float(figures["rx_loss_db"]) == pytest.approx(rx_loss, abs=0.01)
     assert float(figures["worst_loss_db"]) == pytest.approx(12.04, abs=0.01)
+
+
+def test_function_refuses_a_view_without_delays(tmp_path, monkeypatch):
+    function_raw(tmp_path, 0.5, 0.5, point=0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="no delays"):
+        function.main()
 
 
 def test_function_without_raw(tmp_path, monkeypatch):
@@ -88,17 +96,20 @@ def compressed_db(power_dbm, p1db_dbm):
     return -3.0 - slope * 10 ** (np.asarray(power_dbm) / 10)
 
 
-def p1db_raw(path, powers, p1db_dbm, drift_db=(0, 0, 0, 0), lows=(1.0, 0.2, -0.5, -0.5), onset_v=None, dwell=18e-9):
+def p1db_raw(path, powers, p1db_dbm, drift_db=(0, 0, 0, 0), lows=(1.0, 0.2, -0.5, -0.5), onset_v=None, dwell=18e-9,
+             settling=None):
     """Power steps of the given dwell after 1 ns at rest, each gain moving by drift_db over its dwell.
 
-    The lowest arm node of each step is lows, or onset_v over the first 3 ns of every step when given.
+    The drift is a straight line, or an exponential with settling time constants in a dwell. The lowest arm
+    node of each step is lows, or onset_v over the first 3 ns of every step when given.
     """
     time = np.arange(0, 1e-9 + len(powers) * dwell, 1 / F0 / 32)
     step = np.clip(np.floor((time - 1e-9) / dwell), -1, len(powers) - 1)
     index = step.astype(int).clip(0)
     into = (time - 1e-9 - index * dwell) / dwell
     emf = np.where(step < 0, 0.0, 2 * np.sqrt(0.1 * 10 ** (np.asarray(powers)[index] / 10)))
-    gain = compressed_db(np.asarray(powers)[index], p1db_dbm) + np.asarray(drift_db)[index] * into
+    shape = (1 - np.exp(-settling * into)) / (1 - np.exp(-settling)) if settling else into
+    gain = compressed_db(np.asarray(powers)[index], p1db_dbm) + np.asarray(drift_db)[index] * shape
     tone = np.sin(2 * np.pi * F0 * time)
     columns = {"v(step)": step, "v(tx_source)": emf * tone, "v(ant)": emf / 2 * 10 ** (gain / 20) * tone}
     for arm in ("xatx", "xarx"):
@@ -134,10 +145,17 @@ def test_settling_left_as_a_geometric_series():
     from trswitch.post import p1db
     assert p1db.left_to_settle(-0.02, -0.01) == pytest.approx(-0.01)
     assert p1db.left_to_settle(0.04, 0.01) == pytest.approx(0.01 / 3)
-    assert p1db.left_to_settle(0.01, 0.01) == pytest.approx(0.03)
-    assert p1db.left_to_settle(-0.01, 0.01) == pytest.approx(0.03)
+    assert p1db.left_to_settle(0.004, 0.003) == pytest.approx(0.009)
     assert p1db.left_to_settle(0.0, -0.002) == pytest.approx(-0.006)
+    assert p1db.left_to_settle(-0.001, 0.0015) == pytest.approx(0.0045)
     assert p1db.left_to_settle(0.0, 0.0) == 0.0
+
+
+@pytest.mark.parametrize("middle, last", [(0.01, 0.01), (0.01, 0.02), (-0.01, 0.01), (0.0, 0.005), (0.002, -0.004)])
+def test_settling_refuses_a_drift_that_grows_stays_or_reverses(middle, last):
+    from trswitch.post import p1db
+    with pytest.raises(MeasureError, match="not settling"):
+        p1db.left_to_settle(middle, last)
 
 
 def test_p1db_steps_in_falling_order(tmp_path, monkeypatch, capsys):
@@ -149,17 +167,41 @@ def test_p1db_steps_in_falling_order(tmp_path, monkeypatch, capsys):
 
 
 def test_p1db_refuses_unsettled_steps(tmp_path, monkeypatch, capsys):
-    # a step far from the crossing weighs little in the parabola, so its drift is let through
-    figures = p1db_figures(tmp_path, monkeypatch, capsys, (-10, 15, 16.5, 18), 16.0, drift_db=(0, 0, 0, -0.02))
+    # a settling step far from the crossing weighs little in the parabola, so its drift is let through
+    figures = p1db_figures(tmp_path, monkeypatch, capsys, (-10, 15, 16.5, 18), 16.0, drift_db=(0, 0, 0, -0.02),
+                           settling=3, dwell=60e-9)
     assert figures["in_p1db_dbm"] == pytest.approx(16.0, abs=0.02)
     with pytest.raises(MeasureError, match="not settled"):
-        p1db_figures(tmp_path, monkeypatch, capsys, (-10, 15, 16.5, 18), 16.0, drift_db=(0, -0.05, -0.05, 0))
+        p1db_figures(tmp_path, monkeypatch, capsys, (-10, 15, 16.5, 18), 16.0, drift_db=(0, -0.1, -0.1, 0),
+                     settling=1, dwell=60e-9)
     with pytest.raises(MeasureError, match="not settled"):
-        p1db_figures(tmp_path, monkeypatch, capsys, (-10, 15, 16.5, 18), 16.0, drift_db=(0.06, 0, 0, 0))
+        p1db_figures(tmp_path, monkeypatch, capsys, (-10, 15, 16.5, 18), 16.0, drift_db=(0.1, 0, 0, 0), settling=1,
+                     dwell=60e-9)
 
 
-@pytest.mark.parametrize("powers, p1db_dbm, message", [((-10, 15, 16.5, 18), 19.0, "never falls"),
-                                                         ((-10, 15, 16.5, 18), 14.5, "not bracketed"),
+@pytest.mark.parametrize("drift_db", [(0, 0, 0, -0.02), (0, 0, 0.01, 0)])
+def test_p1db_refuses_a_step_that_drifts_steadily(tmp_path, monkeypatch, capsys, drift_db):
+    with pytest.raises(MeasureError, match="step 4 at 18.00 dBm: .*not settling|step 3 at 16.50 dBm: .*not settling"):
+        p1db_figures(tmp_path, monkeypatch, capsys, (-10, 15, 16.5, 18), 16.0, drift_db=drift_db, dwell=60e-9)
+
+
+def test_p1db_above_the_top_step_is_a_lower_bound(tmp_path, monkeypatch, capsys):
+    figures = p1db_figures(tmp_path, monkeypatch, capsys, (-10, 16.5, 18, 19.5), 20.5, lows=(1.0, 0.3, 0.1, -0.1))
+    assert figures["in_p1db_above_dbm"] == pytest.approx(19.5, abs=1e-3)
+    assert figures["in_p1db_dbm"] == pytest.approx(19.5, abs=1e-3)
+    # every compression step lies above 15 dBm, so the node figure is the lowest one's
+    assert figures["node_power_dbm"] == pytest.approx(16.5, abs=1e-3)
+    assert figures["min_node_v"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_p1db_below_the_node_limit_steps(tmp_path, monkeypatch, capsys):
+    figures = p1db_figures(tmp_path, monkeypatch, capsys, (-10, 13.5, 15, 16.5), 15.4, lows=(1.0, 0.2, 0.05, -0.3))
+    assert figures["in_p1db_dbm"] == pytest.approx(15.4, abs=0.02)
+    assert figures["node_power_dbm"] == pytest.approx(15.0, abs=1e-3)
+    assert figures["min_node_v"] == pytest.approx(0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("powers, p1db_dbm, message", [((-10, 15, 16.5, 18), 14.5, "not bracketed"),
                                                          ((0, 15, 16.5, 18), 16.0, "not small-signal")])
 def test_p1db_refuses_what_it_cannot_bracket(tmp_path, monkeypatch, capsys, powers, p1db_dbm, message):
     with pytest.raises(MeasureError, match=message):

@@ -628,11 +628,13 @@ def conflicts(config, values, folder=RUN):
                       "specified bias cannot keep them reverse-biased at 15 dBm and the lowest supply.")
         else:
             effect = "so in this run the on arm's nodes stay above ground up to 15 dBm."
+        power = printed(Path(folder) / "spec" / "p1db" / name / "post.log", "node_power_dbm")
+        power_text = f" (its steps up to {power:g} dBm)" if power is not None and power > 15.05 else ""
         paragraphs.append(
             "The specification puts the nMOS bodies on the grounded substrate and lets no RF node swing below "
             "ground, with the on arm's channel at VDD/2. "
             f"The lowest arm node of the P1dB bench up to 15 dBm (min_node_v) is {typical_text}"
-            f"{lowest:+.2f} V at {folder_label(name).split(',')[0]}, {effect}")
+            f"{lowest:+.2f} V at {folder_label(name).split(',')[0]}{power_text}, {effect}")
     else:
         paragraphs.append("The P1dB bench printed no lowest node voltage (min_node_v) in the last run, so the "
                           "on arm's swing below ground at 15 dBm and 3.0 V is not stated here.")

@@ -23,6 +23,15 @@ def plot(name):
     return raw.read(folder() / name)[-1]
 
 
+def view_corner(data):
+    """The corner whose delays the controller's view took, which must be one that was measured."""
+    point = data["v(ctrl_point)"]
+    if np.min(point) < 0.5:
+        raise MeasureError("the controller view has no delays for this supply and temperature (ctrl_point 0); "
+                           "add the corner to make view")
+    return int(round(float(np.max(point))))
+
+
 def edges(time, gate):
     """Times where a 0-to-1 gate signal crosses one half, rising and falling."""
     above = np.asarray(gate) > 0.5

@@ -1,10 +1,11 @@
 from ..measure import loss
 from ..measure.error import MeasureError
-from . import edges, level, plot
+from . import edges, level, plot, view_corner
 
 
 def main():
     data = plot("function.raw")
+    view_corner(data)
     time = data["time"]
     rising, falling = edges(time, data["v(gate_tx)"])
     if len(rising) != 1 or len(falling) != 1:

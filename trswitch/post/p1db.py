@@ -9,7 +9,8 @@ STEPS = 4
 # the first step is the small-signal reference; the others span the compression
 SMALL_SIGNAL_DBM = -5.0
 
-# the node limit covers the powers up to this one, each read over the last third of its dwell
+# the node limit covers the powers up to this one, each read over the last third of its dwell, or the lowest
+# compression step where every step lies above it
 NODE_LIMIT_DBM = 15.0
 
 # Each read step's gain may still move by what is left of its settling. Carried through the
@@ -17,8 +18,12 @@ NODE_LIMIT_DBM = 15.0
 SETTLING_DBM = 0.05
 
 # what is left is the last third's drift times ratio / (1 - ratio), the ratio being that drift over the
-# middle third's, as for a settling exponential; a ratio above this, or unknown, counts as this
+# middle third's, as for a settling exponential
 SLOWEST_RATIO = 0.75
+
+# A last third that drifts by more than this must be settling, with a ratio from 0 to SLOWEST_RATIO. Below
+# it, a ratio outside that range, or one that cannot be formed, counts as SLOWEST_RATIO.
+DRIFT_FLOOR_DB = 0.002
 
 # span of a gain reading (see level)
 WINDOW = 24 / F0
@@ -49,9 +54,15 @@ def step_spans(time, step):
 
 
 def left_to_settle(middle, last):
-    """Gain still to come after a middle and a last third that moved by middle and last dB."""
-    ratio = last / middle if middle else SLOWEST_RATIO
+    """Gain still to come after a middle and a last third that moved by middle and last dB.
+
+    A drift above the floor that grows, stays or reverses is not settling, and no remainder can be given.
+    """
+    ratio = last / middle if middle else float("inf")
     if not 0 <= ratio <= SLOWEST_RATIO:
+        if abs(last) > DRIFT_FLOOR_DB:
+            raise MeasureError(f"a power step is not settling: its last third moved {last:+.4f} dB after "
+                               f"{middle:+.4f} dB in its middle third")
         ratio = SLOWEST_RATIO
     return last * ratio / (1 - ratio)
 
@@ -90,17 +101,18 @@ def main():
     lowest = np.min([data[name] for name in nodes], axis=0)
 
     powers, gains, drifts, lefts, minima = [], [], [], [], []
-    for start, end in spans:
+    for index, (start, end) in enumerate(spans, 1):
         third = (end - start) / 3
         emf, settled = gain(end)
         _, earlier = gain(end - third)
         powers.append(10 * np.log10((emf / 2) ** 2 / 100 / 1e-3))
         gains.append(settled)
         drifts.append(settled - earlier)
-        if end - 2 * third - WINDOW >= start:
-            lefts.append(left_to_settle(earlier - gain(end - 2 * third)[1], drifts[-1]))
-        else:
-            lefts.append(left_to_settle(0.0, drifts[-1]))
+        middle = earlier - gain(end - 2 * third)[1] if end - 2 * third - WINDOW >= start else 0.0
+        try:
+            lefts.append(left_to_settle(middle, drifts[-1]))
+        except MeasureError as error:
+            raise MeasureError(f"step {index} at {powers[-1]:.2f} dBm: {error}") from None
         minima.append(float(lowest[(time >= end - third) & (time <= end)].min()))
 
     for index, (power, value, drift, left, low) in enumerate(zip(powers, gains, drifts, lefts, minima), 1):
@@ -110,23 +122,33 @@ def main():
         print(f"step{index}_left_db = {left:.4f}")
         print(f"step{index}_min_v = {low:.4f}")
 
-    upto = [low for power, low in zip(powers, minima) if power <= NODE_LIMIT_DBM + 0.05]
-    if not upto:
-        raise MeasureError(f"no power step at or below {NODE_LIMIT_DBM:g} dBm")
+    below = [power for power in powers[1:] if power <= NODE_LIMIT_DBM + 0.05]
+    node_power = max(below) if below else min(powers[1:])
+    upto = [low for power, low in zip(powers, minima) if power <= node_power + 0.05]
     print(f"min_node_v = {min(upto):.4f}")
+    print(f"node_power_dbm = {node_power:.3f}")
 
     if powers[0] > SMALL_SIGNAL_DBM:
         raise MeasureError(f"the reference step at {powers[0]:.1f} dBm is not small-signal "
                            f"(at most {SMALL_SIGNAL_DBM:g} dBm)")
     print(f"small_signal_gain_db = {gains[0]:.4f}")
-    if min(gains[1:]) > gains[0] - 1:
-        print(f"in_p1db_above_dbm = {max(powers):.3f}")
 
     # the compression steps in order of power, whatever order the deck runs them in
     order = [0] + sorted(range(1, STEPS), key=lambda index: powers[index])
     powers, gains, lefts = ([values[index] for index in order] for values in (powers, gains, lefts))
-    figure = compression_point(powers, gains)
 
+    # A gain that stays within 1 dB up to the top step, and would still after what is left of every
+    # step's settling, puts P1dB above that step, which is the figure as a lower bound.
+    settled = [gain + left for gain, left in zip(gains, lefts)]
+    if min(gains[1:]) > gains[0] - 1:
+        if min(settled[1:]) <= settled[0] - 1:
+            raise MeasureError(f"the gain at {powers[-1]:.1f} dBm is within 1 dB of the small-signal gain, but not "
+                               f"once what is left of the settling has come")
+        print(f"in_p1db_above_dbm = {powers[-1]:.3f}")
+        print(f"in_p1db_dbm = {powers[-1]:.3f}")
+        return
+
+    figure = compression_point(powers, gains)
     shift = settling_shift(powers, gains, lefts)
     print(f"settling_shift_db = {shift:.4f}")
     if shift > SETTLING_DBM:

@@ -2,7 +2,7 @@ import numpy as np
 
 from ..measure import settling, tones
 from ..measure.error import MeasureError
-from . import F0, edges, plot
+from . import F0, edges, plot, view_corner
 
 # the rf path settles to 0.01 dB within 1 ns of a burst's start
 SETTLE = 1.2e-9
@@ -48,6 +48,7 @@ def direction(time, gate, output, edge, stop):
 
 def main():
     data = plot("switching.raw")
+    view_corner(data)
     time = data["time"]
     marks = crossing(time, data["v(mode)"], data["v(vddl)"])
     if len(marks) != 2:

@@ -24,7 +24,7 @@ The SPEED pin selects one of two switching speeds. At both speeds the arms keep 
 
 ## Results
 
-All figures come from `signoff run signoff/trswitch.toml` in the clean-clone `.ci/run` of 2026-12-24, on the extracted arms (Magic's netlists with the parallel fingers joined, Arm layout, Extracted netlist), the schematics of the analog blocks, the stock flow's netlist of the control logic without its routing parasitics, the kit's models and the external coil, unless another run is named. The model rows come from the model bench, whose transistor runs use the same netlists, and the logic rows from the Icarus testbench and the stock flow (Control logic). Typical is tt, 3.3 V, 27 C. The worst corner is the worst of typical, slow_cold, slow_hot and fast_hot at both speeds.
+All figures come from `signoff run signoff/trswitch.toml` in the clean-clone `.ci/run` of 2026-12-24, on the extracted arms (Magic's netlists with the parallel fingers joined, Arm layout, Extracted netlist), the schematics of the analog blocks, the stock flow's netlist of the control logic without its routing parasitics (in the switching, function and P1dB benches its event-driven view, which carries the netlist's delays at each corner), the kit's models and the external coil, unless another run is named. The model rows come from the model bench, whose transistor runs use the same netlists, and the logic rows from the Icarus testbench and the stock flow (Control logic). Typical is tt, 3.3 V, 27 C. The worst corner is the worst of typical, slow_cold, slow_hot and fast_hot at both speeds.
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
@@ -107,6 +107,7 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | `make logic` | the Icarus testbench of the control logic, which prints its failures |
 | `make flow` | the control logic through the stock OpenROAD flow, with slack at the slow and fast corners and the violation count; it fails if the routed netlist differs from spice/trsw_ctrl.sp |
 | `make netlist` | the flow again, writing its netlist into spice/trsw_ctrl.sp |
+| `make view` | the control delays of spice/trsw_ctrl.sp in the macro at each corner, written into benches/ctrl_view_delays.sp for the controller's event-driven view; run it after `make netlist` |
 | `make model` | compiles the Verilog-A model into build/model, fits it at every corner from the extracted arms (after `make layout`) with a model card for each corner, runs the compression sweep at both speeds and the two-tone runs from 1 to 6 GHz on the model, and prints the model's IIP3 error against the arms' own two-tone runs at 1, 2.4 and 5 GHz, into doc/model_runs.md and build/model/*.csv |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off run, an AC sweep from 1 to 6 GHz on the extracted arms at every corner and the model's tables, with the sweep's Touchstone files in build/touchstone |
 
@@ -117,9 +118,9 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | spice/ | one block a file: trsw_arm_tx, trsw_arm_rx, trsw_arm_sh, trsw_lvl, trsw_drv, trsw_boost (the one-shot's RC timers), trsw_bias, trsw_core (the shifters, drivers, bias and arms), trsw_top (trsw_ctrl, trsw_boost and trsw_core), and trsw_ctrl, which the stock flow writes |
 | rtl/ | the control logic trsw_ctrl in SystemVerilog and its Icarus testbench (Control logic) |
 | flow/ | the stock OpenROAD flow's configuration, constraints and slack script for trsw_ctrl |
-| benches/ | the shared harness (coil, ports, control resistors), the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup, stress), the arm benches (arm_rx, arm_tx, arm_sh, with their shared measurement arm_measure), the block benches under blocks/ and the sizing decks under sizing/ |
+| benches/ | the shared harness (coil, ports, control resistors), the controller's event-driven view (ctrl_view, with its generated delays ctrl_view_delays), the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup, stress), the arm benches (arm_rx, arm_tx, arm_sh, with their shared measurement arm_measure), the block benches under blocks/ and the sizing decks under sizing/ |
 | model/ | the Verilog-A model of the switch (Verilog-A model) |
-| trswitch/ | the runner (`python3 -m trswitch.sim`), the sizing, the loss breakdown, the crossings run, the raw-file reader, the measurements, the post scripts of the benches, the model's fit and bench (trswitch.model) and the datasheet generator |
+| trswitch/ | the runner (`python3 -m trswitch.sim`), the sizing, the loss breakdown, the crossings run, the control delays of the event-driven view (trswitch.view), the raw-file reader, the measurements, the post scripts of the benches, the model's fit and bench (trswitch.model) and the datasheet generator |
 | tests/ | pytest tests, their ngspice cases under cases/ and the planted faults under faults/ |
 | layout/ | the arm layout script and the script that draws doc/arms.png |
 | signoff/ | the sign-off configuration, one configuration per drawn arm, the copy of the locked limits and the pending list |

@@ -228,3 +228,46 @@ The halved runs read 0.034 dB (typical) and 0.094 dB (slow_cold) lower, so the f
 The clean-clone `.ci/run` of 2026-12-24 read P1dB 0.058 to 0.072 dB lower than the runs of the same deck in Unconverged P1dB figure (16.532 against 16.590 dBm at typical, 15.165 against 15.237 dBm at slow_hot), and the model's IIP3 error at fast_hot 0.586 against 0.619 dB. `signoff sim` of the deck at typical repeated each figure on its own extraction (16.532 dBm on the clean clone's, 16.590 dBm on the one of the earlier runs), so the two extractions differed: the arm generator drew some 50 of the 39,850 shapes of each arm differently whenever Python's hash seed changed, which moves up to 1.5 fF between the bypass nets, vdd and vss. A bank's local nets (the bypass gates and wells) all tie on the track order, and the sort took them from a set, whose order follows the hash seed. Every build, on every host, therefore simulated a slightly different drawn arm. The same cause may account for part of the host-to-host spread of the old P1dB bench, which was not rerun to show it.
 
 The tie is now broken by the net's name, and tests/test_layout.py draws the arms under three hash seeds and requires the same shapes. On the arms as now drawn the same deck read 16.684 dBm at typical and 15.340 dBm at slow_hot, so three draws that differ only in these tracks span 0.15 dB of P1dB, while the small-signal rows moved by less than 0.01 dB and the largest VDS across a change by 0.03 V. Compression from 15 dBm up depends on the parasitics of the channel bypasses' gates and wells, which ties it to the open item on the bypass junctions.
+
+## P1dB steps short of the fast corners
+
+At ff, 3.6 V and -40 C, a corner inside the specified supply and temperature ranges but not one of the sign-off corners, P1dB lay above the top step of 18 dBm, so the post stopped with "gain never falls by 1 dB" and both P1dB rows read "not measured". At slow_hot the 15 dBm step was already 0.94 dB down, so a P1dB much below 15 dBm could not have been bracketed either. P1dB follows the supply more than the process: 15.35 dBm at 3.0 V (slow_hot) against 18.46 dBm at 3.6 V and -40 C.
+
+The three compression steps now move with the supply: 13.5, 15 and 16.5 dBm at 3.0 V, 15, 16.5 and 18 dBm at 3.3 V, and 16.5, 18 and 19.5 dBm at 3.6 V, so over the supply range the steps reach from below 15 dBm to above 18 dBm. A gain that stays within 1 dB up to the top step, and would stay there once what is left of every step's settling has come, gives the top step as a lower bound (in_p1db_above_dbm and in_p1db_dbm), which meets the rows. A step whose last third drifts by more than 0.002 dB without settling is refused (design review, finding 26).
+
+The first compression step holds for 150 ns at every supply, because at typical and fast_hot the gain there still falls by about 0.006 dB every 20 ns at 130 ns. The later steps start near their settled state. At 3.3 and 3.6 V they hold for 110 and 70 ns, where the gain of the top step moves by less than 0.002 dB after 70 ns. At 3.0 V, where the 15 and 16.5 dBm steps recover with a time constant of about 150 ns, they hold for 150 and 100 ns. The run is 352 ns long at 3.3 and 3.6 V and 422 ns at 3.0 V, against 442 ns for the old steps.
+
+The figures below are identical at both speeds. The old steps are the clean-clone run of 26abe4d on this machine. The event-driven view with 150 ns on every step comes from `signoff sim signoff/trswitch.toml p1db --corner CORNER` on the extracted arms, and the final dwells from reruns of copies of those run folders with the dwells changed (the same deck as now committed); the ff run is `--corner fast_hot --at temp=-40` of the committed deck.
+
+| corner | old steps, netlist | new steps, netlist, 150 ns dwells | view, 150 ns dwells | view, final dwells | settling shift, final dwells |
+|---|---|---|---|---|---|
+| typical | 16.664 dBm | 16.669 dBm | 16.669 dBm | 16.676 dBm | 0.007 dB |
+| slow_cold | 15.763 dBm | not run | 15.753 dBm | 15.747 dBm | 0.036 dB |
+| slow_hot | 15.351 dBm | 15.352 dBm | 15.345 dBm | 15.342 dBm | 0.031 dB |
+| fast_hot | 17.816 dBm | not run | 17.800 dBm | 17.811 dBm | 0.012 dB |
+| ff, 3.6 V, -40 C | not measured, above 18 dBm | not run | 18.442 dBm | 18.457 dBm | 0.012 dB |
+
+At ff, 3.6 V and -40 C the 150 ns steps read 0.48, 0.87 and 1.33 dB of compression at 16.5, 18 and 19.5 dBm. With 80 ns on every step the same corner read 18.491 dBm, and typical and fast_hot 0.035 and 0.074 dB high, so the first step keeps its 150 ns.
+
+## Controller evaluated at every RF time step
+
+In the switching, function, P1dB and stress transients the controller's 194 transistors were evaluated at every time step, although the controller moves only at a MODE edge and at the ends of its timers. These benches now simulate the event-driven view of doc/logic.md (Event-driven view) in its place. The first view runs took as long as before at switching: ngspice lowers the truncation tolerance to 1 whenever an XSPICE device is present ("Reducing trtol to 1 for xspice 'A' devices"), which doubled the accepted time points (25,793 against 14,419 at normal speed, typical). A disconnected d_inverter alone did the same to a transistor deck, and `set xtrtol=7` restores the default, so the switching and P1dB decks set it. The function deck already ran with trtol=1.
+
+Each bench was run with the netlist and with the view by `signoff sim signoff/trswitch.toml BENCH --corner CORNER` on the extracted arms, the P1dB bench in its new form (P1dB steps short of the fast corners) with both controllers. The CPU is the user time of each command for both speeds of one corner, with four to eight runs sharing an 8-core machine.
+
+| bench, corner | figure | netlist, normal and fast | view, normal and fast | CPU, netlist and view |
+|---|---|---|---|---|
+| switching, typical | settle_ns | 231.41, 19.874 | 231.31, 19.831 | 207 and 96 s |
+| switching, slow_hot | settle_ns | 319.98, 25.678 | 319.91, 25.585 | 207 and 104 s |
+| function, typical | worst_loss_db | 2.9936, 2.9808 | 2.9935, 2.9808 | 175 and 108 s |
+| function, slow_hot | worst_loss_db | 4.0685, 4.0655 | 4.0685, 4.0655 | 178 and 103 s |
+| p1db, typical | in_p1db_dbm | 16.669, 16.669 | 16.669, 16.669 | 714 and 330 s |
+| p1db, slow_hot | in_p1db_dbm | 15.352, 15.352 | 15.345, 15.345 | 690 and 359 s |
+| stress, typical | change_iso_db | 34.239, 32.796 | 34.115, 32.885 | 171 and 74 s |
+| stress, slow_hot | change_iso_db | 33.586, 32.330 | 33.549, 32.183 | 165 and 79 s |
+
+Every switching, function and P1dB figure stays within the tolerances set for the view (0.5 ns fast and 2 ns normal switching, 0.02 dB for losses and P1dB), and the TX and RX losses of the function bench within 0.0001 dB. The stress bench's change isolation moved by 0.04 to 0.15 dB, against 0.02 dB, while its largest VDS moved by at most 0.003 V and its gate ratio by at most 0.0006. The netlist run itself moves the change isolation by 0.163 and 0.034 dB when the MODE edge is 5 ps later (34.402 and 32.830 dB at typical), because the largest one-cycle RX power depends on where in the RF cycle the arms change, and the view's crossings lag by up to one 10 ps step. The stress bench therefore keeps the netlist. The idle and startup benches keep it too, because its leakage and its behaviour on the supply ramps are what they judge.
+
+The function deck now caps its step at 5 ns instead of 1 ns between the tone windows. Reruns of copies of the typical run folders read the same TX, RX and worst losses to the printed digits at both speeds (2.9935 and 2.9808 dB), with 10,886 against 13,838 points at normal speed and 37 against 45 s of CPU. The same cap in the switching deck cut its points by 9% but not its CPU (56 against 55 s at normal speed, typical), because the longer steps took more Newton iterations, so it was not taken.
+
+The division bench's TX-mode run, which gives off_stack_share, now ends at 10 ns instead of 20 ns; its last five cycles still come long after the coil (a time constant of about 1.3 ns) has taken the tone. Over the 20 samples of `signoff sim signoff/trswitch.toml division --corner CORNER` the worst share moved from 0.3797 to 0.3801 at typical and from 0.3884 to 0.3886 at slow_hot. The RX-mode and isolation runs, which give tx_arm_share, keep their 16 ns: at 8 ns the worst share read 0.3848 against 0.3809 at typical and 0.3949 against 0.3907 at slow_hot, because the off TX arm's inner nodes are still settling.

@@ -2,7 +2,7 @@
 
 The control logic of the macro is the block trsw_ctrl, written in SystemVerilog in rtl/trsw_ctrl.sv. It decodes MODE and RST_N into the two arm states and holds every digital gate of the boost one-shot. The two RC timers of the one-shot and their sense cells are analog and stay in spice/trsw_boost.sp. trsw_ctrl drives the timers' charger enables and reads back the sensed timer levels. The block runs from VDDL, which the top connects to the cells' VDD pin.
 
-The block goes through the PDK's stock OpenROAD flow, and the flow's own netlist (write_cdl) is committed as spice/trsw_ctrl.sp, which every bench of the macro simulates.
+The block goes through the PDK's stock OpenROAD flow, and the flow's own netlist (write_cdl) is committed as spice/trsw_ctrl.sp. The idle, startup, stress, sparams and noise benches simulate that netlist. The switching, function and P1dB transients simulate an event-driven view of it, whose delays and edges are measured on the netlist in the macro at each corner (Event-driven view).
 
 ## Ports
 
@@ -85,6 +85,24 @@ The transition limit is set on the design because the resizer does not repair a 
 After the flow, one OpenROAD session for each corner reads that corner's Liberty, 6_final.odb, 6_final.spef and 6_final.sdc and prints the worst setup and hold slack (flow/slack.tcl). The violations are the detailed router's DRC count from 5_2_route.json plus the markers of KLayout's sg13g2_maximal deck on 6_final.gds, run with densityRules=false on one thread. The stock `make drc` is not used because it counts the chip-level density rules, and the stock `make lvs` does nothing on this platform.
 
 `make netlist` runs the flow and writes spice/trsw_ctrl.sp from 6_final.cdl with a first line naming the command. The flow script compares the netlist it has just built with the committed one, instance by instance with their cells and nets and the port order, and fails if they differ. Fill and decap cells are left out of the comparison because they have no logic, and write_cdl lists none of them at present.
+
+## Event-driven view
+
+The controller moves only at a MODE or RST_N edge and at the ends of its two timers, but its 194 transistors are evaluated at every time step of a 2.4 GHz transient. The RF transients therefore use benches/ctrl_view.sp, which holds the gates of rtl/trsw_ctrl.sv as XSPICE digital primitives behind adc_bridge inputs (threshold VDDL/2) and dac_bridge outputs, together with trsw_top_view, the macro's top with the view in place of the netlist. trsw_boost's timers and sense cells stay transistors. XSPICE primitives are solved at the operating point, so a bench starts with the view in the state its inputs command, as the netlist does.
+
+Each output has a buffer whose rise and fall delays, and a bridge whose 0 to 100% edges, reproduce the netlist's: `make view` (python3 -m trswitch.view) runs benches/blocks/ctrl_delays.sp, which is the whole macro with quiet ports, a MODE rise, and a fall once the kick has ended, at each sign-off corner and at ff, 3.6 V and -40 C. It measures every output from the crossing of the input that moves it (MODE for the decode and the start of the window, the sensed timers for the end of the window and of the kick) and writes benches/ctrl_view_delays.sp, with the digest of spice/trsw_ctrl.sp that it was measured on. Each delay in that file is an expression of VDDL and the temperature, which together name the corner, and where no measured corner matches, every delay is 1 s and the node ctrl_point is 0. The switching and function posts refuse such a run. The change pulse of the view follows the netlist's delay line at each corner:
+
+| corner | change pulse after a rise of MODE | after a fall |
+|---|---|---|
+| typical | 1.892 ns | 1.868 ns |
+| slow_cold | 2.432 ns | 2.434 ns |
+| slow_hot | 2.859 ns | 2.851 ns |
+| fast_hot | 1.623 ns | 1.581 ns |
+| ff, 3.6 V, -40 C | 1.294 ns | 1.255 ns |
+
+Rerun in the macro at typical with a 10 ps step, the view's output crossings fall within 5 ps of the netlist's for tx_on and rx_on and within 35 ps for the start of the window, which takes the mean of the two MODE edges. The input bridges see a crossing only at the next time point, so the view lags the netlist by up to one step. tests/test_ctrl_view.py drives the view and the RTL (with its Liberty delay file) through every input state twice and requires the same outputs and change pulses, the view's within 10% of the RTL's. It also fails when spice/trsw_ctrl.sp no longer has the digest of the delay table.
+
+XSPICE devices make ngspice lower the truncation tolerance to 1, which doubled the time points of the switching bench, so the switching and P1dB decks set `xtrtol=7`, the default that the transistor runs use. The function deck already runs with trtol=1. The stress bench keeps the netlist, because its change isolation moves by 0.16 dB when the MODE edge moves by 5 ps (Design failures, Controller evaluated at every RF time step).
 
 ## Results
 
