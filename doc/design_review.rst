@@ -252,17 +252,17 @@ After the CI cut, the P1dB convergence and the model's refit, a reviewer who had
      - The sign-off runs of 26abe4d printed 8988 s of CPU (1330 s wall) on the reviewer's quiet 8-core machine, which on a 2-core machine as slow would take 75 minutes for the SPDT alone, so trsw4 could not be added. The controller, 218 of the macro's 383 transistors, was evaluated at every step of every RF transient although it moves only at a MODE edge.
      - high
      - The switching, function and P1dB benches simulate an event-driven view of trsw_ctrl (XSPICE gates and bridges with the delays and edges of the flow's netlist at each corner) and set xtrtol=7, because XSPICE devices otherwise lower the truncation tolerance to 1. The stress, idle and startup benches keep the netlist (Control logic, Event-driven view). The function deck caps its step at 5 ns between the tone windows, the P1dB steps after the first hold for less where they settle sooner, and the division bench's TX-mode run ends at 10 ns.
-     - Each changed bench with the netlist and with the view at typical and slow_hot, both speeds (Design failures, Controller evaluated at every RF time step): switching within 0.10 ns, function within 0.0001 dB, P1dB within 0.007 dB, and with the final dwells within 0.016 dB of the old steps (slow_cold); the 5 ns cap left the function losses unchanged to the printed digits, and the shorter TX-mode run moved off_stack_share by 0.0004 over 20 samples. The stress bench's change isolation moved by up to 0.15 dB and moves by 0.16 dB when the MODE edge moves by 5 ps on the netlist alone, so that bench keeps the netlist. tests/test_ctrl_view.py checks the view against rtl/trsw_ctrl.sv. CPU_PAIR_SENTENCE
+     - Each changed bench with the netlist and with the view at typical and slow_hot, both speeds (Design failures, Controller evaluated at every RF time step): switching within 0.10 ns, function within 0.0001 dB, P1dB within 0.007 dB, and with the final dwells within 0.016 dB of the old steps (slow_cold); the 5 ns cap left the function losses unchanged to the printed digits, and the shorter TX-mode run moved off_stack_share by 0.0004 over 20 samples. The stress bench's change isolation moved by up to 0.15 dB and moves by 0.16 dB when the MODE edge moves by 5 ps on the netlist alone, so that bench keeps the netlist. tests/test_ctrl_view.py checks the view against rtl/trsw_ctrl.sv. Back to back on one quiet 8-core machine, clean clones running ``.ci/run`` printed ``signoff runs: 1133 s wall, 7964 s cpu`` for 26abe4d and ``671 s wall, 4692 s cpu`` for the commit with the view and the cuts (243b78d), 0.589 of the reference or 88 CPU-min on its scale, and every row's figure moved by at most 0.016 dB (P1dB, slow_cold), 0.10 ns (switching) and 0.0005 (shares).
    * - 25
      - At ff, 3.6 V and -40 C P1dB lay above the top step of 18 dBm, so the post stopped with "gain never falls by 1 dB" and both P1dB rows read "not measured". slow_hot's 15 dBm step was already 0.94 dB down, so a P1dB below 15 dBm could not be read either.
      - high
      - The compression steps follow the supply: 13.5, 15 and 16.5 dBm at 3.0 V, 15, 16.5 and 18 dBm at 3.3 V, and 16.5, 18 and 19.5 dBm at 3.6 V, held for 150, 110 and 70 ns after the -10 dBm reference, and for 150, 150 and 100 ns at 3.0 V, where the later steps recover more slowly. A gain that stays within 1 dB up to the top step gives the top step as a lower bound (in_p1db_above_dbm), which meets the rows.
-     - ``p1db`` at the four corners: P1DB_CORNERS_SENTENCE (Design failures, P1dB steps short of the fast corners). ``signoff sim signoff/trswitch.toml p1db --corner fast_hot --at temp=-40`` (ff, 3.6 V, -40 C) reads 18.457 dBm at both speeds, between the 18 and 19.5 dBm steps, with a settling shift of 0.012 dB. tests/test_post.py reads a P1dB above the top step as the lower bound.
+     - ``p1db`` at the four corners: 16.676 dBm at typical, 15.747 at slow_cold, 15.342 at slow_hot and 17.811 at fast_hot, both speeds, in the clean-clone ``.ci/run`` of 243b78d, against 16.664, 15.763, 15.351 and 17.816 dBm with the old steps in that of 26abe4d, with settling shifts of 0.007 to 0.036 dB (Design failures, P1dB steps short of the fast corners). ``signoff sim signoff/trswitch.toml p1db --corner fast_hot --at temp=-40`` (ff, 3.6 V, -40 C) reads 18.457 dBm at both speeds, between the 18 and 19.5 dBm steps, with a settling shift of 0.012 dB. tests/test_post.py reads a P1dB above the top step as the lower bound.
    * - 26
      - left_to_settle counted any ratio of the last third's drift to the middle third's outside 0 to 0.75 as 0.75, so a drift that grew or reversed was charged three times its last third and passed.
      - medium
      - A step whose last third drifts by more than 0.002 dB must have a ratio from 0 to 0.75, or the post refuses it as not settling. Below that floor the ratio still counts as 0.75.
-     - tests/test_post.py: a growing, a steady and a reversing drift above the floor are refused, and below it they are charged three times the last third. At the four sign-off corners every step passes, with settling shifts of 0.005 to 0.030 dB.
+     - tests/test_post.py: a growing, a steady and a reversing drift above the floor are refused, and below it they are charged three times the last third. At the four sign-off corners every step passes, with settling shifts of 0.007 to 0.036 dB.
    * - 27
      - Two-tone at 6 GHz, slow_hot, 6 dBm a tone: arms 28.37 dBm, model 27.33 dBm, -1.04 dB against the 1 dB of model_iip3_agreement, which checks only 1, 2.4 and 5 GHz while the datasheet plots the model to 6 GHz.
      - high

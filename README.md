@@ -33,8 +33,8 @@ All figures come from `signoff run signoff/trswitch.toml` in the clean-clone `.c
 | TX insertion loss | at most 1.5 dB | 2.96 dB | 4.05 dB, slow_hot | unmet |
 | TX isolation | at least 25 dB | 32.3 dB | 31.5 dB, slow_hot | met |
 | ANT return loss, worse mode | at least 10 dB | 15.6 dB | 15.2 dB, slow_cold | met |
-| input P1dB, normal and fast | at least 15 and 12 dBm | 16.7 dBm | 15.4 dBm, slow_hot | met |
-| switching, fast | at most 30 ns | 19.9 ns | 25.7 ns, slow_hot | met |
+| input P1dB, normal and fast | at least 15 and 12 dBm | 16.7 dBm | 15.3 dBm, slow_hot | met |
+| switching, fast | at most 30 ns | 19.8 ns | 25.6 ns, slow_hot | met |
 | switching, normal | at most 400 ns | 231 ns | 320 ns, slow_hot | met |
 | static current | at most 10 uA | 3.42 uA | typical only | met |
 | off RX arm share, 20 mismatch samples | at most 0.45 | 0.380 | 0.380 | met |
@@ -52,7 +52,7 @@ All figures come from `signoff run signoff/trswitch.toml` in the clean-clone `.c
 
 The function row at typical has only 0.006 dB of margin. Against the arm schematics (the same run before the arms were drawn, with estimated wire loads and a 2.55 nH coil) the extracted arms cost isolation (38.6 to 31.5 dB worst) and raise the off arms' largest device share (0.353 to 0.380), because the wiring between neighbouring n0 and n3 strips more than doubles the off arm's capacitance (Arm layout, Results). They lower the noise figure and TX loss at slow_hot by 0.13 and 0.05 dB, with the coil retuned to 2.2 nH for the smaller node capacitance of the uncontacted islands.
 
-The lowest arm node voltage in the P1dB run up to 15 dBm is +0.14 V at typical and -0.05 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.05 V at 15 dBm and 3.0 V. The specified bias cannot avoid this (Design review, finding 10). Across a normal-speed RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 while the arm does not yet conduct, so its TX-side node carries the whole open-port swing and reaches -0.42 V at slow_cold (stress bench). The transmit power should therefore follow the switching time.
+The lowest arm node voltage in the P1dB run up to 15 dBm is +0.14 V at typical and -0.05 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.05 V at 15 dBm and 3.0 V. P1dB follows the supply: at ff, 3.6 V and -40 C, inside the specified ranges, it is 18.46 dBm (`signoff sim signoff/trswitch.toml p1db --corner fast_hot --at temp=-40`, extracted arms). The specified bias cannot avoid this (Design review, finding 10). Across a normal-speed RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 while the arm does not yet conduct, so its TX-side node carries the whole open-port swing and reaches -0.42 V at slow_cold (stress bench). The transmit power should therefore follow the switching time.
 
 The off device's gate is accumulated to the grounded substrate and follows only about a third of its channel's RF. With 15 dBm at TX in RX mode, the TX-side device of the off TX arm sees 4.80 V from gate to n0 at slow_hot (VDD + 1.8 V, fast speed), against VDD plus its own 1.23 V share. The specified off-arm bias alone already exceeds the model card's 3.0 V above VDD = 3.0 V, which is a conflict in the specification beside finding 10.
 
@@ -84,7 +84,7 @@ While VDDL is absent, the shifters hold the isolation state from VDD alone.
 
 The machine needs ngspice 45, OpenVAF, Icarus Verilog, KLayout, Magic, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-In the clean-clone `.ci/run` of 2026-12-24 that gave the figures below, the sign-off runs of the macro and its arms took 1,977 s of wall time and 13,993 s (233 min) of CPU on an 8-core machine with nothing else running, and the whole run 2,042 s. A clean clone with the benches before they were cut ran `.ci/run` on the same machine straight after it, and its sign-off runs took 21,690 s of CPU (3,076 s wall). The cut runs cost 0.645 of the old ones. The old ones took 161 CPU-min on the quiet machine of the specification's budget, so the cut runs come to about 104 CPU-min there, against 110. That figure is scaled, not measured on that machine. Earlier runs of the same day, before the division bench dropped the static controller, printed 14,328 and 16,012 s against 22,990 s for the old benches, which is 0.62 and 0.70: the machine's own speed moves by 5 to 15% between runs. On two cores of the quiet machine the sign-off runs would take about 52 min of wall time.
+In the clean-clone `.ci/run` of 2026-12-24 that gave the figures below (commit 243b78d), the sign-off runs of the macro and its arms printed `signoff runs: 671 s wall, 4692 s cpu` on an 8-core machine (8 AMD EPYC vCPUs) with nothing else running. A clean clone of 26abe4d, the reference of the CPU budget, ran `.ci/run` on the same machine straight before it and printed `signoff runs: 1133 s wall, 7964 s cpu`. The runs cost 0.589 of the reference, which counts as 150 CPU-min, so they come to 88 CPU-min on that scale, against 100 for the macro and its arms. On a 2-core machine as fast per core the sign-off runs would take about 40 minutes of wall time. The earlier pairs are in Design failures, Sign-off runs too long for a 2-core machine.
 
 These two commands do all the set-up on a fresh machine. The first draws and extracts the arms (`make layout`, about a minute), then runs the switch at typical in RX mode on them and prints its S-parameters and noise figure (2.47 dB, as in the sign-off run), and the second passes the tests.
 

@@ -78,9 +78,9 @@ Every committed source that the run recorded is unchanged in this tree.
 | tx_insertion_loss | at most 1.5 dB | 2.96 dB | 4.05 dB | slow_hot, both speeds | unmet | extracted arms, `sparams` |
 | tx_isolation | at least 25 dB | 32.3 dB | 31.5 dB | slow_hot, both speeds | met | extracted arms, `sparams` |
 | ant_return_loss | at least 10 dB | 15.6 dB | 15.2 dB | slow_cold, both speeds | met | extracted arms, `sparams` |
-| p1db_normal | at least 15 dBm | 16.7 dBm | 15.4 dBm | slow_hot | met | extracted arms, `p1db` |
-| p1db_fast | at least 12 dBm | 16.7 dBm | 15.4 dBm | slow_hot | met | extracted arms, `p1db` |
-| switching_fast | at most 30 ns | 19.9 ns | 25.7 ns | slow_hot | met | extracted arms, `switching` |
+| p1db_normal | at least 15 dBm | 16.7 dBm | 15.3 dBm | slow_hot | met | extracted arms, `p1db` |
+| p1db_fast | at least 12 dBm | 16.7 dBm | 15.3 dBm | slow_hot | met | extracted arms, `p1db` |
+| switching_fast | at most 30 ns | 19.8 ns | 25.6 ns | slow_hot | met | extracted arms, `switching` |
 | switching_normal | at most 400 ns | 231 ns | 320 ns | slow_hot | met | extracted arms, `switching` |
 | static_current | at most 10 uA | 3.42 uA | 3.42 uA | typical only | met | extracted arms, `idle` |
 | off_stack_share | at most 0.45 | 0.380 | 0.380 | typical, sample 4 of 20 | met | extracted arms, `division` |
@@ -205,6 +205,11 @@ Other open items of the project:
 | short_mode_pulse | SPEED = 1 with 15 dBm at TX: a TX, RX, TX sequence with an 8 ns RX pulse leaves the TX arm's channel at VDD/2, so it conducts as soon as its gates rise, and the change isolation falls to 25.1 dB at typical and 25.5 dB at fast_hot (32.8 dB for one change; design review, finding 18); break before make for any MODE pattern is not built yet, and the stress bench does not yet hold the short pulse |
 | vddl_loss | VDDL ramped from 1.2 V to 0 in RX mode at typical takes VHALF from 1.651 to 2.02 V with no kick, still 1.744 V after 3.5 us (design review, finding 19); what a user sees when VDDL drops and returns has not been recorded from a run yet |
 | arm_floorplan | the drawn series arms' off capacitance is 39.3 fF (RX) and 36.9 fF (TX) against 16.8 and 15.8 fF on the schematic, from the n0 and n3 wiring facing each other along the row, which lowers TX isolation from 38.6 to 31.5 dB (design review, finding 20); the floorplan has not been redrawn and the off_capacitance rows not tightened yet |
+| tx_iip3 | 24.97 dBm at slow_hot from the model (30.1 dBm at typical), against 25 dBm; a stretch row, which gates nothing, so it stands under this key. The on TX arm's channel at VDD/2 has the least overdrive at ss, 3.0 V and 85 C, and its third-order term is largest there |
+| model_iip3_6ghz | the model's IIP3 is published from 1 to 6 GHz but checked at 1, 2.4 and 5 GHz only, and at 6 GHz, slow_hot, it reads 27.33 dBm against the arms' 28.37 dBm, -1.04 dB against the 1 dB of model_iip3_agreement (design review, finding 27); not built yet |
+| model_p1db_agreement | the model's compression is fitted at 6 and 10 dBm a tone only, and its P1dB is 18.96 dBm at fast_hot against the macro's 17.81 dBm (design review, finding 28); the project row model_p1db_agreement is not built yet |
+| stress_pre_edge | the stress bench applies 15 dBm for 20 ns before the MODE edge, shorter than the 20 to 35 ns in which the swing pumps the off arm's channel down; with 10 ns the normal-speed vds_max_v read 2.1013 V against 2.1160 V at typical, so a longer lead may raise it further; not rerun with a longer lead yet |
+| division_settling | the off TX arm's worst share over the last five cycles still falls by about 0.0006 every 2 ns at the end of the 16 ns RX-mode and isolation runs (0.3809 at typical, 0.3907 at slow_hot), so tx_arm_share is read before the arm's inner nodes settle and errs high; not rerun with longer windows yet |
 
 ## Specification conflicts
 

@@ -271,3 +271,5 @@ Every switching, function and P1dB figure stays within the tolerances set for th
 The function deck now caps its step at 5 ns instead of 1 ns between the tone windows. Reruns of copies of the typical run folders read the same TX, RX and worst losses to the printed digits at both speeds (2.9935 and 2.9808 dB), with 10,886 against 13,838 points at normal speed and 37 against 45 s of CPU. The same cap in the switching deck cut its points by 9% but not its CPU (56 against 55 s at normal speed, typical), because the longer steps took more Newton iterations, so it was not taken.
 
 The division bench's TX-mode run, which gives off_stack_share, now ends at 10 ns instead of 20 ns; its last five cycles still come long after the coil (a time constant of about 1.3 ns) has taken the tone. Over the 20 samples of `signoff sim signoff/trswitch.toml division --corner CORNER` the worst share moved from 0.3797 to 0.3801 at typical and from 0.3884 to 0.3886 at slow_hot. The RX-mode and isolation runs, which give tx_arm_share, keep their 16 ns: at 8 ns the worst share read 0.3848 against 0.3809 at typical and 0.3949 against 0.3907 at slow_hot, because the off TX arm's inner nodes are still settling.
+
+On one 8-core machine with nothing else running, `signoff sim signoff/trswitch.toml BENCH` of each bench in turn took, in user and system CPU for all its corners and speeds, 767 s (function), 437 s (division), 802 s (switching) and 2,592 s (P1dB) for the benches of 26abe4d, and 389, 341, 495 and 1,655 s with the view and 150 ns P1dB dwells, before the function cap and the shorter P1dB dwells. Against a sum of the other benches' runs taken the same way, that looked short of the 0.65 aimed at, so the function cap and the shorter P1dB dwells were added. The sum of single benches left out the planted faults' runs and the checks around the simulations, and it came to 6,608 s for 26abe4d against the 7,964 s that `.ci/run` printed below, so that estimate was pessimistic. Then clean clones ran `.ci/run` back to back on that machine: 26abe4d printed `signoff runs: 1133 s wall, 7964 s cpu` and 243b78d `671 s wall, 4692 s cpu`, which is 0.589. Every row's figure moved by at most 0.016 dB (P1dB at slow_cold), 0.10 ns (switching, normal and fast) and 0.0005 (off_stack_share), and the other rows' figures not at all.
