@@ -59,16 +59,21 @@ def view_run(folder):
     return states, pulses
 
 
-def test_view_states_match_the_rtl(tmp_path):
-    rtl_states, _ = rtl_run(tmp_path)
-    view_states, _ = view_run(tmp_path)
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """The RTL and the view through the same states, run once for the module's tests."""
+    folder = tmp_path_factory.mktemp("ctrl_view")
+    return rtl_run(folder), view_run(folder)
+
+
+def test_view_states_match_the_rtl(runs):
+    (rtl_states, _), (view_states, _) = runs
     wrong = {index: (rtl_states[index], view_states[index]) for index in range(64) if rtl_states[index] != view_states[index]}
     assert not wrong
 
 
-def test_view_change_pulse_matches_the_rtl(tmp_path):
-    _, rtl_pulses = rtl_run(tmp_path)
-    _, view_pulses = view_run(tmp_path)
+def test_view_change_pulse_matches_the_rtl(runs):
+    (_, rtl_pulses), (_, view_pulses) = runs
     assert len(rtl_pulses) == len(view_pulses) >= 5
     for (rtl_start, rtl_width), (view_start, view_width) in zip(rtl_pulses, view_pulses):
         assert view_start == pytest.approx(rtl_start, abs=1e-9)
