@@ -8,7 +8,8 @@ import gdstk
 # every size of the three arms, in um
 # A period holds two fingers of each stacked device. Blocks and compensation caps are square cap_cmim sides,
 # resistors are lengths at w = 0.5 um, and the bypasses are total width and fingers at l = 0.45 um.
-# shared = False draws the stack from abutted nmosHV PCells, with every inner strip contacted.
+# shared = False draws the stack from abutted nmosHV PCells, with every strip contacted over the whole finger.
+# channel_bypasses lists the channel nodes that carry a pMOS bypass with its gate and well resistors.
 # bias network sizes that all three arms share
 BIAS = {
     "finger": 10.0,
@@ -20,6 +21,7 @@ BIAS = {
     "bypass_well": 36.8,
     "gate_bypass": (20.0, 4),
     "inner_bypass": (20.0, 4),
+    "channel_bypasses": ("n0", "n1", "n2", "n3"),
 }
 ARMS = {
     "trsw_arm_rx": {**BIAS, "periods": 45, "block": 63.2, "compensation": [31.2, 18.2], "feed": 10.6,
@@ -177,60 +179,74 @@ def draw_stack(drawing, kit, periods, finger, shared):
         cursor += width
     right = cursor - CONTACTED_GAP / 2
 
-    gate_lines = {"g1": top + 0.75, "g2": top + 1.75, "g3": top + 2.75}
-    # the island lines are 2 um apart, as a closer pair couples n1 to n2 by several fF per 100 um
-    island_lines = {"n2": -1.05, "n1": -3.05}
-    pads = {"n0": top + 3.45, "n3": -4.05}
+    # g1 and g2 are contacted on the n0 side of the row, between the island tabs, and g3 on the n3 side.
+    # Caps from n3 to n0, n1, n2, g1 or g2 bypass the uncompensated device m3, whereas the compensation caps
+    # already tie n0, n1 and n2, so the n3 strips leave the row past the g3 line alone.
+    # n1 and n2 are 3 um apart with the gate lines between, as a closer pair couples n1 to n2 by several fF.
+    lines = {"n1": top + 1.05, "g1": top + 2.05, "g2": top + 3.05, "n2": top + 4.05, "g3": -0.75}
+    pads = {"n0": top + 5.05, "n3": -1.45}
 
     # The kit's nmosHV contacts every strip, so the shared islands are drawn here from the kit's layers.
-    # Every island keeps a DC path through a contact tab below the row, because an off stack biases its
+    # Every island keeps a DC path through a contact tab above the row, because an off stack biases its
     # inner nodes only through the drain-source resistors.
     if shared:
         drawing.box("activ", -0.15, 0, right + 0.15, top)
         for kind, net, left, end in places:
             if kind == "gate":
-                drawing.box("gatpoly", left, -0.18, end, top + 0.37)
+                low, high = (-0.37, top + 0.18) if net == "g3" else (-0.18, top + 0.37)
+                drawing.box("gatpoly", left, low, end, high)
     else:
         device = kit.cell("nmosHV", w=finger, l=GATE_LENGTH, ng=1)
         for kind, net, left, end in places:
             if kind == "gate":
                 drawing.place(device, left - 0.34, 0)
-                drawing.box("gatpoly", left, top, end, top + 0.37)
-    drawing.box("thickgateox", -0.42, -0.83, right + 0.42, top + 0.52)
+                if net == "g3":
+                    drawing.box("gatpoly", left, -0.37, end, 0)
+                else:
+                    drawing.box("gatpoly", left, top, end, top + 0.37)
+    drawing.box("thickgateox", -0.42, -0.64, right + 0.42, top + 1.01)
 
     strips = {"n0": [], "n3": []}
     for kind, net, left, end in places:
         middle = (left + end) / 2
-        if kind == "gate":
-            line = gate_lines[net]
-            drawing.box("cont", middle - 0.08, top + 0.14, middle + 0.08, top + 0.30)
-            drawing.box("metal1", middle - 0.105, top + 0.09, middle + 0.105, line + 0.145)
-            drawing.box("via1", middle - 0.095, line - 0.095, middle + 0.095, line + 0.095)
-        elif kind == "island":
-            line = island_lines[net]
-            if shared:
-                drawing.box("activ", middle - 0.075, -0.26, middle + 0.075, 0)
-                drawing.box("activ", middle - 0.15, -0.56, middle + 0.15, -0.26)
-                drawing.box("cont", middle - 0.08, -0.49, middle + 0.08, -0.33)
-                drawing.box("metal1", middle - 0.105, line - 0.145, middle + 0.105, -0.28)
-            else:
-                drawing.box("metal1", middle - 0.105, line - 0.145, middle + 0.105, 0.5)
-            drawing.box("via1", middle - 0.095, line - 0.095, middle + 0.095, line + 0.095)
-        else:
-            # Strips leave the row on Metal1 alone and meet Metal2 and Metal3 beyond the lines, because
-            # interleaved n0 and n3 straps over the row would add tens of fF across the off arm.
+        if kind == "strip":
+            # Each strip is contacted and covered with Metal1 only over the half of the finger nearer its
+            # own bus, so the Metal1 of neighbouring n0 and n3 strips never faces along the row.
             strips[net].append(middle)
             pad = pads[net]
+            low, high = 0.02, top - 0.02
             if shared:
-                drawing.cuts("cont", middle - 0.08, 0, middle + 0.08, top)
-            drawing.box("metal1", middle - 0.105, min(0.02, pad - 0.25), middle + 0.105, max(top - 0.02, pad + 0.25))
+                low, high = (top / 2, top) if net == "n0" else (0, top / 2)
+                drawing.cuts("cont", middle - 0.08, low, middle + 0.08, high)
+            drawing.box("metal1", middle - 0.105, min(low, pad - 0.25), middle + 0.105, max(high, pad + 0.25))
             drawing.box("metal2", middle - 0.15, pad - 0.25, middle + 0.15, pad + 0.25)
             drawing.box("via1", middle - 0.095, pad - 0.095, middle + 0.095, pad + 0.095)
             drawing.box("via2", middle - 0.095, pad - 0.095, middle + 0.095, pad + 0.095)
+            continue
 
-    for centre in [*gate_lines.values(), *island_lines.values()]:
+        line = lines[net]
+        if net == "g3":
+            drawing.box("cont", middle - 0.08, -0.30, middle + 0.08, -0.14)
+            drawing.box("metal1", middle - 0.105, line - 0.145, middle + 0.105, -0.09)
+        elif kind == "gate":
+            # gate and island stubs alternate at 0.37 um, so they are 0.16 wide except at their vias
+            drawing.box("cont", middle - 0.08, top + 0.14, middle + 0.08, top + 0.30)
+            drawing.box("metal1", middle - 0.08, top + 0.09, middle + 0.08, line)
+            drawing.box("metal1", middle - 0.105, line - 0.145, middle + 0.105, line + 0.145)
+        else:
+            if shared:
+                drawing.box("activ", middle - 0.075, top, middle + 0.075, top + 0.44)
+                drawing.box("activ", middle - 0.15, top + 0.44, middle + 0.15, top + 0.74)
+                drawing.box("cont", middle - 0.08, top + 0.51, middle + 0.08, top + 0.67)
+                drawing.box("metal1", middle - 0.08, top + 0.46, middle + 0.08, line)
+            else:
+                drawing.box("metal1", middle - 0.08, top - 0.5, middle + 0.08, line)
+            drawing.box("metal1", middle - 0.105, line - 0.145, middle + 0.105, line + 0.145)
+        drawing.box("via1", middle - 0.095, line - 0.095, middle + 0.095, line + 0.095)
+
+    for centre in lines.values():
         drawing.box("metal2", -0.5, centre - 0.15, right + 0.5, centre + 0.15)
-    return {"strips": strips, "lines": {**gate_lines, **island_lines}, "pads": pads, "right": right}
+    return {"strips": strips, "lines": lines, "pads": pads, "right": right}
 
 
 def draw_ring(drawing, kit, x0, y0, x1, y1):
@@ -332,11 +348,27 @@ def compensation(kit, side, top, bottom):
             "terminals": [(top, "top", middle, side + 2.4), (bottom, "bottom", middle, -2.4)]}
 
 
+def channel_bypass(kit, sizes, node):
+    """a channel node's bypass with its gate and well resistors, mirrored at n3 so that n3 is routed below."""
+    index = node[1]
+    width, fingers = sizes["feed_bypass"] if node in ("n0", "n3") else sizes["inner_bypass"]
+    if node == "n3":
+        return [
+            resistor(kit, "rhigh", sizes["bypass_gate"], "cbypassb", "pcg3"),
+            bypass(kit, width, fingers, "n3", "pcg3", "cbus", "pcw3", flipped=True),
+            resistor(kit, "rhigh", sizes["bypass_well"], "pcw3", "vdd"),
+        ]
+    return [
+        resistor(kit, "rhigh", sizes["bypass_gate"], f"pcg{index}", "cbypassb"),
+        bypass(kit, width, fingers, node, f"pcg{index}", "cbus", f"pcw{index}"),
+        resistor(kit, "rhigh", sizes["bypass_well"], "vdd", f"pcw{index}"),
+    ]
+
+
 def bias_devices(kit, sizes):
     devices = [
         resistor(kit, "rhigh", sizes["drain_source"], "n0", "n1"),
         resistor(kit, "rhigh", sizes["drain_source"], "n1", "n2"),
-        resistor(kit, "rhigh", sizes["drain_source"], "n2", "n3"),
         resistor(kit, "rppd", sizes["gate"], "xg", "g1"),
         resistor(kit, "rppd", sizes["gate"], "xg", "g2"),
         resistor(kit, "rppd", sizes["gate"], "xg", "g3"),
@@ -346,23 +378,19 @@ def bias_devices(kit, sizes):
         resistor(kit, "rhigh", sizes["bypass_well"], "vdd", "pgw"),
     ]
     for node in ("n1", "n2"):
-        index = node[1]
-        devices += [
-            resistor(kit, "rhigh", sizes["bypass_gate"], f"pcg{index}", "cbypassb"),
-            bypass(kit, *sizes["inner_bypass"], node, f"pcg{index}", "cbus", f"pcw{index}"),
-            resistor(kit, "rhigh", sizes["bypass_well"], "vdd", f"pcw{index}"),
-        ]
-    # the n3 side is mirrored, so that n0 is routed above the devices and n3 below them
+        if node in sizes["channel_bypasses"]:
+            devices += channel_bypass(kit, sizes, node)
+
+    # every device on n3 stands at the end, so that the n3 track below the row stays short
+    devices.append(resistor(kit, "rppd", sizes["feed"], "n0", "cbus"))
+    if "n0" in sizes["channel_bypasses"]:
+        devices += channel_bypass(kit, sizes, "n0")
     devices += [
-        resistor(kit, "rppd", sizes["feed"], "n0", "cbus"),
-        resistor(kit, "rhigh", sizes["bypass_gate"], "pcg0", "cbypassb"),
-        bypass(kit, *sizes["feed_bypass"], "n0", "pcg0", "cbus", "pcw0"),
-        resistor(kit, "rhigh", sizes["bypass_well"], "vdd", "pcw0"),
+        resistor(kit, "rhigh", sizes["drain_source"], "n2", "n3"),
         resistor(kit, "rppd", sizes["feed"], "cbus", "n3"),
-        resistor(kit, "rhigh", sizes["bypass_gate"], "cbypassb", "pcg3"),
-        bypass(kit, *sizes["feed_bypass"], "n3", "pcg3", "cbus", "pcw3", flipped=True),
-        resistor(kit, "rhigh", sizes["bypass_well"], "pcw3", "vdd"),
     ]
+    if "n3" in sizes["channel_bypasses"]:
+        devices += channel_bypass(kit, sizes, "n3")
     nets = ["n0", "n1", "n2"]
     for side, top, bottom in zip(sizes["compensation"], nets, nets[1:]):
         devices.append(compensation(kit, side, top, bottom))
@@ -402,8 +430,9 @@ def draw_bank(drawing, devices, x, top, bottom):
 PORTS = ["gbus", "cbus", "gbypassb", "cbypassb", "vdd"]
 # The channel nodes are kept apart by bias nets, which are quiet at 2.4 GHz, because wiring across the off
 # stack adds to its off capacitance. n0 and n3 may share a side, since their trunks never overlap in height.
+# The n1 and n2 tracks come last, so that below the devices the quiet tracks lie between them and n3.
 TRUNKS = ["n3", "n0", "cbus", "n1", "gbus", "n2", "gbypassb", "cbypassb", "g1", "g2", "g3", "vdd"]
-TRACKS = ["n0", "n3", "cbus", "n1", "gbus", "n2", "gbypassb", "cbypassb", "vdd", "g1", "g2", "g3"]
+TRACKS = ["n0", "n3", "cbus", "gbus", "gbypassb", "cbypassb", "vdd", "g1", "g2", "g3", "n1", "n2"]
 
 
 def draw_arm(name, sizes, kit):
@@ -414,7 +443,7 @@ def draw_arm(name, sizes, kit):
     # stack, ring and series buses
     stack = draw_stack(drawing, kit, sizes["periods"], finger, sizes["shared"])
     right = stack["right"]
-    inner = (-1.6, -4.8, right + 1.6, finger + 4.2)
+    inner = (-1.6, stack["pads"]["n3"] - 0.75, right + 1.6, stack["pads"]["n0"] + 0.75)
     draw_ring(drawing, kit, *inner)
     ring_right = inner[2] + RING_WIDTH
     drawing.label("metal1", "vss", inner[0] - 0.9, inner[1] - 0.9, inner[2] + 0.9, inner[1] - 0.1)
