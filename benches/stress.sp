@@ -36,6 +36,18 @@ foreach arm $arms
     set vectors = ( $vectors v(xdut.xcore.{$arm}.{$node}) )
   end
 end
+
+* bypass pmos wells and the bus ends of the bypasses
+set wells = ( xg pgw pcw0 pcw1 pcw2 pcw3 )
+set buses = ( gtx grx gsh ctx crx csh )
+foreach arm $arms
+  foreach node $wells
+    set vectors = ( $vectors v(xdut.xcore.{$arm}.{$node}) )
+  end
+end
+foreach bus $buses
+  set vectors = ( $vectors v(xdut.xcore.{$bus}) )
+end
 save $vectors
 * the 10 ps step cap holds the accuracy, so reltol is looser than the global 1e-4
 option reltol=1e-3 klu

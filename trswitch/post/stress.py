@@ -7,6 +7,9 @@ from .switching import crossing
 
 ARMS = ("xatx", "xarx", "xash")
 
+# gate and channel bus of each arm in trsw_core
+BUSES = {"xatx": ("gtx", "ctx"), "xarx": ("grx", "crx"), "xash": ("gsh", "csh")}
+
 # the first cycles after the tone starts are not judged
 START = 2e-9
 
@@ -22,6 +25,24 @@ def device_stress(data, arm, index, keep):
     vds = float(np.max(np.abs(upper - lower)))
     vg = float(max(np.max(np.abs(gate - lower)), np.max(np.abs(gate - upper))))
     return vds, vg
+
+
+def bypass_junctions(arm):
+    """Each bypass pmos of one arm as its n-well and the two p+ nodes that face it, by vector name."""
+    local = f"v(xdut.xcore.{arm}.{{}})".format
+    gate_bus, channel_bus = (f"v(xdut.xcore.{bus})" for bus in BUSES[arm])
+    yield local("pgw"), (local("xg"), gate_bus)
+    for index in range(4):
+        yield local(f"pcw{index}"), (local(f"n{index}"), channel_bus)
+
+
+def bypass_forward(data, arm, keep):
+    """Largest forward bias of any bypass junction of one arm, p side above its n-well."""
+    forward = -np.inf
+    for well, sides in bypass_junctions(arm):
+        for side in sides:
+            forward = max(forward, float(np.max(data[side][keep] - data[well][keep])))
+    return forward
 
 
 def peak_dbm(time, values):
@@ -58,6 +79,12 @@ def main():
     print(f"vds_max_v = {vds_max:.4f}")
     print(f"gate_ratio = {max(ratios):.4f}")
     print(f"min_node_v = {lowest:.4f}")
+
+    forward = []
+    for arm in ARMS:
+        forward.append(bypass_forward(data, arm, keep))
+        print(f"{arm[1:]}_bypass_forward_v = {forward[-1]:.4f}")
+    print(f"bypass_forward_v = {max(forward):.4f}")
 
     # power available from the tx source against the largest cycle at the rx port
     available = peak_dbm(time[keep], data["v(tx_source)"][keep]) - 10 * np.log10(4)
