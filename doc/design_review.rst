@@ -170,7 +170,7 @@ The change to the switching sequence (gate bypass on both arms, channel bypasses
      - RX mode with 15 dBm at TX, slow_cold: the drain-to-well junctions of the off TX arm's channel bypasses are forward-biased on every cycle (0.84 V at n0, 0.63 V at n1), and the channel settles at 2.57 V instead of 3.0 V. The parasitic vertical PNP is not in the model.
      - medium
      - None yet. No pMOS between a node that swings about 3 V around VDD and the quiet channel bus can keep both junctions reverse-biased from one well. An nMOS bypass on the substrate is junction-safe but was too weak with the raised bus (Design failures, nMOS channel bypasses). Listed in signoff/pending. The division still holds (0.381 against 0.45, extracted arms).
-     - steady RX-mode run at slow_cold with 15 dBm at TX, on a copy; ``division`` in RX and isolation modes. Rerun for 600 ns on the extracted arms: 0.82, 0.68 and 0.46 V of forward bias at n0, n1 and n2, and n0 at 2.62 V.
+     - steady RX-mode run at slow_cold with 15 dBm at TX, on a copy; ``division`` in RX and isolation modes. Rerun for 600 ns on the extracted arms: 0.82, 0.68 and 0.46 V of forward bias at n0, n1 and n2, and n0 at 2.62 V. ``stress`` prints the largest forward bias of any bypass junction over its run (row bypass_junctions, at most 0.3 V): 0.92 V at slow_cold, extracted arms. Two more attempts are recorded (Design failures, Channel bypasses off the swinging nodes and Split inner channel bypasses).
    * - S4
      - Mode changes with 15 dBm at TX take the TX arm's n0 below ground (-0.65 V at slow_cold, fast speed, TX to RX; -0.51 V at normal speed, RX to TX), less than before the change (-0.89 V).
      - low

@@ -241,8 +241,13 @@ def test_division_needs_every_mode(tmp_path, monkeypatch):
         division.main()
 
 
-def stress_raw(path, vdd, tx_gate_follow, rx_amplitude):
-    """Three arms at rest with a 2 V tx-side swing on the tx arm, and a tone at rx that grows after the edge."""
+def stress_raw(path, vdd, tx_gate_follow, rx_amplitude, levels=None):
+    """Three arms at rest with a 2 V tx-side swing on the tx arm, and a tone at rx that grows after the edge.
+
+    Every bypass well sits 2.5 V above vdd and every bus at its off level, unless levels names a node's waveform
+    as a function of time and the unit tone.
+    """
+    from trswitch.post import stress
     time = np.arange(0, 12 / F0, 1 / F0 / 128)
     edge = 6 / F0
     swing = np.sin(2 * np.pi * F0 * time)
@@ -257,6 +262,14 @@ def stress_raw(path, vdd, tx_gate_follow, rx_amplitude):
             columns[f"v(xdut.xcore.{arm}.n{index})"] = node
         for index in (1, 2, 3):
             columns[f"v(xdut.xcore.{arm}.g{index})"] = tx_gate_follow * (nodes[index - 1] - vdd) if arm == "xatx" else 0.0 * swing
+        gate_bus, channel_bus = stress.BUSES[arm]
+        columns[f"v(xdut.xcore.{gate_bus})"] = np.zeros(time.size)
+        columns[f"v(xdut.xcore.{channel_bus})"] = np.full(time.size, vdd)
+        columns[f"v(xdut.xcore.{arm}.xg)"] = np.zeros(time.size)
+        for well, _ in stress.bypass_junctions(arm):
+            columns[well] = np.full(time.size, vdd + 2.5)
+    for name, waveform in (levels or {}).items():
+        columns[f"v(xdut.xcore.{name})"] = waveform(time, swing)
     rows = [(t, *(values[i] for values in columns.values())) for i, t in enumerate(time)]
     path.write_text(ascii_plot(variables=("time time", *(f"{name} voltage" for name in columns)), rows=rows))
 
@@ -298,3 +311,42 @@ def test_stress_needs_rf(tmp_path, monkeypatch):
     monkeypatch.setattr(stress, "RF_FLOOR", 5.0)
     with pytest.raises(MeasureError, match="carries"):
         stress.main()
+
+
+def stress_figures(tmp_path, monkeypatch, capsys, levels):
+    from trswitch.post import stress
+    stress_raw(tmp_path / "stress.raw", 3.3, 1.0, 0.2, levels)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stress.main()
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_stress_bypass_reversed(tmp_path, monkeypatch, capsys):
+    figures = stress_figures(tmp_path, monkeypatch, capsys, {})
+    assert figures["bypass_forward_v"] < 0
+
+
+def test_stress_bypass_gate_side_rides_the_rf(tmp_path, monkeypatch, capsys):
+    figures = stress_figures(tmp_path, monkeypatch, capsys, {
+        "xarx.xg": lambda time, swing: 3.3 + 0.3 * swing,
+        "grx": lambda time, swing: np.full(time.size, 3.3),
+        "xarx.pgw": lambda time, swing: np.full(time.size, 3.3)})
+    assert figures["arx_bypass_forward_v"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["bypass_forward_v"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["atx_bypass_forward_v"] < 0
+
+
+def test_stress_bypass_well_pumped_below_its_bus(tmp_path, monkeypatch, capsys):
+    from trswitch.post import stress
+    well = next(name for name, _ in stress.bypass_junctions("xash") if "pcw" in name)
+    figures = stress_figures(tmp_path, monkeypatch, capsys, {
+        well.removeprefix("v(xdut.xcore.").removesuffix(")"): lambda time, swing: np.full(time.size, 3.3 - 0.45)})
+    assert figures["ash_bypass_forward_v"] == pytest.approx(0.45, abs=1e-6)
+    assert figures["bypass_forward_v"] == pytest.approx(0.45, abs=1e-6)
+
+
+def test_stress_bypass_skips_the_first_cycles(tmp_path, monkeypatch, capsys):
+    from trswitch.post import stress
+    figures = stress_figures(tmp_path, monkeypatch, capsys, {
+        "xatx.pgw": lambda time, swing: np.where(time < stress.START / 2, -5.0, 5.8)})
+    assert figures["bypass_forward_v"] < 0

@@ -273,3 +273,27 @@ The function deck now caps its step at 5 ns instead of 1 ns between the tone win
 The division bench's TX-mode run, which gives off_stack_share, now ends at 10 ns instead of 20 ns; its last five cycles still come long after the coil (a time constant of about 1.3 ns) has taken the tone. Over the 20 samples of `signoff sim signoff/trswitch.toml division --corner CORNER` the worst share moved from 0.3797 to 0.3801 at typical and from 0.3884 to 0.3886 at slow_hot. The RX-mode and isolation runs, which give tx_arm_share, keep their 16 ns: at 8 ns the worst share read 0.3848 against 0.3809 at typical and 0.3949 against 0.3907 at slow_hot, because the off TX arm's inner nodes are still settling.
 
 On one 8-core machine with nothing else running, `signoff sim signoff/trswitch.toml BENCH` of each bench in turn took, in user and system CPU for all its corners and speeds, 767 s (function), 437 s (division), 802 s (switching) and 2,592 s (P1dB) for the benches of 26abe4d, and 389, 341, 495 and 1,655 s with the view and 150 ns P1dB dwells, before the function cap and the shorter P1dB dwells. Against a sum of the other benches' runs taken the same way, that looked short of the 0.65 aimed at, so the function cap and the shorter P1dB dwells were added. The sum of single benches left out the planted faults' runs and the checks around the simulations, and it came to 6,608 s for 26abe4d against the 7,964 s that `.ci/run` printed below, so that estimate was pessimistic. Then clean clones ran `.ci/run` back to back on that machine: 26abe4d printed `signoff runs: 1133 s wall, 7964 s cpu` and 243b78d `671 s wall, 4692 s cpu`, which is 0.589. Every row's figure moved by at most 0.016 dB (P1dB at slow_cold), 0.10 ns (switching, normal and fast) and 0.0005 (off_stack_share), and the other rows' figures not at all.
+
+## Channel bypasses off the swinging nodes
+
+With 15 dBm available at TX in RX mode, the off TX arm's channel bypasses are forward-biased on every cycle, because one n-well between a node that swings about 3 V around VDD and the quiet channel bus cannot keep both of its junctions reversed. The first change left out every channel bypass on a node that swings while its arm is off: n0, n1 and n2 of the TX arm and the antenna-side n0 of the RX arm, with the TX arm's 160 um bypass at n3 kept. On the arm schematics at slow_cold (`signoff sim signoff/trswitch.toml stress --corner slow_cold --schematic`) the largest forward bias in the RX-mode lead fell from 0.849 to 0.015 V, and n0 stood at 2.88 V instead of 2.69 V at the edge. But with nothing holding n2, the gate edge pumped it again, and M3's VDS reached 3.31 V across the fast change against the 3.0 V of stress_vds. It was not taken.
+
+## Split inner channel bypasses
+
+The second change kept the TX arm's bypasses at n1 and n2 as two pMOS in series, each of 160 um with its own gate and well resistors, and left out the n0 bypasses of the TX and RX arms. The largest forward bias in the RX-mode lead fell to 0.604 V, at n1, and M3's VDS stayed at 1.99 V. Without the end bypasses at n0, however, each block's charge has to pass through a stack that barely conducts until its channel nears VDD/2, and fast switching at slow_hot took 150.6 ns against 30 ns (26.1 ns before, `switching --corner slow_hot --schematic`). It was not taken.
+
+Neither change moved the figure much, because the largest forward bias over the stress bench comes from the mode change itself. The table gives the largest forward bias of each group of junctions at slow_cold, on the extracted arms before any change.
+
+| junctions | when | normal speed | fast speed |
+|---|---|---|---|
+| off TX arm, channel bypasses at n0 to n2 | RX-mode lead | 0.868 V | 0.868 V |
+| TX arm, channel bypasses at n0 to n3 | 1 to 3 ns after the edge | 0.920 V | 0.920 V |
+| RX arm, gate bypass at xg | 1.6 ns after the edge | 0.683 V | 0.683 V |
+| shunt arm, channel bypasses | 2 to 4 ns after the edge | 0.578 V | 0.631 V |
+| on TX arm, gate bypass at xg | end of the run, still rising | 0.527 V | 0.665 V |
+
+The RX arm's gate bus falls within a nanosecond and drags the gate bypass's well down through its junction, while xg still stands near VDD behind 10.7 kohm. In TX mode the on arm's gates, and so xg, carry the channel's RF around VDD, which no well at VDD can keep reversed.
+
+## Bootstrap of the TX-side gate
+
+The off TX arm's TX-side gate is accumulated to the grounded substrate and follows only about a third of n0, so M1's gate-to-n0 voltage exceeds VDD plus its own VDS (row stress_gate). A 1 pF cap_cmim from g1 to n0 took M1's gate-to-n0 voltage at slow_hot to 3.58 V on the schematic (4.80 V on the extracted arms before), and the row to 0.971, now set by M2. It also added 4.5 pC to the gate charge that the 20 um gate bypass must move within the boost window, and fast switching at slow_hot took 57.7 ns against 30 ns (normal switching 371 ns). A 0.5 pF bootstrap with the TX arm's gate bypass doubled to 40 um read 0.984, 0.979, 0.985 and 0.992 at typical, slow_cold, slow_hot and fast_hot and kept fast switching at 26.0 ns, but the wider gate bypass loads the on arm's gates and raised the TX loss by 0.004 dB at slow_hot and typical (4.034 to 4.038 dB and 2.908 to 2.912 dB), and normal switching at slow_hot from 343.4 to 350.0 ns. The 1 pF bootstrap alone left the TX loss unchanged. Neither is taken, and the drawn arms read 0.05 to 0.07 more than the schematic, so the row would likely still miss after drawing.
