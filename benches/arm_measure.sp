@@ -1,5 +1,5 @@
 * each state twice, driven once from a and once from b, for the transfer admittance y21
-* bypasses held off with gbypassb and cbypassb at vdd
+* bypasses held off: gbypass at vss, gbypassb and cbypassb at vdd
 vvdd vdd 0 {vdd}
 
 * on: gates at vdd, channel at vdd/2

@@ -1,4 +1,4 @@
-trswitch switching, rx to tx and back to rx
+trswitch switching, rx to tx and back, then each change again from a state held past the kick timer
 .include sg13g2_stdcell.spice
 .include spice/trsw_core.sp
 * the controller's event-driven view, whose gates cost nothing between edges
@@ -11,17 +11,23 @@ trswitch switching, rx to tx and back to rx
 .param emf=0.6325
 
 * edges, each followed by a settled tail in the new mode
-* Edges, burst periods and the hold are whole numbers of tone cycles, so every burst samples the same cycle.
+* Edges, burst periods and the holds are whole numbers of tone cycles, so every burst samples the same cycle.
+* The second change comes while the kick timer still runs. The last two come after 3 us with no tone, past
+* the kick timer's 2.2 us at every corner, where only the holding followers keep vhalf.
 .param hold={speed > 0.5 ? 500n : 1.1u}
+.param held=3u
 .param t_rxtx=40n
 .param t_txrx={t_rxtx+hold}
-.param t_end={t_txrx+hold}
+.param t_rxtx_held={t_txrx+held}
+.param t_txrx_held={t_rxtx_held+held}
+.param t_end={t_txrx_held+hold}
 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
 * controls from vddl logic, 100 ps edges
-vmode_source mode_source 0 pwl(0 0 {t_rxtx} 0 {t_rxtx+100p} {vddl} {t_txrx} {vddl} {t_txrx+100p} 0)
+vmode_source mode_source 0 pwl(0 0 {t_rxtx} 0 {t_rxtx+100p} {vddl} {t_txrx} {vddl} {t_txrx+100p} 0
++ {t_rxtx_held} 0 {t_rxtx_held+100p} {vddl} {t_txrx_held} {vddl} {t_txrx_held+100p} 0)
 vspeed_source speed_source 0 {speed*vddl}
 vrst_source rst_source 0 {vddl}
 
@@ -51,8 +57,12 @@ vsparse sparse 0 pulse(0 1 {edge+sparse_first} 100p 100p {burst} {sparse} {spars
 vlast last 0 pulse(0 1 {edge+last} 100p 100p {burst} {sparse} 1)
 bgate gate 0 v = v(cont) + v(dense) + v(sparse) + v(last)
 .ends
-xgate_tx gate_tx tone_gate edge={t_rxtx}
-xgate_ant gate_ant tone_gate edge={t_txrx}
+xgate_tx gate_tx_first tone_gate edge={t_rxtx}
+xgate_tx_held gate_tx_held tone_gate edge={t_rxtx_held}
+xgate_ant gate_ant_first tone_gate edge={t_txrx}
+xgate_ant_held gate_ant_held tone_gate edge={t_txrx_held}
+bgate_tx gate_tx 0 v = v(gate_tx_first) + v(gate_tx_held)
+bgate_ant gate_ant 0 v = v(gate_ant_first) + v(gate_ant_held)
 
 * port sources
 btx tx_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_tx)
@@ -60,12 +70,12 @@ bant ant_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_ant)
 xharness ant tx rx mode speed rst_n ant_source tx_source 0 mode_source speed_source rst_source harness
 xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top_view
 
-.save v(ant) v(rx) v(mode) v(vddl) v(gate_tx) v(gate_ant) v(ctrl_point)
+.save v(ant) v(rx) v(mode) v(vddl) v(gate_tx) v(gate_ant) v(ctrl_point) v(xdut.kick)
 .csparam t_end={t_end}
 .control
 * XSPICE devices cut trtol to 1 unless xtrtol is set, which doubles the time points, so the default is kept
 set xtrtol=7
 tran 20p $&t_end 0 1n
-write switching.raw v(ant) v(rx) v(mode) v(vddl) v(gate_tx) v(gate_ant) v(ctrl_point)
+write switching.raw v(ant) v(rx) v(mode) v(vddl) v(gate_tx) v(gate_ant) v(ctrl_point) v(xdut.kick)
 .endc
 .end

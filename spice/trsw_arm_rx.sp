@@ -1,4 +1,4 @@
-.subckt trsw_arm_rx a b gbus cbus gbypassb cbypassb vdd vss
+.subckt trsw_arm_rx a b gbus cbus gbypass gbypassb cbypassb vdd vss
 
 * dc blocks, 12 pF each as two caps (75 um limit): 5.5 ohm at 2.4 GHz
 xca1 a n0 cap_cmim w=63.2u l=63.2u
@@ -41,6 +41,13 @@ xrc3 n3 cbus vss rppd w=0.5u l=10.6u
 xpg xg pgg gbus pgw sg13_hv_pmos w=10u l=0.45u ng=2 m=2
 xrpgg pgg gbypassb vss rhigh w=0.5u l=7.4u
 xrpgw pgw vdd vss rhigh w=0.5u l=36.8u
+
+* gate bypass, nmos: its gate rides the rf behind rhigh, and its junctions sit on the substrate
+* The pmos alone stops pulling the gates of an arm turning off near its channel, because its well sits
+* at vdd. The nmos takes them to ground as fast as the pmos lifts those of the arm turning on, so a
+* primed arm (channel still near vhalf) cannot conduct before the other arm is off.
+xng xg ngg gbus vss sg13_hv_nmos w=10u l=0.45u ng=2 m=2
+xrngg ngg gbypass vss rhigh w=0.5u l=7.4u
 
 * channel bypasses, pmos, on every channel node: gate and well ride the rf behind rhigh
 * With the channel at vdd/2 each 80 um pmos is only about 1.2 kohm, hence the width at the ends. A faster

@@ -7,7 +7,7 @@ xlbo boost boosth boostb vdd vddl vss trsw_lvl
 
 * the shunt driver takes the rx shifter reversed
 * each driver opens its arm's channel bypasses only while boosted and on
-* boostb opens every arm's gate bypass, so the arm turning off loses its gates as fast as the other gains them
+* boosth and boostb open every arm's gate bypass, so the arm turning off loses its gates as fast as the other gains them
 xdtx txh txhb boosth bypass_tx gtx ctx vdd vhalf vss trsw_drv
 xdrx rxh rxhb boosth bypass_rx grx crx vdd vhalf vss trsw_drv
 xdsh rxhb rxh boosth bypass_sh gsh csh vdd vhalf vss trsw_drv
@@ -15,9 +15,9 @@ xdsh rxhb rxh boosth bypass_sh gsh csh vdd vhalf vss trsw_drv
 xbias vdd vhalf kick vss trsw_bias
 
 * arms
-xatx tx ant gtx ctx boostb bypass_tx vdd vss trsw_arm_tx
-xarx ant rx grx crx boostb bypass_rx vdd vss trsw_arm_rx
-xash rx vss gsh csh boostb bypass_sh vdd vss trsw_arm_sh
+xatx tx ant gtx ctx boosth boostb bypass_tx vdd vss trsw_arm_tx
+xarx ant rx grx crx boosth boostb bypass_rx vdd vss trsw_arm_rx
+xash rx vss gsh csh boosth boostb bypass_sh vdd vss trsw_arm_sh
 
 * wire load est, bus runs of about 300 um
 cwg1 gtx vss 40f

@@ -14,8 +14,13 @@ xgbus_n gbus inb vss vss sg13_hv_nmos w=16u l=0.45u ng=2
 xgn_n gn inb vss vss sg13_hv_nmos w=40u l=0.45u ng=4
 xgn_p gn inb vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2
 
-* pull-up, 33 ohm at slow_cold for the boosted recharge through the arm's bypasses
-xpullup cbus in vdd vdd sg13_hv_pmos w=200u l=0.45u ng=20
+* channel bus pull-up, weak at once and 33 ohm once the boost window has closed
+* An arm that turns off inside a window still has its channel bypasses open for a few nanoseconds,
+* because their gates follow bypassb through rhigh. A strong pull-up would then lift its channel
+* by VDD/2 within a nanosecond, and the step would reach the ports through the blocks.
+xpullup_weak cbus in vdd vdd sg13_hv_pmos w=4u l=0.45u
+xpullup cbus in pullup_mid vdd sg13_hv_pmos w=400u l=0.45u ng=40
+xpullup_hold pullup_mid boost vdd vdd sg13_hv_pmos w=400u l=0.45u ng=40
 
 * vhalf transmission gate, 10 ohm at slow_cold
 * Both devices see only VDD/2 of gate drive at the end of the swing, hence the wide nmos. The boosted

@@ -11,8 +11,8 @@ xgate rx_on control vddl vddl 0 sg13g2_and2_2
 xlvl rx_on rxh rxhb vdd vddl 0 trsw_lvl
 xdrx rxh rxhb boost bypass_rx grx crx vdd vhalf 0 trsw_drv
 xdsh rxhb rxh boost bypass_sh gsh csh vdd vhalf 0 trsw_drv
-xarx ant rx grx crx boostb bypass_rx vdd 0 trsw_arm_rx
-xash rx_sh 0 gsh csh boostb bypass_sh vdd 0 trsw_arm_sh
+xarx ant rx grx crx boost boostb bypass_rx vdd 0 trsw_arm_rx
+xash rx_sh 0 gsh csh boost boostb bypass_sh vdd 0 trsw_arm_sh
 rant ant 0 50
 rrx rx 0 50
 rsh rx_sh 0 50
