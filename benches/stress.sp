@@ -1,4 +1,4 @@
-trswitch device stress and isolation across an rx to tx change with 15 dBm at tx
+trswitch device stress and isolation across an rx to tx change with 15 dBm at tx, and a short rx pulse
 .include sg13g2_stdcell.spice
 .include spice/trsw_core.sp
 * The flow's netlist, not the event-driven view: the rx peak moves by 0.16 dB when the mode edge moves by
@@ -11,13 +11,19 @@ trswitch device stress and isolation across an rx to tx change with 15 dBm at tx
 .param t_edge=20n
 * every figure peaks within 100 ns of a normal edge at every corner, and the lowest node comes last
 * after a fast edge (30 ns in at fast_hot)
-.param t_end={t_edge + (speed > 0.5 ? 50n : 120n)}
+* At fast speed an 8 ns rx pulse follows 30 ns after the change, so that the second change comes inside
+* the boost window of the first. At normal speed no bypass opens, and the run keeps the one change.
+.param t_pulse={t_edge+30n}
+.param pulse=8n
+.param pulse_level={speed > 0.5 ? 0 : vddl}
+.param t_end={speed > 0.5 ? t_pulse + pulse + 40n : t_edge + 120n}
 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
-* controls from vddl logic, 100 ps edge
-vmode_source mode_source 0 pwl(0 0 {t_edge} 0 {t_edge+100p} {vddl})
+* controls from vddl logic, 100 ps edges
+vmode_source mode_source 0 pwl(0 0 {t_edge} 0 {t_edge+100p} {vddl} {t_pulse} {vddl} {t_pulse+100p} {pulse_level}
++ {t_pulse+pulse} {pulse_level} {t_pulse+pulse+100p} {vddl})
 vspeed_source speed_source 0 {speed*vddl}
 vrst_source rst_source 0 {vddl}
 

@@ -15,6 +15,11 @@ xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=42
 xcc1 n0 n1 cap_cmim w=30.1u l=30.1u
 xcc2 n1 n2 cap_cmim w=17.6u l=17.6u
 
+* bootstrap of the tx-side gate, 1 pF
+* An off gate is accumulated to the substrate and follows only about a third of its channel's rf, so
+* with 15 dBm at tx in rx mode g1 would sit 1.8 V beyond vdd from n0. The cap makes it follow n0.
+xcboot g1 n0 cap_cmim w=25.9u l=25.9u
+
 * drain-source resistors set the off stack's internal nodes
 xrd1 n0 n1 vss rhigh w=0.5u l=18.4u
 xrd2 n1 n2 vss rhigh w=0.5u l=18.4u
@@ -38,7 +43,8 @@ xrc3 n3 cbus vss rppd w=0.5u l=10.6u
 * gate bypass, pmos: gate and well ride the rf behind rhigh
 * It lifts the gates of an arm turning on to vdd, and takes those of an arm turning off below the channel
 * within about 7 ns, so the old arm is off before the new one conducts.
-xpg xg pgg gbus pgw sg13_hv_pmos w=10u l=0.45u ng=2 m=2
+* twice the other arms' width, for the bootstrap's charge on g1
+xpg xg pgg gbus pgw sg13_hv_pmos w=10u l=0.45u ng=2 m=4
 xrpgg pgg gbypassb vss rhigh w=0.5u l=7.4u
 xrpgw pgw vdd vss rhigh w=0.5u l=36.8u
 

@@ -241,7 +241,7 @@ def test_division_needs_every_mode(tmp_path, monkeypatch):
         division.main()
 
 
-def stress_raw(path, vdd, tx_gate_follow, rx_amplitude, levels=None):
+def stress_raw(path, vdd, tx_gate_follow, rx_amplitude, levels=None, pulse=False):
     """Three arms at rest with a 2 V tx-side swing on the tx arm, and a tone at rx that grows after the edge.
 
     Every bypass well sits 2.5 V above vdd and every bus at its off level, unless levels names a node's waveform
@@ -251,9 +251,13 @@ def stress_raw(path, vdd, tx_gate_follow, rx_amplitude, levels=None):
     time = np.arange(0, 12 / F0, 1 / F0 / 128)
     edge = 6 / F0
     swing = np.sin(2 * np.pi * F0 * time)
-    columns = {"v(vdd)": np.full(time.size, vdd), "v(vddl)": np.full(time.size, 1.2),
-               "v(mode)": np.where(time > edge, 1.2, 0.0),
-               "v(rx)": rx_amplitude * np.where(time > edge, 1.0, 0.1) * swing, "v(tx_source)": 3.5566 * swing}
+    mode = np.where(time > edge, 1.2, 0.0)
+    rx = rx_amplitude * np.where(time > edge, 1.0, 0.1) * swing
+    if pulse:
+        mode = np.where((time > 8 / F0) & (time < 9 / F0), 0.0, mode)
+        rx = np.where(time > 8 / F0, 2 * rx, rx)
+    columns = {"v(vdd)": np.full(time.size, vdd), "v(vddl)": np.full(time.size, 1.2), "v(mode)": mode,
+               "v(rx)": rx, "v(tx_source)": 3.5566 * swing}
     for arm in ("xatx", "xarx", "xash"):
         level = 2.0 if arm == "xatx" else 0.0
         fractions = np.concatenate(([0.0], np.cumsum((0.5, 0.3, 0.2))))
@@ -289,6 +293,18 @@ def test_stress_figures(tmp_path, monkeypatch, capsys, follow, ratio):
     assert figures["tx_available_dbm"] == pytest.approx(15.0, abs=0.01)
     assert figures["rx_peak_dbm"] == pytest.approx(10 * np.log10(0.04 / 100 / 1e-3), abs=0.01)
     assert figures["change_iso_db"] == pytest.approx(15.0 - 10 * np.log10(0.04 / 100 / 1e-3), abs=0.02)
+
+
+def test_stress_rx_pulse(tmp_path, monkeypatch, capsys):
+    from trswitch.post import stress
+    stress_raw(tmp_path / "stress.raw", 3.3, 1.0, 0.2, pulse=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stress.main()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    single = 15.0 - 10 * np.log10(0.04 / 100 / 1e-3)
+    assert figures["single_change_iso_db"] == pytest.approx(single, abs=0.02)
+    assert figures["pulse_iso_db"] == pytest.approx(single - 20 * np.log10(2), abs=0.02)
+    assert figures["change_iso_db"] == pytest.approx(figures["pulse_iso_db"], abs=1e-3)
 
 
 def test_stress_needs_one_edge(tmp_path, monkeypatch):

@@ -55,8 +55,8 @@ def main():
     data = plot("stress.raw")
     time = data["time"]
     marks = crossing(time, data["v(mode)"], data["v(vddl)"])
-    if len(marks) != 1:
-        raise MeasureError(f"expected one mode edge, found {len(marks)}")
+    if len(marks) not in (1, 3):
+        raise MeasureError(f"expected one mode edge, or three with the rx pulse, found {len(marks)}")
     keep = time >= START
     if not np.any(time[keep] > marks[0]):
         raise MeasureError("no samples after the mode edge")
@@ -92,3 +92,8 @@ def main():
     print(f"tx_available_dbm = {available:.3f}")
     print(f"rx_peak_dbm = {received:.3f}")
     print(f"change_iso_db = {available - received:.3f}")
+    if len(marks) == 3:
+        single = keep & (time < marks[1])
+        pulse = keep & (time >= marks[1])
+        print(f"single_change_iso_db = {available - peak_dbm(time[single], data['v(rx)'][single]):.3f}")
+        print(f"pulse_iso_db = {available - peak_dbm(time[pulse], data['v(rx)'][pulse]):.3f}")
