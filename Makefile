@@ -10,7 +10,7 @@ temp_option = $(if $(TEMP),--temp $(TEMP))
 arms_option = $(if $(SCHEMATIC),--schematic)
 arms_needed = $(if $(SCHEMATIC),,arms)
 
-.PHONY: sizing breakdown sim p1db switching crossings test signoff layout arms logic flow netlist view model datasheet
+.PHONY: sizing breakdown sim p1db switching vddl_loss crossings test signoff layout arms logic flow netlist view model datasheet
 
 sizing:
 	$(PYTHON) -m trswitch.sizing
@@ -29,6 +29,10 @@ sim: $(arms_needed)
 
 p1db switching: $(arms_needed)
 	$(PYTHON) -m trswitch.sim $@ --param speed=$(speed_value) $(arms_option) --folder build/sim/$@-$(SPEED)
+
+# vddl lost and restored in rx mode, at one corner
+vddl_loss: $(arms_needed)
+	$(PYTHON) -m trswitch.sim benches/vddl_loss.sp --corner $(CORNER) $(temp_option) $(arms_option) --folder build/sim/vddl_loss-$(CORNER)
 
 crossings:
 	$(PYTHON) -m trswitch.crossings

@@ -43,11 +43,11 @@ foreach arm $arms
   end
 end
 
-* bypass pmos wells and the bus ends of the bypasses
-set wells = ( xg pgw pcw0 pcw1 pcw2 pcw3 )
+* bypass wells, gates and the bus ends of the bypasses
+set bypass_nodes = ( xg pgw pcw0 pcw1 pcw2 pcw3 pgg ngg )
 set buses = ( gtx grx gsh ctx crx csh )
 foreach arm $arms
-  foreach node $wells
+  foreach node $bypass_nodes
     set vectors = ( $vectors v(xdut.xcore.{$arm}.{$node}) )
   end
 end

@@ -267,9 +267,11 @@ def stress_raw(path, vdd, tx_gate_follow, rx_amplitude, levels=None, pulse=False
         for index in (1, 2, 3):
             columns[f"v(xdut.xcore.{arm}.g{index})"] = tx_gate_follow * (nodes[index - 1] - vdd) if arm == "xatx" else 0.0 * swing
         gate_bus, channel_bus = stress.BUSES[arm]
-        columns[f"v(xdut.xcore.{gate_bus})"] = np.zeros(time.size)
+        columns[f"v(xdut.xcore.{gate_bus})"] = np.full(time.size, 0.2)
         columns[f"v(xdut.xcore.{channel_bus})"] = np.full(time.size, vdd)
-        columns[f"v(xdut.xcore.{arm}.xg)"] = np.zeros(time.size)
+        columns[f"v(xdut.xcore.{arm}.xg)"] = np.full(time.size, 0.2)
+        columns[f"v(xdut.xcore.{arm}.pgg)"] = np.full(time.size, vdd)
+        columns[f"v(xdut.xcore.{arm}.ngg)"] = np.zeros(time.size)
         for well, _ in stress.bypass_junctions(arm):
             columns[well] = np.full(time.size, vdd + 2.5)
     for name, waveform in (levels or {}).items():
@@ -350,6 +352,18 @@ def test_stress_bypass_gate_side_rides_the_rf(tmp_path, monkeypatch, capsys):
     assert figures["arx_bypass_forward_v"] == pytest.approx(0.3, abs=2e-3)
     assert figures["bypass_forward_v"] == pytest.approx(0.3, abs=2e-3)
     assert figures["atx_bypass_forward_v"] < 0
+
+
+def test_stress_nmos_gate_bypass_below_ground(tmp_path, monkeypatch, capsys):
+    figures = stress_figures(tmp_path, monkeypatch, capsys, {"xatx.xg": lambda time, swing: 0.2 + 0.6 * swing})
+    assert figures["atx_bypass_forward_v"] == pytest.approx(0.4, abs=2e-3)
+    assert figures["bypass_forward_v"] == pytest.approx(0.4, abs=2e-3)
+
+
+def test_stress_gate_bypass_ratio(tmp_path, monkeypatch, capsys):
+    figures = stress_figures(tmp_path, monkeypatch, capsys, {"xarx.xg": lambda time, swing: np.full(time.size, 3.3 + 0.2),
+                                                              "grx": lambda time, swing: np.full(time.size, 3.3)})
+    assert figures["gate_bypass_ratio"] == pytest.approx(3.5 / (3.3 + 0.2), abs=1e-6)
 
 
 def test_stress_bypass_well_pumped_below_its_bus(tmp_path, monkeypatch, capsys):

@@ -37,12 +37,28 @@ def bypass_junctions(arm):
 
 
 def bypass_forward(data, arm, keep):
-    """Largest forward bias of any bypass junction of one arm, p side above its n-well."""
+    """Largest forward bias of any bypass junction of one arm: p side above its n-well, or the substrate
+    above an n+ node of the nmos gate bypass."""
     forward = -np.inf
     for well, sides in bypass_junctions(arm):
         for side in sides:
             forward = max(forward, float(np.max(data[side][keep] - data[well][keep])))
+    for side in (f"v(xdut.xcore.{arm}.xg)", f"v(xdut.xcore.{BUSES[arm][0]})"):
+        forward = max(forward, float(np.max(-data[side][keep])))
     return forward
+
+
+def gate_bypass_ratio(data, arm, vdd, keep):
+    """The stress_gate rule on the two gate bypasses of one arm, printed only: the largest gate-to-drain or
+    gate-to-source voltage over vdd plus the device's own peak drain-to-source voltage."""
+    local = f"v(xdut.xcore.{arm}.{{}})".format
+    drain, source = data[local("xg")][keep], data[f"v(xdut.xcore.{BUSES[arm][0]})"][keep]
+    vds = float(np.max(np.abs(drain - source)))
+    ratios = []
+    for gate in ("pgg", "ngg"):
+        vg = data[local(gate)][keep]
+        ratios.append(float(max(np.max(np.abs(vg - drain)), np.max(np.abs(vg - source)))) / (vdd + vds))
+    return max(ratios)
 
 
 def peak_dbm(time, values):
@@ -85,6 +101,7 @@ def main():
         forward.append(bypass_forward(data, arm, keep))
         print(f"{arm[1:]}_bypass_forward_v = {forward[-1]:.4f}")
     print(f"bypass_forward_v = {max(forward):.4f}")
+    print(f"gate_bypass_ratio = {max(gate_bypass_ratio(data, arm, vdd, keep) for arm in ARMS):.4f}")
 
     # power available from the tx source against the largest cycle at the rx port
     available = peak_dbm(time[keep], data["v(tx_source)"][keep]) - 10 * np.log10(4)

@@ -296,4 +296,16 @@ The RX arm's gate bus falls within a nanosecond and drags the gate bypass's well
 
 ## Bootstrap of the TX-side gate
 
-The off TX arm's TX-side gate is accumulated to the grounded substrate and follows only about a third of n0, so M1's gate-to-n0 voltage exceeds VDD plus its own VDS (row stress_gate). A 1 pF cap_cmim from g1 to n0 took M1's gate-to-n0 voltage at slow_hot to 3.58 V on the schematic (4.80 V on the extracted arms before), and the row to 0.971, now set by M2. It also added 4.5 pC to the gate charge that the 20 um gate bypass must move within the boost window, and fast switching at slow_hot took 57.7 ns against 30 ns (normal switching 371 ns). A 0.5 pF bootstrap with the TX arm's gate bypass doubled to 40 um read 0.984, 0.979, 0.985 and 0.992 at typical, slow_cold, slow_hot and fast_hot and kept fast switching at 26.0 ns, but the wider gate bypass loads the on arm's gates and raised the TX loss by 0.004 dB at slow_hot and typical (4.034 to 4.038 dB and 2.908 to 2.912 dB), and normal switching at slow_hot from 343.4 to 350.0 ns. The 1 pF bootstrap alone left the TX loss unchanged. Neither is taken, and the drawn arms read 0.05 to 0.07 more than the schematic, so the row would likely still miss after drawing.
+The off TX arm's TX-side gate is accumulated to the grounded substrate and follows only about a third of n0, so M1's gate-to-n0 voltage exceeds VDD plus its own VDS (row stress_gate). A 1 pF cap_cmim from g1 to n0 took M1's gate-to-n0 voltage at slow_hot to 3.58 V on the schematic (4.80 V on the extracted arms before), and the row to 0.971, now set by M2. It also added 4.5 pC to the gate charge that the 20 um gate bypass must move within the boost window, and fast switching at slow_hot took 57.7 ns against 30 ns (normal switching 371 ns). A 0.5 pF bootstrap with the TX arm's gate bypass doubled to 40 um read 0.984, 0.979, 0.985 and 0.992 at typical, slow_cold, slow_hot and fast_hot and kept fast switching at 26.0 ns, but the wider gate bypass loads the on arm's gates and raised the TX loss by 0.004 dB at slow_hot and typical (4.034 to 4.038 dB and 2.908 to 2.912 dB), and normal switching at slow_hot from 343.4 to 350.0 ns. The 1 pF bootstrap alone left the TX loss unchanged. Neither was taken at first, because the drawn arms read 0.05 to 0.07 more than the schematic. With the nMOS gate bypass of the next entries, which takes an off arm's gates down as fast as the pMOS lifts them, the 1 pF bootstrap with the doubled gate bypass kept fast switching at slow_hot to 26.0 ns on the redrawn extracted arms (1 pF alone 43.5 ns, 0.75 pF doubled 25.9 ns but a ratio of 1.002, 0.5 pF alone 26.3 ns and 1.022), and read 0.886, 0.859, 0.990 and 0.906 at typical, slow_cold, slow_hot and fast_hot, fast speed (copies of the stress run folders with the extracted arms and the new devices added by hand). That one is taken.
+
+## Channel lifted inside a boost window
+
+With 15 dBm at TX, a TX, RX, TX sequence with an 8 ns RX pulse read 19.3 dB of change isolation at typical (stress deck with the mode source changed, old floorplan, extracted arms). The RX arm, turned off inside its own window, still had its channel bypasses open, because their gates follow bypassb through rhigh for several nanoseconds. The driver's 33 ohm pull-up then lifted its channel by VDD/2 within a nanosecond, and the step reached the RX port through the 12 pF block as a 0.3 V pulse. After the step the tone alone read 34.4 dB. The pull-up of an arm turning off is now a 4 um device until the window closes, and the 33 ohm path (two 400 um devices in series, one gated by boost) returns after it. The same sequence then read 33.4 dB, and a single change 32.9 dB as before.
+
+## Gates stalled by the pMOS gate bypass
+
+A sweep of the RX pulse from 1 to 24 ns at fast_hot then read 24.8 dB at 16 ns. The TX arm, off for only 16 ns, still had its channel near VHALF and conducted as soon as its gates rose, while the RX arm's gates stalled at 2.2 to 2.5 V. The pMOS gate bypass stops conducting about one threshold above its bus, and more with its well at VDD, so the rest of the fall went through the 10.7 kohm bus resistor. Every arm now also has an nMOS gate bypass, opened by boosth through rhigh, which takes the gates of an arm turning off to ground as fast as the pMOS lifts those of the arm turning on. The pulse then read 26.5, 31.7 and 31.7 dB at fast_hot for 8, 16 and 24 ns, and 33.5 and 27.2 dB at typical for 8 and 12 ns (old floorplan, extracted arms with the nMOS added by hand).
+
+## Gate rise delayed by a fixed time
+
+Before the nMOS gate bypass, holding every arm's gate bus low for 5 ns after the arm's own turn-on (an ideal delay on a copy) fixed the fast_hot sweep (30.4 to 32.0 dB), but fast switching at slow_hot took 45.8 ns against 25.9 ns, because the gates then finished rising after the 13 ns window had closed. It was not taken.
