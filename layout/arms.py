@@ -8,6 +8,7 @@ import gdstk
 # every size of the three arms, in um
 # A period holds two fingers of each stacked device. Blocks and compensation caps are square cap_cmim sides,
 # resistors are lengths at w = 0.5 um, and the bypasses are total width and fingers at l = 0.45 um.
+# bootstrap is the side of the TX arm's cap from g1 to n0, or None.
 # shared = False draws the stack from abutted nmosHV PCells, with every strip contacted over the whole finger.
 # channel_bypasses lists the channel nodes that carry a pMOS bypass with its gate and well resistors.
 # bias network sizes that all three arms share
@@ -20,14 +21,16 @@ BIAS = {
     "bypass_gate": 7.4,
     "bypass_well": 36.8,
     "gate_bypass": (20.0, 4),
+    "nmos_gate_bypass": (20.0, 4),
     "inner_bypass": (20.0, 4),
     "channel_bypasses": ("n0", "n1", "n2", "n3"),
+    "bootstrap": None,
 }
 ARMS = {
     "trsw_arm_rx": {**BIAS, "periods": 45, "block": 63.2, "compensation": [31.2, 18.2], "feed": 10.6,
                     "feed_bypass": (160.0, 32)},
     "trsw_arm_tx": {**BIAS, "periods": 42, "block": 63.2, "compensation": [30.1, 17.6], "feed": 10.6,
-                    "feed_bypass": (160.0, 32)},
+                    "feed_bypass": (160.0, 32), "gate_bypass": (40.0, 8), "bootstrap": 25.9},
     "trsw_arm_sh": {**BIAS, "periods": 2, "block": 57.7, "compensation": [], "feed": 18.4,
                     "feed_bypass": (20.0, 4)},
 }
@@ -292,14 +295,15 @@ def resistor(kit, kind, length, top, bottom):
 
 
 def bypass(kit, width, fingers, drain, gate, source, well, flipped=False):
-    """a pMOS bypass in its own well: drain and gate terminals above, source and well below, or mirrored."""
+    """a pMOS bypass in its own well, or with no well an nMOS on the substrate beside a ptap: drain and gate
+    terminals above, source and well below, or mirrored."""
     finger = width / fingers
-    name = kit.cell("pmosHV", w=width, l=GATE_LENGTH, ng=fingers)
+    name = kit.cell("pmosHV" if well else "nmosHV", w=width, l=GATE_LENGTH, ng=fingers)
     strips = [0.15 + 0.83 * k for k in range(fingers + 1)]
     active = 0.3 + 0.83 * fingers
     end = active + 1.0
     contact = active + 0.65
-    tap = kit.cell("ntap1", w=round(end - 0.9, 3), l=1.0)
+    tap = kit.cell("ntap1" if well else "ptap1", w=round(end - 0.9, 3), l=1.0)
     sign = -1 if flipped else 1
 
     def draw(drawing, x, y):
@@ -317,7 +321,8 @@ def bypass(kit, width, fingers, drain, gate, source, well, flipped=False):
                 box("metal1", centre - 0.08, -0.5, centre + 0.08, 0.1)
         box("metal1", strips[1] - 0.08, finger + 0.75, strips[-2] + 0.08, finger + 1.05)
         box("metal1", strips[0] - 0.08, -0.75, strips[-1] + 0.08, -0.45)
-        box("nwell", -0.62, -2.62, end + 0.62, finger + 0.62)
+        if well:
+            box("nwell", -0.62, -2.62, end + 0.62, finger + 0.62)
         if flipped:
             drawing.cell.add(gdstk.Reference(tap, (snap(x + 0.9), snap(y + 2.0)), x_reflection=True))
         else:
@@ -325,7 +330,9 @@ def bypass(kit, width, fingers, drain, gate, source, well, flipped=False):
 
     middle = strips[2 * (fingers // 4) + 1]
     terminals = [(drain, "top", middle, finger + 0.9), (gate, "top", contact, finger + 0.3),
-                 (source, "bottom", strips[0], -0.6), (well, "bottom", end - 0.5, -1.5)]
+                 (source, "bottom", strips[0], -0.6)]
+    if well:
+        terminals.append((well, "bottom", end - 0.5, -1.5))
     if flipped:
         flip = {"top": "bottom", "bottom": "top"}
         terminals = [(net, flip[side], tx, -ty) for net, side, tx, ty in terminals]
@@ -376,6 +383,8 @@ def bias_devices(kit, sizes):
         resistor(kit, "rhigh", sizes["bypass_gate"], "pgg", "gbypassb"),
         bypass(kit, *sizes["gate_bypass"], "xg", "pgg", "gbus", "pgw"),
         resistor(kit, "rhigh", sizes["bypass_well"], "vdd", "pgw"),
+        resistor(kit, "rhigh", sizes["bypass_gate"], "ngg", "gbypass"),
+        bypass(kit, *sizes["nmos_gate_bypass"], "xg", "ngg", "gbus", None),
     ]
     for node in ("n1", "n2"):
         if node in sizes["channel_bypasses"]:
@@ -427,12 +436,12 @@ def draw_bank(drawing, devices, x, top, bottom):
 
 # the arm
 
-PORTS = ["gbus", "cbus", "gbypassb", "cbypassb", "vdd"]
+PORTS = ["gbus", "cbus", "gbypass", "gbypassb", "cbypassb", "vdd"]
 # The channel nodes are kept apart by bias nets, which are quiet at 2.4 GHz, because wiring across the off
 # stack adds to its off capacitance. n0 and n3 may share a side, since their trunks never overlap in height.
 # The n1 and n2 tracks come last, so that below the devices the quiet tracks lie between them and n3.
-TRUNKS = ["n3", "n0", "cbus", "n1", "gbus", "n2", "gbypassb", "cbypassb", "g1", "g2", "g3", "vdd"]
-TRACKS = ["n0", "n3", "cbus", "gbus", "gbypassb", "cbypassb", "vdd", "g1", "g2", "g3", "n1", "n2"]
+TRUNKS = ["n3", "n0", "cbus", "n1", "gbus", "n2", "gbypass", "gbypassb", "cbypassb", "g1", "g2", "g3", "vdd"]
+TRACKS = ["n0", "n3", "cbus", "gbus", "gbypass", "gbypassb", "cbypassb", "vdd", "g1", "g2", "g3", "n1", "n2"]
 
 
 def draw_arm(name, sizes, kit):
@@ -455,11 +464,13 @@ def draw_arm(name, sizes, kit):
     for xm in stack["strips"]["n3"]:
         drawing.box("metal3", xm - 0.3, below - 1.0, xm + 0.3, stack["pads"]["n3"] + 0.25)
 
-    # dc blocks, pulled left where they would pass the ring
+    # dc blocks, pulled left where they or the bootstrap cap beside them would pass the ring
     side = sizes["block"]
     width = 2 * side + BLOCK_GAP
-    left = min(right / 2 - width / 2, ring_right - width)
-    bus_left, bus_right = min(-0.5, left - 0.6), max(right + 0.5, left + width + 0.6)
+    bootstrap = sizes["bootstrap"]
+    reserve = bootstrap + 2 * BLOCK_GAP if bootstrap else 0.0
+    left = min(right / 2 - width / 2, ring_right - width - reserve)
+    bus_left, bus_right = min(-0.5, left - 0.6), max(right + 0.5, left + width + reserve + 0.6)
     drawing.stack_vias("metal3", "metal5", bus_left, above, bus_right, above + BUS_HEIGHT)
     drawing.stack_vias("metal3", "topmetal1", bus_left, below - BUS_HEIGHT, bus_right, below)
 
@@ -471,8 +482,28 @@ def draw_arm(name, sizes, kit):
     drawing.box("topmetal1", left - 0.04, bottom_block + side, left + width + 0.04, below - BUS_HEIGHT + 1.0)
     drawing.label("metal5", "b", left - 0.6, bottom_block - 0.6, left + 3, bottom_block + 3)
 
-    # bias devices to the right of the trunks
+    # trunk column between the ring and the bias devices
     trunk_x = {net: ring_right + 1.5 + TRUNK_PITCH * index for index, net in enumerate(TRUNKS)}
+    reach = {net: [] for net in TRUNKS}
+    ends = {net: [] for net in TRUNKS}
+
+    # bootstrap cap beside the A block
+    # Its bottom plate sits on the n0 bus, and its top plate reaches the g1 trunk on TopMetal1 above the bus,
+    # so nothing of n3 runs near it.
+    if bootstrap:
+        boot_x = left + width + 2 * BLOCK_GAP
+        drawing.place(kit.cell("cmim", w=bootstrap, l=bootstrap), boot_x, top_block)
+        link = (top_block - 0.04, top_block + 1.96)
+        drawing.box("topmetal1", boot_x - 0.04, top_block - 0.04, boot_x + bootstrap + 0.04, top_block + bootstrap + 0.04)
+        drawing.box("topmetal1", boot_x + bootstrap - 1.0, link[0], trunk_x["g1"] + 1.0, link[1])
+        for layer in ("metal4", "metal5"):
+            drawing.box(layer, trunk_x["g1"] - 1.0, link[0], trunk_x["g1"] + 1.0, link[1])
+        drawing.cuts("via3", trunk_x["g1"] - 0.2, link[0], trunk_x["g1"] + 0.2, link[1])
+        drawing.cuts("via4", trunk_x["g1"] - 1.0, link[0], trunk_x["g1"] + 1.0, link[1])
+        drawing.cuts("topvia1", trunk_x["g1"] - 1.0, link[0], trunk_x["g1"] + 1.0, link[1])
+        ends["g1"] += [link[0] + 0.3, link[1] - 0.3]
+
+    # bias devices to the right of the trunks
     bank_x = ring_right + 1.5 + TRUNK_PITCH * len(TRUNKS) + 1.5
     devices = bias_devices(kit, sizes)
     tallest = max(device["box"][3] - device["box"][1] for device in devices)
@@ -480,8 +511,6 @@ def draw_arm(name, sizes, kit):
     tracks, _ = draw_bank(drawing, devices, bank_x, bank_top, -3.0)
 
     # trunks, with the stack lines, buses and bank tracks brought to them
-    reach = {net: [] for net in TRUNKS}
-    ends = {net: [] for net in TRUNKS}
     for net, line in stack["lines"].items():
         drawing.box("metal2", right + 0.5, line - 0.15, trunk_x[net] + 0.2, line + 0.15)
         reach[net].append(line)

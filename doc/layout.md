@@ -1,6 +1,6 @@
 # Arm layout
 
-The three arms (trsw_arm_tx, trsw_arm_rx and trsw_arm_sh) are drawn by layout/arms.py with gdstk. The bias devices, blocks, compensation caps and taps are the kit's KLayout PCells (nmosHV, pmosHV, cmim, rhigh, rppd, ptap1, ntap1), placed and wired at explicit coordinates. Every size is taken from the tables at the top of the script: the bias sizes that the arms share, and one entry per arm. `make layout` writes build/gds/CELL.gds for each arm, runs the drc, lvs and pex checks of its configuration (signoff/trsw_arm_rx.toml and the other two), and writes the extracted netlist that the macro's benches simulate (below). doc/arms.png is drawn from those GDS files by `python3 layout/picture.py`.
+The three arms (trsw_arm_tx, trsw_arm_rx and trsw_arm_sh) are drawn by layout/arms.py with gdstk. The bias devices, blocks, compensation and bootstrap caps and taps are the kit's KLayout PCells (nmosHV, pmosHV, cmim, rhigh, rppd, ptap1, ntap1), placed and wired at explicit coordinates. Every size is taken from the tables at the top of the script: the bias sizes that the arms share, and one entry per arm. `make layout` writes build/gds/CELL.gds for each arm, runs the drc, lvs and pex checks of its configuration (signoff/trsw_arm_rx.toml and the other two), and writes the extracted netlist that the macro's benches simulate (below). doc/arms.png is drawn from those GDS files by `python3 layout/picture.py`.
 
 ![The three arms, drawn from their GDS files](arms.png)
 
@@ -8,9 +8,13 @@ The three arms (trsw_arm_tx, trsw_arm_rx and trsw_arm_sh) are drawn by layout/ar
 
 The stack is one row of 10 um fingers with the A block above it and the B block below it. The row repeats the period n0 g1 n1 g2 n2 g3 n3 g3 n2 g2 n1 g1 n0, so each period holds two fingers of every stacked device and the row is symmetric about every n0 and n3 strip. The two ends of the stack never run side by side. Each n0 strip is contacted and covered with Metal1 over the upper half of its finger only and leaves the row upward, and each n3 strip is contacted over the lower half and leaves downward, so the Metal1 of neighbouring n0 and n3 strips never faces along the row. The n0 strips meet Metal3 straps above the row, which join a Metal3 to Metal5 bus under the bottom plates of the A block. The n3 strips meet a Metal3 to TopMetal1 bus that joins the top plates of the B block. The series current therefore crosses each finger on a diagonal, and the buses are as long as the row.
 
+The TX arm carries a 1 pF bootstrap cap from g1 to n0 (25.9 um square) on the n0 side, to the right of the A block. Its bottom plate stands on the n0 bus and joins it on Metal5. Its top plate reaches the g1 trunk over a TopMetal1 link that runs above the bus, and the g1 trunk rises to meet it. The cap and its link stay at least 17 um from anything on n3.
+
 At 2.4 GHz the compensation caps tie n0, n1 and n2 together, so a capacitance from n3 to any of them, or to the g1 and g2 gates that follow them, adds almost in full to the arm's off capacitance. In an ac run on a copy of an extracted TX arm (not kept), taking out 11 fF from n1 to n3 lowered the off capacitance by 7 fF, while taking out the 9 fF from n0 to n1 lowered it by less than 0.1 fF. The drawing therefore keeps n1, n2, g1 and g2 on the n0 side. The g1 and g2 gates are contacted above the row, between the contact tabs of the n1 and n2 islands, and their lines run on Metal2 above the row with the island lines, in the order n1, g1, g2, n2 from the row outward at a 1 um pitch. The stubs there alternate at 0.37 um and are 0.16 um wide except at their vias. The g3 gates are contacted below the row, and the g3 line is the only line that the n3 strips cross.
 
-A ptap ring surrounds the row. The bias devices stand in one row to the right, with a channel of Metal2 tracks above and below it and a column of Metal3 trunks between the ring and the devices. The devices on n3 (its drain-source resistor, its feed and its bypass) stand at the right end of the bias row, and the n3 bypass is mirrored, so that n3 is routed below the devices along a short track and n0 above them. In the channel below the devices the quiet tracks (cbus, gbus, the bypass lines, vdd and the gate lines) lie between n3 and the n1 and n2 tracks. The ports are labelled in the top cell: a on TopMetal1, b on Metal5, gbus, cbus, gbypassb, cbypassb and vdd on their Metal3 trunks, and vss on the ring.
+A ptap ring surrounds the row. The bias devices stand in one row to the right, with a channel of Metal2 tracks above and below it and a column of Metal3 trunks between the ring and the devices. The devices on n3 (its drain-source resistor, its feed and its bypass) stand at the right end of the bias row, and the n3 bypass is mirrored, so that n3 is routed below the devices along a short track and n0 above them. In the channel below the devices the quiet tracks (cbus, gbus, the bypass lines, vdd and the gate lines) lie between n3 and the n1 and n2 tracks. The ports are labelled in the top cell: a on TopMetal1, b on Metal5, gbus, cbus, gbypass, gbypassb, cbypassb and vdd on their Metal3 trunks, and vss on the ring. signoff writes the extracted netlist with the schematic's port order (a b gbus cbus gbypass gbypassb cbypassb vdd vss), which the macro relies on when it instantiates the arms.
+
+The gate bypasses stand together in the bias row. The pMOS (20 um in four fingers, 40 um in eight in the TX arm) comes first with its gate and well resistors and its own NWell and ntap. The nMOS (20 um in four fingers) follows with its gate resistor to gbypass. It is drawn in the same frame as the pMOS without the well, and its body is the substrate, tied by a ptap1 under its sources.
 
 Each arm's table lists the channel nodes that carry a pMOS bypass (`channel_bypasses`, all four by default). A node left out of the list loses its bypass with its gate and well resistors, and the schematic must lose the same three devices. Drawn with n1 left out of the RX arm and n0 out of the TX arm, against schematics reduced to match, both passed drc and lvs (copies, not kept).
 
@@ -55,7 +59,7 @@ With the stacks of the previous floorplan drawn from abutted PCells instead, and
 
 ## Extracted netlist
 
-Magic writes every finger as a device of its own, about 350 in each series arm, which would make the long transients several times slower than on the schematic. trswitch.fingers joins the fingers that lie between the same nets with the same sizes and junction areas (drain and source may be swapped) into one instance with m, keeps every parasitic capacitor, and writes build/merged/CELL.spice. signoff/trswitch.toml names that netlist as each arm's extracted view, and signoff checks that it matches the schematic and holds Magic's capacitance. Each series arm comes to 14 instances.
+Magic writes every finger as a device of its own, about 350 in each series arm, which would make the long transients several times slower than on the schematic. trswitch.fingers joins the fingers that lie between the same nets with the same sizes and junction areas (drain and source may be swapped) into one instance with m, keeps every parasitic capacitor, and writes build/merged/CELL.spice. signoff/trswitch.toml names that netlist as each arm's extracted view, and signoff checks that it matches the schematic and holds Magic's capacitance. Each arm comes to 16 instances.
 
 ## Layout fault
 
@@ -63,20 +67,22 @@ tests/faults/missing_strip_via.patch leaves out the via from one n0 strip's Meta
 
 ## Results
 
-The arm rows come from `signoff run signoff/trsw_arm_rx.toml` and the other two, on the extracted layouts of the floorplan above; all three end in SIGNOFF PASS, DRC clean, LVS matched and, for the RX arm, the layout fault caught. The schematic columns are from `signoff sim signoff/trsw_arm_rx.toml arm --schematic` (and the other two) at the same corners. The limits are the project's own: the on-resistance of three devices of the arm's width at 8.0 ohm·mm (make sizing measured at most 6.6 ohm·mm at any corner), and for the series arms an off capacitance about 20% over the drawn arm's worst corner.
+The arm rows come from `signoff run signoff/trsw_arm_rx.toml` and the other two, on the extracted layouts of the floorplan above with the nMOS gate bypass and, in the TX arm, the bootstrap cap. All three end in SIGNOFF PASS, DRC clean and LVS matched, and for the RX arm the layout fault is caught. The schematic columns are from `signoff sim signoff/trsw_arm_rx.toml arm --schematic` (and the other two) at the same corners. The limits are the project's own: the on-resistance of three devices of the arm's width at 8.0 ohm·mm (make sizing measured at most 6.6 ohm·mm at any corner), and for the series arms an off capacitance about 20% over the worst corner of the arms as first drawn in this floorplan, before the gate bypass and bootstrap were added.
 
 | arm | row | limit | typical | slow_cold | slow_hot | fast_hot | schematic, typical | schematic, slow_hot |
 |---|---|---|---|---|---|---|---|---|
-| trsw_arm_rx | on_resistance (ohm) | at most 26.7 | 14.56 | 17.05 | 25.39 | 13.69 | 14.39 | 25.27 |
-| trsw_arm_rx | off_capacitance (fF) | at most 25 | 19.0 | 20.4 | 18.9 | 17.4 | 16.8 | 16.5 |
-| trsw_arm_tx | on_resistance (ohm) | at most 28.6 | 15.47 | 18.12 | 26.98 | 14.54 | 15.29 | 26.85 |
-| trsw_arm_tx | off_capacitance (fF) | at most 23 | 17.8 | 19.2 | 17.8 | 16.4 | 15.8 | 15.5 |
-| trsw_arm_sh | on_resistance (ohm) | at most 600 | 284 | 334 | 495 | 265 | 276 | 480 |
-| trsw_arm_sh | off_capacitance (fF) | at most 5 | 0.55 | 0.56 | 0.52 | 0.53 | 0.71 | 0.64 |
+| trsw_arm_rx | on_resistance (ohm) | at most 26.7 | 14.58 | 17.06 | 25.42 | 13.71 | 14.40 | 25.29 |
+| trsw_arm_rx | off_capacitance (fF) | at most 25 | 18.8 | 20.2 | 18.7 | 17.2 | 16.6 | 16.4 |
+| trsw_arm_tx | on_resistance (ohm) | at most 28.6 | 15.50 | 18.13 | 26.97 | 14.57 | 15.29 | 26.81 |
+| trsw_arm_tx | off_capacitance (fF) | at most 23 | 18.9 | 20.3 | 18.9 | 17.4 | 16.1 | 15.8 |
+| trsw_arm_sh | on_resistance (ohm) | at most 600 | 284 | 335 | 496 | 265 | 277 | 480 |
+| trsw_arm_sh | off_capacitance (fF) | at most 5 | 0.51 | 0.52 | 0.48 | 0.49 | 0.64 | 0.58 |
 
-The extracted off capacitance of the series arms is 11 to 16% over the schematic's at every corner, most of it from n3 to the islands and gates beside it in the row. With the previous floorplan it was 36.9 fF (TX) and 39.3 fF (RX) at typical. The extracted on-resistance is 0.4 to 1.2% over the schematic's, and the uncontacted strip halves add about 0.45 ohm more that is not extracted (Floorplans tried).
+The extracted off capacitance of the series arms is 11 to 21% over the schematic's at every corner, most of it from n3 to the islands and gates beside it in the row. With the previous floorplan it was 36.9 fF (TX) and 39.3 fF (RX) at typical. The extracted on-resistance of the series arms is 0.5 to 1.9% over the schematic's, and the uncontacted strip halves add about 0.45 ohm more that is not extracted (Floorplans tried).
 
-The macro's rows on the extracted arms of the previous floorplan come from `signoff run signoff/trswitch.toml` with the 2.2 nH coil; the schematic column is the same run on the arm schematics before drawing, with their estimated wire loads and a 2.55 nH coil. The redrawn columns are from `signoff sim signoff/trswitch.toml sparams` and `noise` at speed 0 with the same coil, the worst of the four corners for the sparams figures and of typical and slow_hot for the noise figure. The whole sign-off run of the macro was not repeated on the redrawn arms, so the other rows keep their earlier figures.
+The bootstrap raises the TX arm's extracted off capacitance at typical by 1.1 fF, from 17.8 fF in the sign-off run before it was drawn to 18.9 fF, while the schematic's rises by 0.3 fF. It ties g1 to n0, so the 2.7 fF that Magic finds between g1 and n3 now counts at about 60%. ngspice on a copy of the typical run of `signoff sim signoff/trsw_arm_tx.toml arm`, with that capacitor taken out of the extracted netlist, gave 17.2 fF (not kept). The previous revision's layout, drawn and extracted again with `signoff extract`, has the same 2.7 fF from g1 to n3, so the cap and its link add no wiring beside n3.
+
+The macro's rows on the extracted arms of the previous floorplan come from `signoff run signoff/trswitch.toml` with the 2.2 nH coil; the schematic column is the same run on the arm schematics before drawing, with their estimated wire loads and a 2.55 nH coil. The redrawn columns are from `signoff sim signoff/trswitch.toml sparams` and `noise` at speed 0 with the same coil, the worst of the four corners for the sparams figures and of typical and slow_hot for the noise figure. The whole sign-off run of the macro was not repeated on the redrawn arms, so the other rows keep their earlier figures. None of the macro's figures has been rerun since the nMOS gate bypass and the bootstrap cap were drawn.
 
 | row | schematic, worst | previous, typical | previous, worst | redrawn, typical | redrawn, worst |
 |---|---|---|---|---|---|
