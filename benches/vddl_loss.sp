@@ -25,7 +25,7 @@ xdut ant tx rx mode speed rst_n vdd vddl 0 trsw_top
 .control
 save v(vddl) v(xdut.xcore.vhalf) v(xdut.xcore.grx) v(xdut.xcore.gsh) v(xdut.xcore.gtx) v(xdut.kick)
 option trtol=1 klu
-tran 20n $&t_end 0 20n
+tran 100n $&t_end 0 100n
 
 * arms: vddl where the rx arm's gate bus falls and where it returns
 meas tran vddl_lost_v find v(vddl) when v(xdut.xcore.grx)=$&half fall=1

@@ -15,10 +15,12 @@ xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=42
 xcc1 n0 n1 cap_cmim w=30.1u l=30.1u
 xcc2 n1 n2 cap_cmim w=17.6u l=17.6u
 
-* bootstrap of the tx-side gate, 1 pF
+* bootstrap of the tx-side gate, 1 pF to the port side of the block
 * An off gate is accumulated to the substrate and follows only about a third of its channel's rf, so
-* with 15 dBm at tx in rx mode g1 would sit 1.8 V beyond vdd from n0. The cap makes it follow n0.
-xcboot g1 n0 cap_cmim w=25.9u l=25.9u
+* with 15 dBm at tx in rx mode g1 would sit 1.8 V beyond vdd from n0. The cap makes it follow the tx
+* swing. Taken from n0 instead, it also couples n0's bias step and its rectified drift into g1, which
+* made normal switching 30 ns slower and the gain under compression settle over hundreds of ns.
+xcboot g1 a cap_cmim w=25.9u l=25.9u
 
 * drain-source resistors set the off stack's internal nodes
 xrd1 n0 n1 vss rhigh w=0.5u l=18.4u

@@ -106,7 +106,7 @@ def arm_deck(header, netlist):
                 lines += [f"v{name} s{name} 0 dc 0 ac 1",
                           f"r{name}_a {source_a} {name}_a 50",
                           f"r{name}_b {source_b} {name}_b 50",
-                          f"x{name} {name}_a {name}_b {gate} {channel} vdd vdd vdd 0 trsw_arm_{arm}"]
+                          f"x{name} {name}_a {name}_b {gate} {channel} 0 vdd vdd vdd 0 trsw_arm_{arm}"]
     lines += [".control", f"ac lin 1 {F0:g} {F0:g}", "write arms.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -116,7 +116,7 @@ def control_deck(header, netlist):
     with the bypasses off (normal speed) and open (fast speed), ends loaded by 50 ohm."""
     lines = ["arm bias feeds", *includes(header, netlist), "vvdd vdd 0 {vdd}"]
     for arm in ARMS:
-        for speed, bypass in (("normal", "vdd"), ("fast", "0")):
+        for speed, bypass, opened in (("normal", "vdd", "0"), ("fast", "0", "vdd")):
             for feed in ("gate", "channel"):
                 name = f"{arm}_{speed}_{feed}"
                 gate = f"g{name}" if feed == "gate" else f"gon_{name}"
@@ -124,7 +124,7 @@ def control_deck(header, netlist):
                 lines += [f"vg{name} {gate} 0 dc {{vdd}}" + (" ac 1" if feed == "gate" else ""),
                           f"vc{name} {channel} 0 dc {{vdd/2}}" + (" ac 1" if feed == "channel" else ""),
                           f"r{name}_a {name}_a 0 50", f"r{name}_b {name}_b 0 50",
-                          f"x{name} {name}_a {name}_b {gate} {channel} {bypass} {bypass} vdd 0 trsw_arm_{arm}"]
+                          f"x{name} {name}_a {name}_b {gate} {channel} {opened} {bypass} {bypass} vdd 0 trsw_arm_{arm}"]
     lines += [".control", "ac dec 40 1k 10g", "write control.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -145,7 +145,7 @@ def two_tone_core(header, netlist, tone_dbm, raw, centre=F0):
              "vramp ramp 0 pwl(0 0 2n 1)",
              f"btx tx_source 0 v = v(ramp)*{{emf({tone_dbm:g})}}*(sin(2*pi*{f1:g}*time) + sin(2*pi*{f2:g}*time))",
              "xharness ant tx rx mode speed rst_n 0 tx_source 0 0 0 0 harness",
-             *[f"xa{arm} {a} {b} {'gon con' if TX_MODE[arm] == 'on' else 'goff coff'} vdd vdd vdd 0 trsw_arm_{arm}"
+             *[f"xa{arm} {a} {b} {'gon con' if TX_MODE[arm] == 'on' else 'goff coff'} 0 vdd vdd vdd 0 trsw_arm_{arm}"
                for arm, a, b in (("tx", "tx", "ant"), ("rx", "ant", "rx"), ("sh", "rx", "0"))],
              ".save v(ant) v(xatx.n0) v(xatx.n3)",
              "* KLU gave the SPARSE waveform to ten digits in half the time",

@@ -2,7 +2,7 @@
 
 trswitch is a transmit/receive switch macro for a 2.4 GHz TDD transceiver on IHP SG13G2. It is a series-shunt SPDT at the antenna pad: a TX series arm joins TX to ANT, and an RX series arm with an RX shunt arm joins ANT to RX. Each arm stacks three sg13_hv_nmos devices with resistive gate bias and DC-biased channels, and every arm end is a cap_cmim block, so no diffusion touches the three RF ports. The bias is positive only. An on arm has its gates at VDD and its channel at VDD/2 (VHALF), and an off arm has its gates at 0 V and its channel at VDD. A 1.2 V to 3.3 V level shifter and an inverter driver set each arm's gate and channel buses in antiphase, and a class-AB follower holds VHALF. The external shunt coil at ANT (Q = 10) resonates the pad and is its DC path to ground.
 
-The SPEED pin selects one of two switching speeds. At both speeds the arms keep their normal bias networks in steady state, so fast switching costs no loss. With SPEED = 1 a boost window of 13 to 21 ns opens after every mode change. During it the gate bypass of every arm shorts that arm's gate bus resistor, which lifts the gates of the arm turning on and takes those of the arm turning off below its channel, and the channel bypasses of the arm turning on hold all four of its channel nodes to the channel bus. The arm turning off is therefore off before the arm turning on conducts, and the gate edge cannot pump the inner stack nodes.
+The SPEED pin selects one of two switching speeds. At both speeds the arms keep their normal bias networks in steady state, so fast switching costs no loss. With SPEED = 1 a boost window of 13 to 21 ns opens after every mode change. During it the gate bypass of every arm, a pMOS and an nMOS in parallel, shorts that arm's gate bus resistor. It lifts the gates of the arm turning on and takes those of the arm turning off to ground at the same rate, and an arm stops conducting after a smaller gate swing than it needs to start, so the arm turning off is off first for any MODE pattern, even when the arm turning on still has its channel near VDD/2 from a recent change. The channel bypasses of the arm turning on hold all four of its channel nodes to the channel bus, so the gate edge cannot pump the inner stack nodes. An arm turning off inside a window has its channel bus pulled up only weakly until the window closes, because its channel bypasses are still open and a strong pull-up would step its ports by VDD/2.
 
 ```
             blk      TX series arm (3 x 840 um)      blk
@@ -16,7 +16,7 @@ The SPEED pin selects one of two switching speeds. At both speeds the arms keep 
 
    MODE, SPEED, RST_N (VDDL) -> trsw_ctrl -> tx_on, rx_on -> trsw_lvl x2 -> trsw_drv x3 -> gate and channel buses
                                                                                       -> channel bypass enables
-                             trsw_ctrl -> boost (SPEED = 1) -> trsw_lvl -> boost to the drivers, boostb to the gate bypasses
+                             trsw_ctrl -> boost (SPEED = 1) -> trsw_lvl -> boost to the drivers and nMOS gate bypasses, boostb to the pMOS ones
                                        -> kick (both speeds) -> trsw_bias follower current
                              trsw_ctrl <-> trsw_boost: charger enables out, sensed RC timers back
    trsw_bias: rhigh divider -> class-AB followers -> VHALF
@@ -55,6 +55,8 @@ The function row at typical has only 0.006 dB of margin. Against the arm schemat
 The lowest arm node voltage in the P1dB run up to 15 dBm is +0.14 V at typical and -0.05 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.05 V at 15 dBm and 3.0 V. P1dB follows the supply: at ff, 3.6 V and -40 C, inside the specified ranges, it is 18.46 dBm (`signoff sim signoff/trswitch.toml p1db --corner fast_hot --at temp=-40`, extracted arms). The specified bias cannot avoid this (Design review, finding 10). Across a normal-speed RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 while the arm does not yet conduct, so its TX-side node carries the whole open-port swing and reaches -0.42 V at slow_cold (stress bench). The transmit power should therefore follow the switching time.
 
 The off device's gate is accumulated to the grounded substrate and follows only about a third of its channel's RF. With 15 dBm at TX in RX mode, the TX-side device of the off TX arm sees 4.80 V from gate to n0 at slow_hot (VDD + 1.8 V, fast speed), against VDD plus its own 1.23 V share. The specified off-arm bias alone already exceeds the model card's 3.0 V above VDD = 3.0 V, which is a conflict in the specification beside finding 10.
+
+VDDL can be lost while VDD stays. `make vddl_loss CORNER=typical` ramps VDDL from 1.2 V to 0 over 6 us in RX mode, holds it off for 10 us and ramps it back over 6 us, with MODE low and RST_N on VDDL (typical, extracted arms). Once VDDL falls below 0.53 V the shifters' detectors put every arm in the isolation state (both series arms off, the shunt arm on), whatever MODE says, and the TX arm never turns on. The shunt arm's charge lifts VHALF to 2.05 V with no kick, and VHALF is back at VDD/2 before VDDL returns. When VDDL returns, the RX arm is on again from 0.81 V of VDDL, but a supply that ramps gives the change detector no edge, so there is no kick either. VHALF then reaches 2.23 V and is within 20 mV of VDD/2 again about 7 us after the arm came back. For those microseconds the on RX arm's channel stands up to 0.58 V above VDD/2 with less overdrive, so the receive path has more loss than in the results above. Every arm ends in the state that its inputs command, so no row covers the case.
 
 The receive noise figure, the TX insertion loss and the function row at the slow corners miss at every sizing tried, the drawn arms included. `make sizing` shows that the on arm and the coil alone exceed the noise figure and TX loss rows at slow_hot with the specified bias, and `make breakdown` splits the rest of the loss by contributor (Arm sizing, Loss breakdown). Every unmet row is listed in signoff/pending with its figure and reason.
 
@@ -99,6 +101,7 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | `make sim MODE=rx CORNER=slow TEMP=-40` | `sparams` (and `noise` for RX) at one corner on the extracted arms, drawn first if build/merged lacks them; CORNER is typical, slow, fast or a sign-off corner name, and SCHEMATIC=1 simulates the arm schematics instead |
 | `make p1db SPEED=normal` | the P1dB bench at typical, on the extracted arms (SCHEMATIC=1 for the schematics) |
 | `make switching SPEED=fast` | the switching bench at typical, on the extracted arms (SCHEMATIC=1 for the schematics) |
+| `make vddl_loss CORNER=typical` | VDDL lost and restored in RX mode with VDD held, at one corner on the extracted arms, printing where the arms change state and how VHALF moves |
 | `make crossings` | every block bench once at each crossing of process, passives, supply and temperature, outside CI, into doc/crossings.md |
 | `make test` | the measurement tests |
 | `make signoff` | `signoff run signoff/trswitch.toml` |

@@ -95,3 +95,15 @@ The macro's rows on the extracted arms of the previous floorplan come from `sign
 | off RX arm share | 0.353 | 0.380 | 0.380 | not rerun | not rerun |
 | off TX arm share | 0.360 | 0.381 | 0.381 | not rerun | not rerun |
 | isolation across RX to TX (dB) | 35.2, fast_hot | 32.8 | 31.5, fast_hot | not rerun | not rerun |
+
+### Coil
+
+The coil was retuned on the redrawn arms, before the nMOS gate bypass and the bootstrap cap were drawn (`signoff sim signoff/trswitch.toml sparams` and `noise` at speed 0 with `lcoil` changed in a copy of the harness). A larger coil lowers the noise figure at slow_hot but raises the TX loss at typical, where the function row has only a few hundredths of a dB of margin (it reads about 0.03 dB over the TX loss), so the coil stays at 2.2 nH.
+
+| coil | NF typical / slow_hot | TX loss typical / slow_hot | RX loss typical / slow_hot | TX isolation, worst | ANT return loss, worst |
+|---|---|---|---|---|---|
+| 2.0 nH | 2.67 / 4.09 dB | 2.93 / 4.02 dB | 3.03 / 4.16 dB | 37.6 dB, slow_cold | 18.0 dB, slow_hot |
+| 2.2 nH | 2.49 / 3.85 dB | 2.93 / 4.01 dB | 2.95 / 4.05 dB | 37.6 dB, slow_cold | 15.7 dB, slow_cold |
+| 2.4 nH | 2.36 / 3.68 dB | 2.98 / 4.04 dB | 2.93 / 4.00 dB | 37.7 dB, slow_cold | 12.9 dB, slow_cold |
+| 2.6 nH | 2.26 / 3.57 dB | 3.04 / 4.10 dB | 2.94 / 3.99 dB | 37.8 dB, slow_cold | 11.1 dB, slow_cold |
+
