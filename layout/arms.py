@@ -8,7 +8,7 @@ import gdstk
 # every size of the three arms, in um
 # A period holds two fingers of each stacked device. Blocks and compensation caps are square cap_cmim sides,
 # resistors are lengths at w = 0.5 um, and the bypasses are total width and fingers at l = 0.45 um.
-# bootstrap is the side of the TX arm's cap from g1 to a, or None.
+# bootstrap is the side of the TX arm's cap from g1 to n0, or None.
 # shared = False draws the stack from abutted nmosHV PCells, with every strip contacted over the whole finger.
 # channel_bypasses lists the channel nodes that carry a pMOS bypass with its gate and well resistors.
 # bias network sizes that all three arms share
@@ -30,7 +30,7 @@ ARMS = {
     "trsw_arm_rx": {**BIAS, "periods": 45, "block": 63.2, "compensation": [31.2, 18.2], "feed": 10.6,
                     "feed_bypass": (160.0, 32)},
     "trsw_arm_tx": {**BIAS, "periods": 42, "block": 63.2, "compensation": [30.1, 17.6], "feed": 10.6,
-                    "feed_bypass": (160.0, 32), "gate_bypass": (40.0, 8), "bootstrap": 25.9},
+                    "feed_bypass": (160.0, 32), "bootstrap": 18.3},
     "trsw_arm_sh": {**BIAS, "periods": 2, "block": 57.7, "compensation": [], "feed": 18.4,
                     "feed_bypass": (20.0, 4)},
 }
@@ -487,15 +487,14 @@ def draw_arm(name, sizes, kit):
     reach = {net: [] for net in TRUNKS}
     ends = {net: [] for net in TRUNKS}
 
-    # bootstrap cap beside the A block, far from anything on n3
-    # Its top plate is g1 and reaches the g1 trunk over a TopMetal1 link. Its bottom plate extends above the cap
-    # to a TopMetal1 tab of the A block. The cap stands 1.4 um above the n0 bus, so its bottom plate keeps the
-    # 0.6 um that M5.f asks between wide Metal5 shapes.
+    # bootstrap cap beside the A block
+    # Its bottom plate sits on the n0 bus, and its top plate reaches the g1 trunk on TopMetal1 above the bus,
+    # so nothing of n3 runs near it.
     if bootstrap:
-        boot_x, boot_y = left + width + 2 * BLOCK_GAP, above + BUS_HEIGHT + 1.4
-        drawing.place(kit.cell("cmim", w=bootstrap, l=bootstrap), boot_x, boot_y)
-        link = (boot_y - 0.04, boot_y + 1.96)
-        drawing.box("topmetal1", boot_x - 0.04, boot_y - 0.04, boot_x + bootstrap + 0.04, boot_y + bootstrap + 0.04)
+        boot_x = left + width + 2 * BLOCK_GAP
+        drawing.place(kit.cell("cmim", w=bootstrap, l=bootstrap), boot_x, top_block)
+        link = (top_block - 0.04, top_block + 1.96)
+        drawing.box("topmetal1", boot_x - 0.04, top_block - 0.04, boot_x + bootstrap + 0.04, top_block + bootstrap + 0.04)
         drawing.box("topmetal1", boot_x + bootstrap - 1.0, link[0], trunk_x["g1"] + 1.0, link[1])
         for layer in ("metal4", "metal5"):
             drawing.box(layer, trunk_x["g1"] - 1.0, link[0], trunk_x["g1"] + 1.0, link[1])
@@ -503,11 +502,6 @@ def draw_arm(name, sizes, kit):
         drawing.cuts("via4", trunk_x["g1"] - 1.0, link[0], trunk_x["g1"] + 1.0, link[1])
         drawing.cuts("topvia1", trunk_x["g1"] - 1.0, link[0], trunk_x["g1"] + 1.0, link[1])
         ends["g1"] += [link[0] + 0.3, link[1] - 0.3]
-
-        tab = (boot_y + bootstrap + 2.0, boot_y + bootstrap + 4.5)
-        drawing.box("metal5", boot_x - 0.6, boot_y + bootstrap, boot_x + bootstrap + 0.6, tab[1] + 0.5)
-        drawing.box("topmetal1", left + width - 1.0, tab[0], boot_x + bootstrap + 0.04, tab[1])
-        drawing.cuts("topvia1", boot_x, tab[0], boot_x + bootstrap, tab[1])
 
     # bias devices to the right of the trunks
     bank_x = ring_right + 1.5 + TRUNK_PITCH * len(TRUNKS) + 1.5

@@ -15,12 +15,12 @@ xm3 n2 g3 n3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=42
 xcc1 n0 n1 cap_cmim w=30.1u l=30.1u
 xcc2 n1 n2 cap_cmim w=17.6u l=17.6u
 
-* bootstrap of the tx-side gate, 1 pF to the port side of the block
+* bootstrap of the tx-side gate, 0.5 pF
 * An off gate is accumulated to the substrate and follows only about a third of its channel's rf, so
-* with 15 dBm at tx in rx mode g1 would sit 1.8 V beyond vdd from n0. The cap makes it follow the tx
-* swing. Taken from n0 instead, it also couples n0's bias step and its rectified drift into g1, which
-* made normal switching 30 ns slower and the gain under compression settle over hundreds of ns.
-xcboot g1 a cap_cmim w=25.9u l=25.9u
+* with 15 dBm at tx in rx mode g1 would sit 1.8 V beyond vdd from n0. The cap makes it follow n0 in
+* part. 1 pF would hold the gate within its limit, but it compresses the on arm early: P1dB at
+* slow_hot falls to 15.1 dBm, and 14.8 dBm with the cap taken from the port side of the block.
+xcboot g1 n0 cap_cmim w=18.3u l=18.3u
 
 * drain-source resistors set the off stack's internal nodes
 xrd1 n0 n1 vss rhigh w=0.5u l=18.4u
@@ -45,8 +45,7 @@ xrc3 n3 cbus vss rppd w=0.5u l=10.6u
 * gate bypass, pmos: gate and well ride the rf behind rhigh
 * It lifts the gates of an arm turning on to vdd, and takes those of an arm turning off below the channel
 * within about 7 ns, so the old arm is off before the new one conducts.
-* twice the other arms' width, for the bootstrap's charge on g1
-xpg xg pgg gbus pgw sg13_hv_pmos w=10u l=0.45u ng=2 m=4
+xpg xg pgg gbus pgw sg13_hv_pmos w=10u l=0.45u ng=2 m=2
 xrpgg pgg gbypassb vss rhigh w=0.5u l=7.4u
 xrpgw pgw vdd vss rhigh w=0.5u l=36.8u
 
