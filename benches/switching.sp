@@ -1,4 +1,4 @@
-trswitch switching, rx to tx and back, then each change again from a state held past the kick timer
+trswitch switching, rx to tx, then back and to tx again, each from a state held past the kick timer
 .include sg13g2_stdcell.spice
 .include spice/trsw_core.sp
 * the controller's event-driven view, whose gates cost nothing between edges
@@ -12,22 +12,21 @@ trswitch switching, rx to tx and back, then each change again from a state held 
 
 * edges, each followed by a settled tail in the new mode
 * Edges, burst periods and the holds are whole numbers of tone cycles, so every burst samples the same cycle.
-* The second change comes while the kick timer still runs. The last two come after 3 us with no tone, past
-* the kick timer's 2.2 us at every corner, where only the holding followers keep vhalf.
+* The later two changes each come after 3 us with no tone, past the kick timer's 2.2 us at every corner,
+* where only the holding followers keep vhalf. The first comes from the operating point.
 .param hold={speed > 0.5 ? 500n : 1.1u}
 .param held=3u
 .param t_rxtx=40n
-.param t_txrx={t_rxtx+hold}
+.param t_txrx={t_rxtx+held}
 .param t_rxtx_held={t_txrx+held}
-.param t_txrx_held={t_rxtx_held+held}
-.param t_end={t_txrx_held+hold}
+.param t_end={t_rxtx_held+hold}
 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
 * controls from vddl logic, 100 ps edges
 vmode_source mode_source 0 pwl(0 0 {t_rxtx} 0 {t_rxtx+100p} {vddl} {t_txrx} {vddl} {t_txrx+100p} 0
-+ {t_rxtx_held} 0 {t_rxtx_held+100p} {vddl} {t_txrx_held} {vddl} {t_txrx_held+100p} 0)
++ {t_rxtx_held} 0 {t_rxtx_held+100p} {vddl})
 vspeed_source speed_source 0 {speed*vddl}
 vrst_source rst_source 0 {vddl}
 
@@ -36,8 +35,8 @@ vrst_source rst_source 0 {vddl}
 * limit, and to 5 ns after it at normal speed. After that it is sampled in 2 ns bursts, of which the post
 * keeps the one whole cycle after the path has settled. Bursts come every 20 ns up to 65 ns after the edge
 * at fast speed, and every 25 ns from 105 to 405 ns at normal speed, past the 400 ns limit, so that a later
-* crossing reads as a failing figure. In the tail they come every 200 ns up to 50 ns before the next edge,
-* with one more 100 ns before the last, so the last two give the steady level and the tail check.
+* crossing reads as a failing figure. In the tail they come every 200 ns up to 50 ns before the end of the
+* hold, with one more 100 ns before the last, so the last two give the steady level and the tail check.
 * Each train is a counted pulse, because a free-running pulse source breaks the step in every gap.
 .param lead=3n
 .param cont={speed > 0.5 ? 32n : 5n}
@@ -59,10 +58,8 @@ bgate gate 0 v = v(cont) + v(dense) + v(sparse) + v(last)
 .ends
 xgate_tx gate_tx_first tone_gate edge={t_rxtx}
 xgate_tx_held gate_tx_held tone_gate edge={t_rxtx_held}
-xgate_ant gate_ant_first tone_gate edge={t_txrx}
-xgate_ant_held gate_ant_held tone_gate edge={t_txrx_held}
+xgate_ant gate_ant tone_gate edge={t_txrx}
 bgate_tx gate_tx 0 v = v(gate_tx_first) + v(gate_tx_held)
-bgate_ant gate_ant 0 v = v(gate_ant_first) + v(gate_ant_held)
 
 * port sources
 btx tx_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_tx)

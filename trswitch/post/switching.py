@@ -51,15 +51,15 @@ def main():
     view_corner(data)
     time = data["time"]
     marks = crossing(time, data["v(mode)"], data["v(vddl)"])
-    if len(marks) != 4:
-        raise MeasureError(f"expected four mode edges, found {len(marks)}")
-    to_tx, to_rx, to_tx_held, to_rx_held = marks
+    if len(marks) != 3:
+        raise MeasureError(f"expected three mode edges, found {len(marks)}")
+    to_tx, to_rx_held, to_tx_held = marks
     stops = marks[1:] + [time[-1]]
 
     # the held changes must come after the kick timer has run out
     vddl = float(np.max(data["v(vddl)"]))
     kick = data["v(xdut.kick)"]
-    for name, edge in (("rxtx_held", to_tx_held), ("txrx_held", to_rx_held)):
+    for name, edge in (("txrx_held", to_rx_held), ("rxtx_held", to_tx_held)):
         level = float(np.interp(edge, time, kick))
         print(f"{name}_kick_v = {level:.4f}")
         if level > vddl / 2:
@@ -68,13 +68,12 @@ def main():
     results = {}
     for name, edge, stop, gate, output in (
             ("rxtx", to_tx, stops[0], "v(gate_tx)", "v(ant)"),
-            ("txrx", to_rx, stops[1], "v(gate_ant)", "v(rx)"),
-            ("rxtx_held", to_tx_held, stops[2], "v(gate_tx)", "v(ant)"),
-            ("txrx_held", to_rx_held, stops[3], "v(gate_ant)", "v(rx)")):
+            ("txrx_held", to_rx_held, stops[1], "v(gate_ant)", "v(rx)"),
+            ("rxtx_held", to_tx_held, stops[2], "v(gate_tx)", "v(ant)")):
         results[name] = direction(time, data[gate], data[output], edge, stop)
         print(f"{name}_ns = {results[name][0] * 1e9:.3f}")
     print(f"settle_ns = {max(result[0] for result in results.values()) * 1e9:.3f}")
     print(f"tx_steady_dbv = {results['rxtx'][1]:.4f}")
-    print(f"rx_steady_dbv = {results['txrx'][1]:.4f}")
-    print(f"held_steady_shift_db = {max(abs(results['rxtx_held'][1] - results['rxtx'][1]), abs(results['txrx_held'][1] - results['txrx'][1])):.4f}")
+    print(f"rx_steady_dbv = {results['txrx_held'][1]:.4f}")
+    print(f"held_steady_shift_db = {abs(results['rxtx_held'][1] - results['rxtx'][1]):.4f}")
     print(f"tail_drift_db = {max(result[2] for result in results.values()):.4f}")

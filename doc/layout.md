@@ -8,13 +8,13 @@ The three arms (trsw_arm_tx, trsw_arm_rx and trsw_arm_sh) are drawn by layout/ar
 
 The stack is one row of 10 um fingers with the A block above it and the B block below it. The row repeats the period n0 g1 n1 g2 n2 g3 n3 g3 n2 g2 n1 g1 n0, so each period holds two fingers of every stacked device and the row is symmetric about every n0 and n3 strip. The two ends of the stack never run side by side. Each n0 strip is contacted and covered with Metal1 over the upper half of its finger only and leaves the row upward, and each n3 strip is contacted over the lower half and leaves downward, so the Metal1 of neighbouring n0 and n3 strips never faces along the row. The n0 strips meet Metal3 straps above the row, which join a Metal3 to Metal5 bus under the bottom plates of the A block. The n3 strips meet a Metal3 to TopMetal1 bus that joins the top plates of the B block. The series current therefore crosses each finger on a diagonal, and the buses are as long as the row.
 
-The TX arm carries a 1 pF bootstrap cap from g1 to a (25.9 um square) on the n0 side, to the right of the A block. Its top plate is g1, the cap's first terminal in the schematic, and reaches the g1 trunk over a TopMetal1 link, and the g1 trunk rises to meet it. Its bottom plate extends above the cap on Metal5 and joins a TopMetal1 tab of the A block's top plates through a row of TopVia1. The cap stands 1.4 um above the n0 bus, so its bottom plate keeps the 0.6 um that M5.f requires between wide Metal5 shapes. The cap, its link and its tab stay at least 18 um from anything on n3.
+The TX arm carries a 0.5 pF bootstrap cap from g1 to n0 (18.3 um square) on the n0 side, to the right of the A block. Its bottom plate stands on the n0 bus and joins it on Metal5. Its top plate reaches the g1 trunk over a TopMetal1 link that runs above the bus, and the g1 trunk rises to meet it. The cap and its link stay at least 17 um from anything on n3.
 
 At 2.4 GHz the compensation caps tie n0, n1 and n2 together, so a capacitance from n3 to any of them, or to the g1 and g2 gates that follow them, adds almost in full to the arm's off capacitance. In an ac run on a copy of an extracted TX arm (not kept), taking out 11 fF from n1 to n3 lowered the off capacitance by 7 fF, while taking out the 9 fF from n0 to n1 lowered it by less than 0.1 fF. The drawing therefore keeps n1, n2, g1 and g2 on the n0 side. The g1 and g2 gates are contacted above the row, between the contact tabs of the n1 and n2 islands, and their lines run on Metal2 above the row with the island lines, in the order n1, g1, g2, n2 from the row outward at a 1 um pitch. The stubs there alternate at 0.37 um and are 0.16 um wide except at their vias. The g3 gates are contacted below the row, and the g3 line is the only line that the n3 strips cross.
 
 A ptap ring surrounds the row. The bias devices stand in one row to the right, with a channel of Metal2 tracks above and below it and a column of Metal3 trunks between the ring and the devices. The devices on n3 (its drain-source resistor, its feed and its bypass) stand at the right end of the bias row, and the n3 bypass is mirrored, so that n3 is routed below the devices along a short track and n0 above them. In the channel below the devices the quiet tracks (cbus, gbus, the bypass lines, vdd and the gate lines) lie between n3 and the n1 and n2 tracks. The ports are labelled in the top cell: a on TopMetal1, b on Metal5, gbus, cbus, gbypass, gbypassb, cbypassb and vdd on their Metal3 trunks, and vss on the ring. signoff writes the extracted netlist with the schematic's port order (a b gbus cbus gbypass gbypassb cbypassb vdd vss), which the macro relies on when it instantiates the arms.
 
-The gate bypasses stand together in the bias row. The pMOS (20 um in four fingers, 40 um in eight in the TX arm) comes first with its gate and well resistors and its own NWell and ntap. The nMOS (20 um in four fingers) follows with its gate resistor to gbypass. It is drawn in the same frame as the pMOS without the well, and its body is the substrate, tied by a ptap1 under its sources.
+The gate bypasses stand together in the bias row. The pMOS (20 um in four fingers) comes first with its gate and well resistors and its own NWell and ntap. The nMOS (20 um in four fingers) follows with its gate resistor to gbypass. It is drawn in the same frame as the pMOS without the well, and its body is the substrate, tied by a ptap1 under its sources.
 
 Each arm's table lists the channel nodes that carry a pMOS bypass (`channel_bypasses`, all four by default). A node left out of the list loses its bypass with its gate and well resistors, and the schematic must lose the same three devices. Drawn with n1 left out of the RX arm and n0 out of the TX arm, against schematics reduced to match, both passed drc and lvs (copies, not kept).
 
@@ -42,7 +42,7 @@ Each variant was drawn with the script and measured by `signoff sim signoff/trsw
 
 Contacted halves further apart gain about 0.5 fF per um, but they lengthen the uncontacted part of each strip, so the halves meet at the middle of the finger.
 
-The halves add series resistance that Magic does not extract. A resistive model of one finger chain (the strip and islands as silicided diffusion at 7 ohm/sq, taken from the kit's rsil sheet resistance, contacts at 17 ohm from the kit's ITF, Metal1 at 0.11 ohm/sq, and the channel from the schematic's on-resistance) puts it at about 0.45 ohm on each series arm, 3% at typical and 1.7% at slow_hot. With it the TX arm would be about 26.8 ohm at slow_hot against its 28.6 ohm row.
+The halves add series resistance that Magic does not extract. A resistive model of one finger chain (the strip and islands as silicided diffusion at 7 ohm/sq, taken from the kit's rsil sheet resistance, contacts at 17 ohm from the kit's ITF, Metal1 at 0.11 ohm/sq, and the channel from the schematic's on-resistance) puts it at about 0.45 ohm on each series arm, 3% at typical and 1.7% at slow_hot. With it the TX arm would be about 27.4 ohm at slow_hot against its 28.6 ohm row.
 
 ## Stack diffusion
 
@@ -73,14 +73,14 @@ The arm rows come from `signoff run signoff/trsw_arm_rx.toml` and the other two,
 |---|---|---|---|---|---|---|---|---|
 | trsw_arm_rx | on_resistance (ohm) | at most 26.7 | 14.58 | 17.06 | 25.42 | 13.71 | 14.40 | 25.29 |
 | trsw_arm_rx | off_capacitance (fF) | at most 25 | 18.8 | 20.2 | 18.7 | 17.2 | 16.6 | 16.4 |
-| trsw_arm_tx | on_resistance (ohm) | at most 28.6 | 15.14 | 17.73 | 26.37 | 14.21 | 14.97 | 26.28 |
-| trsw_arm_tx | off_capacitance (fF) | at most 23 | 19.6 | 20.9 | 19.5 | 18.0 | 16.5 | 16.2 |
+| trsw_arm_tx | on_resistance (ohm) | at most 28.6 | 15.49 | 18.13 | 26.99 | 14.56 | 15.29 | 26.82 |
+| trsw_arm_tx | off_capacitance (fF) | at most 23 | 18.6 | 20.0 | 18.6 | 17.1 | 16.0 | 15.7 |
 | trsw_arm_sh | on_resistance (ohm) | at most 600 | 284 | 335 | 496 | 265 | 277 | 480 |
 | trsw_arm_sh | off_capacitance (fF) | at most 5 | 0.51 | 0.52 | 0.48 | 0.49 | 0.64 | 0.58 |
 
-The extracted off capacitance of the series arms is 11 to 21% over the schematic's at every corner, most of it from n3 to the islands and gates beside it in the row. With the previous floorplan it was 36.9 fF (TX) and 39.3 fF (RX) at typical. The extracted on-resistance of the series arms is 0.4 to 1.3% over the schematic's, and the uncontacted strip halves add about 0.45 ohm more that is not extracted (Floorplans tried).
+The extracted off capacitance of the series arms is 11 to 21% over the schematic's at every corner, most of it from n3 to the islands and gates beside it in the row. With the previous floorplan it was 36.9 fF (TX) and 39.3 fF (RX) at typical. The extracted on-resistance of the series arms is 0.5 to 1.3% over the schematic's, and the uncontacted strip halves add about 0.45 ohm more that is not extracted (Floorplans tried).
 
-The bootstrap raises the TX arm's extracted off capacitance at typical by 1.8 fF, from 17.8 fF in the sign-off run before it was drawn to 19.6 fF, while the schematic's rises by 0.7 fF, from 15.8 to 16.5 fF. It ties g1 to a, so the 2.7 fF that Magic finds between g1 and n3 now counts at about two thirds. ngspice on a copy of the typical run of `signoff sim signoff/trsw_arm_tx.toml arm`, with that capacitor taken out of the extracted netlist, gave 17.7 fF (not kept). The layout before the bootstrap, drawn and extracted again with `signoff extract`, has the same 2.7 fF from g1 to n3, so the cap, its link and its tab add no wiring beside n3.
+The bootstrap raises the TX arm's extracted off capacitance at typical by 0.8 fF, from 17.8 fF in the sign-off run before it was drawn to 18.6 fF, while the schematic's rises by 0.2 fF. It ties g1 to n0, so part of the 2.7 fF that Magic finds between g1 and n3 now counts. The layout before the bootstrap, drawn and extracted again with `signoff extract`, has the same 2.7 fF from g1 to n3, so the cap and its link add no wiring beside n3. A 1 pF cap, drawn first from g1 to n0 and then from g1 to a, was not kept (Design failures, Bootstrap of the TX-side gate).
 
 The macro's rows on the extracted arms of the previous floorplan come from `signoff run signoff/trswitch.toml` with the 2.2 nH coil; the schematic column is the same run on the arm schematics before drawing, with their estimated wire loads and a 2.55 nH coil. The redrawn columns are from `signoff sim signoff/trswitch.toml sparams` and `noise` at speed 0 with the same coil, the worst of the four corners for the sparams figures and of typical and slow_hot for the noise figure. The whole sign-off run of the macro was not repeated on the redrawn arms, so the other rows keep their earlier figures. None of the macro's figures has been rerun since the nMOS gate bypass and the bootstrap cap were drawn.
 
