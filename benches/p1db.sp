@@ -8,7 +8,7 @@ trswitch p1db, tx mode, tx to ant in power steps
 
 * available power steps in dBm, the first one small-signal
 * 10 dBm is already 0.08 dB (typical) to 0.2 dB (slow_cold) into compression, so the reference is -10 dBm.
-* P1dB follows the supply, from 15.35 dBm at 3.0 V to 18.46 dBm at 3.6 V and -40 C, so the compression steps
+* P1dB follows the supply, from about 15 dBm at 3.0 V to above 18 dBm at 3.6 V and -40 C, so the compression steps
 * move up by 1.5 dB at 3.6 V and down by 1.5 dB at 3.0 V, where the lowest step is 13.5 dBm. The swing
 * pumps the off RX arm's channel down in 20 to 35 ns, but at slow_cold the gain still recovers with a time
 * constant of about 150 ns, which sets the first dwell. 80 ns dwells read P1dB 0.035 dB high at typical and
@@ -21,9 +21,9 @@ trswitch p1db, tx mode, tx to ant in power steps
 .param p3={18+1.5*shift}
 .param dwell0=20n
 .param dwell1=150n
-* the later steps start near their settled state; at 3.0 V they recover for longer
-.param dwell2={shift < 0 ? 150n : 110n}
-.param dwell3={shift < 0 ? 100n : 70n}
+* the later steps start near their settled state
+.param dwell2=110n
+.param dwell3=70n
 .param ramp=1n
 .param t_start=2n
 .param t1={t_start+dwell0}

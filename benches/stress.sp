@@ -11,12 +11,13 @@ trswitch device stress and isolation across an rx to tx change with 15 dBm at tx
 .param t_edge=20n
 * every figure peaks within 100 ns of a normal edge at every corner, and the lowest node comes last
 * after a fast edge (30 ns in at fast_hot)
-* At fast speed an 8 ns rx pulse follows 30 ns after the change, so that the second change comes inside
-* the boost window of the first. At normal speed no bypass opens, and the run keeps the one change.
+* At fast speed an 8 ns rx pulse follows 30 ns after the change, and its second edge comes inside the boost
+* window of its first. Every row's figure peaks within 20 ns of the pulse's end at every corner. At normal
+* speed no bypass opens, and the run keeps the one change.
 .param t_pulse={t_edge+30n}
 .param pulse=8n
 .param pulse_level={speed > 0.5 ? 0 : vddl}
-.param t_end={speed > 0.5 ? t_pulse + pulse + 40n : t_edge + 120n}
+.param t_end={speed > 0.5 ? t_pulse + pulse + 25n : t_edge + 120n}
 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}

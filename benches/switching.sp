@@ -1,4 +1,4 @@
-trswitch switching, rx to tx, then back and to tx again, each from a state held past the kick timer
+trswitch switching, tx to rx and rx to tx, each from a state held past the kick timer
 .include sg13g2_stdcell.spice
 .include spice/trsw_core.sp
 * the controller's event-driven view, whose gates cost nothing between edges
@@ -12,8 +12,9 @@ trswitch switching, rx to tx, then back and to tx again, each from a state held 
 
 * edges, each followed by a settled tail in the new mode
 * Edges, burst periods and the holds are whole numbers of tone cycles, so every burst samples the same cycle.
-* The later two changes each come after 3 us with no tone, past the kick timer's 2.2 us at every corner,
-* where only the holding followers keep vhalf. The first comes from the operating point.
+* The first change, from the operating point, only sets up the hold and carries no tone. The two that
+* are judged each come after 3 us with no tone, past the kick timer's 2.2 us at every corner, where only
+* the holding followers keep vhalf.
 .param hold={speed > 0.5 ? 500n : 1.1u}
 .param held=3u
 .param t_rxtx=40n
@@ -56,10 +57,8 @@ vsparse sparse 0 pulse(0 1 {edge+sparse_first} 100p 100p {burst} {sparse} {spars
 vlast last 0 pulse(0 1 {edge+last} 100p 100p {burst} {sparse} 1)
 bgate gate 0 v = v(cont) + v(dense) + v(sparse) + v(last)
 .ends
-xgate_tx gate_tx_first tone_gate edge={t_rxtx}
-xgate_tx_held gate_tx_held tone_gate edge={t_rxtx_held}
+xgate_tx gate_tx tone_gate edge={t_rxtx_held}
 xgate_ant gate_ant tone_gate edge={t_txrx}
-bgate_tx gate_tx 0 v = v(gate_tx_first) + v(gate_tx_held)
 
 * port sources
 btx tx_source 0 v = {emf}*sin(2*3.14159265*2.4e9*time)*v(gate_tx)

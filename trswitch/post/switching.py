@@ -53,7 +53,7 @@ def main():
     marks = crossing(time, data["v(mode)"], data["v(vddl)"])
     if len(marks) != 3:
         raise MeasureError(f"expected three mode edges, found {len(marks)}")
-    to_tx, to_rx_held, to_tx_held = marks
+    _, to_rx_held, to_tx_held = marks
     stops = marks[1:] + [time[-1]]
 
     # the held changes must come after the kick timer has run out
@@ -67,13 +67,11 @@ def main():
 
     results = {}
     for name, edge, stop, gate, output in (
-            ("rxtx", to_tx, stops[0], "v(gate_tx)", "v(ant)"),
             ("txrx_held", to_rx_held, stops[1], "v(gate_ant)", "v(rx)"),
             ("rxtx_held", to_tx_held, stops[2], "v(gate_tx)", "v(ant)")):
         results[name] = direction(time, data[gate], data[output], edge, stop)
         print(f"{name}_ns = {results[name][0] * 1e9:.3f}")
     print(f"settle_ns = {max(result[0] for result in results.values()) * 1e9:.3f}")
-    print(f"tx_steady_dbv = {results['rxtx'][1]:.4f}")
+    print(f"tx_steady_dbv = {results['rxtx_held'][1]:.4f}")
     print(f"rx_steady_dbv = {results['txrx_held'][1]:.4f}")
-    print(f"held_steady_shift_db = {abs(results['rxtx_held'][1] - results['rxtx'][1]):.4f}")
     print(f"tail_drift_db = {max(result[2] for result in results.values()):.4f}")

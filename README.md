@@ -28,33 +28,38 @@ All figures come from `signoff run signoff/trswitch.toml` in the clean-clone `.c
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
-| function (loss at the end of each TDD slot) | at most 3.0 dB | 2.99 dB | 4.07 dB, slow_hot | met at typical (2.994 dB) and fast_hot, unmet at the slow corners |
-| RX noise figure | at most 1.8 dB | 2.47 dB | 3.83 dB, slow_hot | unmet |
-| TX insertion loss | at most 1.5 dB | 2.96 dB | 4.05 dB, slow_hot | unmet |
-| TX isolation | at least 25 dB | 32.3 dB | 31.5 dB, slow_hot | met |
-| ANT return loss, worse mode | at least 10 dB | 15.6 dB | 15.2 dB, slow_cold | met |
-| input P1dB, normal and fast | at least 15 and 12 dBm | 16.7 dBm | 15.3 dBm, slow_hot | met |
-| switching, fast | at most 30 ns | 19.8 ns | 25.6 ns, slow_hot | met |
-| switching, normal | at most 400 ns | 231 ns | 320 ns, slow_hot | met |
+| function (loss at the end of each TDD slot) | at most 3.0 dB | 2.98 dB | 4.06 dB, slow_hot | met at typical (2.984 dB) and fast_hot, unmet at the slow corners |
+| RX noise figure | at most 1.8 dB | 2.49 dB | 3.86 dB, slow_hot | unmet |
+| TX insertion loss | at most 1.5 dB | 2.96 dB | 4.04 dB, slow_hot | unmet |
+| TX isolation | at least 25 dB | 38.5 dB | 37.7 dB, slow_cold | met |
+| ANT return loss, worse mode | at least 10 dB | 15.9 dB | 15.5 dB, slow_cold | met |
+| input P1dB, normal and fast | at least 15 and 12 dBm | 16.7 dBm | 15.1 dBm, slow_hot | met |
+| switching, fast | at most 30 ns | 20.2 ns | 26.3 ns, slow_hot | met |
+| switching, normal | at most 400 ns | 242 ns | 334 ns, slow_hot | met |
 | static current | at most 10 uA | 3.42 uA | typical only | met |
-| off RX arm share, 20 mismatch samples | at most 0.45 | 0.380 | 0.380 | met |
+| off RX arm share, 20 mismatch samples | at most 0.45 | 0.381 | 0.381 | met |
 | start-up | at most 200 us | 33.0 us | 55.3 us, slow_cold | met |
-| model RX noise figure against the transistors' | at most 0.3 dB | 0.022 dB | 0.030 dB, fast_hot | met |
-| TX IIP3 from the model (stretch) | at least 25 dBm | 30.1 dBm | 24.97 dBm, slow_hot | printed only, unmet at slow_hot |
+| model RX noise figure against the transistors' | at most 0.3 dB | 0.021 dB | 0.029 dB, fast_hot | met |
+| TX IIP3 from the model (stretch) | at least 25 dBm | 30.5 dBm | 26.0 dBm, slow_hot | met, printed only |
 | logic testbench failures | 0 | 0 | no corners | met |
 | logic slack after routing, slow and fast Liberty, 5% derate | at least 0 ns | 1.61 ns | 1.61 ns, slow, setup | met |
 | logic routing and DRC violations | 0 | 0 | no corners | met |
-| off TX arm share, RX and isolation modes, 20 samples (project row) | at most 0.45 | 0.381 | 0.381 | met |
-| isolation across an RX-to-TX change with 15 dBm at TX (project row) | at least 25 dB | 32.8 dB | 31.5 dB, fast_hot, fast | met |
-| largest VDS of a stacked device across that change (project row) | at most 3.0 V | 2.12 V | 2.16 V, slow_cold, normal | met |
-| largest gate-to-channel voltage over VDD plus own VDS (project row) | at most 1.0 | 1.11 | 1.13, slow_hot, fast | unmet |
-| model IIP3 against the arms' two-tone runs at 1, 2.4 and 5 GHz, largest error (project row) | at most 1 dB | 0.32 dB | 0.73 dB, slow_hot, 5 GHz | met |
+| off TX arm share, RX and isolation modes, 20 samples (project row) | at most 0.45 | 0.390 | 0.390 | met |
+| isolation across an RX-to-TX change, and at fast speed across an 8 ns RX pulse after it, with 15 dBm at TX (project row) | at least 25 dB | 34.0 dB | 26.8 dB, fast_hot, fast, the pulse | met |
+| largest VDS of a stacked device across those changes (project row) | at most 3.0 V | 1.78 V | 1.81 V, slow_cold, normal | met |
+| largest gate-to-channel voltage over VDD plus own VDS (project row) | at most 1.0 | 0.98 | 0.98, fast_hot, fast | met |
+| largest forward bias of a bypass junction across those changes (project row) | at most 0.3 V | 0.87 V | 0.92 V, slow_cold, fast | unmet |
+| model IIP3 against the arms' two-tone runs at 1, 2.4 and 5 GHz, largest error (project row) | at most 1 dB | 0.35 dB | 0.64 dB, fast_hot | met |
 
-The function row at typical has only 0.006 dB of margin. Against the arm schematics (the same run before the arms were drawn, with estimated wire loads and a 2.55 nH coil) the extracted arms cost isolation (38.6 to 31.5 dB worst) and raise the off arms' largest device share (0.353 to 0.380), because the wiring between neighbouring n0 and n3 strips more than doubles the off arm's capacitance (Arm layout, Results). They lower the noise figure and TX loss at slow_hot by 0.13 and 0.05 dB, with the coil retuned to 2.2 nH for the smaller node capacitance of the uncontacted islands.
+The switching rows take the worst of three changes at each corner and speed: RX to TX from the operating point, then TX to RX and RX to TX again, each after a 3 us hold with no tone, past the kick timer, where only the 1.3 uA followers hold VHALF. In a four-change version of the bench (sign-off run of 2fee1b4) the held TX-to-RX change read within 0.23 ns of the same change made while the kick timer still ran, at every corner and speed (Design review, Review of the break-before-make change).
 
-The lowest arm node voltage in the P1dB run up to 15 dBm is +0.14 V at typical and -0.05 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.05 V at 15 dBm and 3.0 V. P1dB follows the supply: at ff, 3.6 V and -40 C, inside the specified ranges, it is 18.46 dBm (`signoff sim signoff/trswitch.toml p1db --corner fast_hot --at temp=-40`, extracted arms). The specified bias cannot avoid this (Design review, finding 10). Across a normal-speed RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 while the arm does not yet conduct, so its TX-side node carries the whole open-port swing and reaches -0.42 V at slow_cold (stress bench). The transmit power should therefore follow the switching time.
+The function row at typical has only 0.016 dB of margin. The series arms were redrawn so that the two ends of each stack never run side by side, which took their off capacitance from 36.9 and 39.3 fF to 18.6 and 18.8 fF at typical (TX and RX) and the worst TX isolation from 31.5 to 37.7 dB (Arm layout). The coil stays at 2.2 nH: a larger one lowers the noise figure at slow_hot but raises the TX loss at typical past the function row's margin (Arm layout, Coil).
 
-The off device's gate is accumulated to the grounded substrate and follows only about a third of its channel's RF. With 15 dBm at TX in RX mode, the TX-side device of the off TX arm sees 4.80 V from gate to n0 at slow_hot (VDD + 1.8 V, fast speed), against VDD plus its own 1.23 V share. The specified off-arm bias alone already exceeds the model card's 3.0 V above VDD = 3.0 V, which is a conflict in the specification beside finding 10.
+The lowest arm node voltage in the P1dB run up to 15 dBm is +0.13 V at typical and -0.07 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.07 V at 15 dBm and 3.0 V. P1dB follows the supply: at ff, 3.6 V and -40 C, inside the specified ranges, it is FFCOLD dBm (`signoff sim signoff/trswitch.toml p1db --corner fast_hot --at temp=-40`, extracted arms). The specified bias cannot avoid this (Design review, finding 10). Across an RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 while the arm does not yet conduct, so its TX-side node carries the whole open-port swing, and it reaches -0.47 V at slow_cold after a normal-speed change and -0.75 V during the fast-speed RX pulse (stress bench). The transmit power should therefore follow the switching time.
+
+The off device's gate is accumulated to the grounded substrate and follows only about a third of its channel's RF. A 0.5 pF cap from the TX arm's TX-side gate to n0 makes that gate follow part of the TX swing, so with 15 dBm at TX in RX mode its gate-to-channel voltage stays within VDD plus its own VDS at every corner. A 1 pF cap held more margin but lowered P1dB at slow_hot below 15 dBm (Design failures, Bootstrap of the TX-side gate).
+
+The bypass pMOS devices of the arms cannot keep both of their junctions reversed when one end swings by about 3 V around VDD and the other stays on the quiet bus, so they are forward-biased by up to 0.92 V with 15 dBm at TX (slow_cold). Three designs were tried without a fix that keeps the other rows, and the row is listed in signoff/pending (Design review, S3).
 
 VDDL can be lost while VDD stays. `make vddl_loss CORNER=typical` ramps VDDL from 1.2 V to 0 over 6 us in RX mode, holds it off for 10 us and ramps it back over 6 us, with MODE low and RST_N on VDDL (typical, extracted arms). Once VDDL falls below 0.53 V the shifters' detectors put every arm in the isolation state (both series arms off, the shunt arm on), whatever MODE says, and the TX arm never turns on. The shunt arm's charge lifts VHALF to 2.05 V with no kick, and VHALF is back at VDD/2 before VDDL returns. When VDDL returns, the RX arm is on again from 0.81 V of VDDL, but a supply that ramps gives the change detector no edge, so there is no kick either. VHALF then reaches 2.23 V and is within 20 mV of VDD/2 again about 7 us after the arm came back. For those microseconds the on RX arm's channel stands up to 0.58 V above VDD/2 with less overdrive, so the receive path has more loss than in the results above. Every arm ends in the state that its inputs command, so no row covers the case.
 
@@ -121,7 +126,7 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make tes
 | spice/ | one block a file: trsw_arm_tx, trsw_arm_rx, trsw_arm_sh, trsw_lvl, trsw_drv, trsw_boost (the one-shot's RC timers), trsw_bias, trsw_core (the shifters, drivers, bias and arms), trsw_top (trsw_ctrl, trsw_boost and trsw_core), and trsw_ctrl, which the stock flow writes |
 | rtl/ | the control logic trsw_ctrl in SystemVerilog and its Icarus testbench (Control logic) |
 | flow/ | the stock OpenROAD flow's configuration, constraints and slack script for trsw_ctrl |
-| benches/ | the shared harness (coil, ports, control resistors), the controller's event-driven view (ctrl_view, with its generated delays ctrl_view_delays), the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup, stress), the arm benches (arm_rx, arm_tx, arm_sh, with their shared measurement arm_measure), the block benches under blocks/ and the sizing decks under sizing/ |
+| benches/ | the shared harness (coil, ports, control resistors), the controller's event-driven view (ctrl_view, with its generated delays ctrl_view_delays), the sign-off benches (sparams, noise, function, switching, p1db, idle, division, startup, stress), the VDDL loss run (vddl_loss), the arm benches (arm_rx, arm_tx, arm_sh, with their shared measurement arm_measure), the block benches under blocks/ and the sizing decks under sizing/ |
 | model/ | the Verilog-A model of the switch (Verilog-A model) |
 | trswitch/ | the runner (`python3 -m trswitch.sim`), the sizing, the loss breakdown, the crossings run, the control delays of the event-driven view (trswitch.view), the raw-file reader, the measurements, the post scripts of the benches, the model's fit and bench (trswitch.model) and the datasheet generator |
 | tests/ | pytest tests, their ngspice cases under cases/ and the planted faults under faults/ |

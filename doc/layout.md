@@ -82,19 +82,21 @@ The extracted off capacitance of the series arms is 11 to 21% over the schematic
 
 The bootstrap raises the TX arm's extracted off capacitance at typical by 0.8 fF, from 17.8 fF in the sign-off run before it was drawn to 18.6 fF, while the schematic's rises by 0.2 fF. It ties g1 to n0, so part of the 2.7 fF that Magic finds between g1 and n3 now counts. The layout before the bootstrap, drawn and extracted again with `signoff extract`, has the same 2.7 fF from g1 to n3, so the cap and its link add no wiring beside n3. A 1 pF cap, drawn first from g1 to n0 and then from g1 to a, was not kept (Design failures, Bootstrap of the TX-side gate).
 
-The macro's rows on the extracted arms of the previous floorplan come from `signoff run signoff/trswitch.toml` with the 2.2 nH coil; the schematic column is the same run on the arm schematics before drawing, with their estimated wire loads and a 2.55 nH coil. The redrawn columns are from `signoff sim signoff/trswitch.toml sparams` and `noise` at speed 0 with the same coil, the worst of the four corners for the sparams figures and of typical and slow_hot for the noise figure. The whole sign-off run of the macro was not repeated on the redrawn arms, so the other rows keep their earlier figures. None of the macro's figures has been rerun since the nMOS gate bypass and the bootstrap cap were drawn.
+The macro's rows on the extracted arms of the previous floorplan come from `signoff run signoff/trswitch.toml` with the 2.2 nH coil; the schematic column is the same run on the arm schematics before drawing, with their estimated wire loads and a 2.55 nH coil. The redrawn columns come from the clean-clone `.ci/run` of 55f61dc, on the arms as drawn here with the nMOS gate bypass and the bootstrap cap, and the same coil.
 
 | row | schematic, worst | previous, typical | previous, worst | redrawn, typical | redrawn, worst |
 |---|---|---|---|---|---|
-| function (dB) | 4.09, slow_hot | 2.99 | 4.07, slow_hot | not rerun | not rerun |
-| RX noise figure (dB) | 3.96, slow_hot | 2.47 | 3.83, slow_hot | 2.49 | 3.85, slow_hot |
-| TX insertion loss (dB) | 4.09, slow_hot | 2.96 | 4.04, slow_hot | 2.93 | 4.01, slow_hot |
-| TX isolation (dB) | 38.6, slow_cold | 32.3 | 31.5, slow_hot | 38.4 | 37.6, slow_cold |
-| ANT return loss (dB) | 14.3, slow_cold | 15.6 | 15.2, slow_cold | 16.2 | 15.7, slow_cold |
-| input P1dB (dBm) | 17.7, slow_cold | 16.8 | 16.5, slow_cold | not rerun | not rerun |
-| off RX arm share | 0.353 | 0.380 | 0.380 | not rerun | not rerun |
-| off TX arm share | 0.360 | 0.381 | 0.381 | not rerun | not rerun |
-| isolation across RX to TX (dB) | 35.2, fast_hot | 32.8 | 31.5, fast_hot | not rerun | not rerun |
+| function (dB) | 4.09, slow_hot | 2.99 | 4.07, slow_hot | 2.98 | 4.06, slow_hot |
+| RX noise figure (dB) | 3.96, slow_hot | 2.47 | 3.83, slow_hot | 2.49 | 3.86, slow_hot |
+| TX insertion loss (dB) | 4.09, slow_hot | 2.96 | 4.04, slow_hot | 2.96 | 4.04, slow_hot |
+| TX isolation (dB) | 38.6, slow_cold | 32.3 | 31.5, slow_hot | 38.5 | 37.7, slow_cold |
+| ANT return loss (dB) | 14.3, slow_cold | 15.6 | 15.2, slow_cold | 15.9 | 15.5, slow_cold |
+| input P1dB (dBm) | 17.7, slow_cold | 16.8 | 16.5, slow_cold | 16.7 | 15.1, slow_hot |
+| off RX arm share | 0.353 | 0.380 | 0.380 | 0.381 | 0.381 |
+| off TX arm share | 0.360 | 0.381 | 0.381 | 0.390 | 0.390 |
+| isolation across RX to TX (dB) | 35.2, fast_hot | 32.8 | 31.5, fast_hot | 34.0 | 31.8, fast_hot |
+
+The previous columns' P1dB comes from an earlier version of the P1dB bench. With the present bench the first drawing read 15.34 dBm at slow_hot (clean-clone `.ci/run` of 820cb88), and the redrawn arms read 15.12 dBm there, lower because of the bootstrap cap (Design failures, Bootstrap of the TX-side gate). The isolation across RX to TX is the single change; the stress bench's RX pulse at fast speed reads 26.8 dB at fast_hot.
 
 ### Coil
 
