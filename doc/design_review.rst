@@ -119,8 +119,8 @@ Findings on the built circuit
    * - 12
      - The off TX arm had no compensation. With 15 dBm at TX in RX mode, its TX-side device held 93% of the stack's voltage and its gate-to-n0 voltage reached 5.2 V at typical and 3.0 V.
      - high
-     - The TX arm carries cap_cmim across its TX-side and middle devices, scaled from the RX arm's by width. The gate of an off device is accumulated to the grounded substrate and follows only about a third of the TX port's swing, so its gate-to-n0 voltage stays above VDD plus its own share (4.80 V at slow_hot against 3.0 V plus 1.23 V, extracted arms). Listed in signoff/pending with the attempts made.
-     - ``division`` in RX and isolation modes, 20 mismatch samples: worst TX-arm share 0.381 against 0.45 (row tx_arm_share). ``stress`` rows stress_vds (met, 2.13 V worst) and stress_gate (1.13 against 1.0, unmet), extracted arms.
+     - The TX arm carries cap_cmim across its TX-side and middle devices, scaled from the RX arm's by width. The gate of an off device is accumulated to the grounded substrate and follows only about a third of the TX port's swing, so its gate-to-n0 voltage stayed above VDD plus its own share (4.80 V at slow_hot against 3.0 V plus 1.23 V, extracted arms). A 1 pF cap from g1 to the arm's port a now makes the TX-side gate follow the TX swing, with the TX arm's pMOS gate bypass doubled to keep fast switching (Design failures, Bootstrap of the TX-side gate).
+     - ``division`` in RX and isolation modes, 20 mismatch samples: worst TX-arm share 0.390 against 0.45 (row tx_arm_share). ``stress`` rows stress_vds (1.81 V worst) and stress_gate (0.98 worst against 1.0), extracted arms, in the sign-off run of this change.
    * - 13
      - The gate edge pumped the inner stack nodes of the arm turning on above VDD (5.3 V at fast_hot), which delayed conduction by 12 to 18 ns and took M1's VDS to 4.22 V with 15 dBm at TX.
      - high
@@ -129,8 +129,8 @@ Findings on the built circuit
    * - 14
      - At fast speed RX to TX made before it broke: both series arms conducted for about 20 ns and the RX port peaked at -3 dBm with 15 dBm at TX.
      - medium
-     - The gate bypass of every arm opens for the whole window, from the boost shifter's complement output. It takes the old arm's gates below its channel about 7 ns after the edge, while the new arm needs longer to charge its channel.
-     - ``stress``: the available power less the largest one-cycle RX power across the change is at least 31.5 dB at every corner and both speeds, worst at fast_hot and fast speed, and 32.8 dB at typical (row change_isolation, at least 25 dB, extracted arms; 35.2 dB on the schematic).
+     - The gate bypass of every arm opens for the whole window, from the boost shifter's outputs. Its pMOS lifts the gates of the arm turning on, and since the break-before-make change its nMOS takes those of the arm turning off to ground at the same rate (finding 18).
+     - ``stress``: the available power less the largest one-cycle RX power across the change, row change_isolation (at least 25 dB): 31.8 dB (fast_hot, fast speed) worst for the single change and 26.8 dB with the RX pulse, extracted arms, in the sign-off run of this change.
    * - 15
      - Loss contributors: the Q = 10 coil, port mismatch, bypasses and compensation, and a wider TX arm raising TX loss at slow_hot because nothing resonates the TX port.
      - note
@@ -169,13 +169,13 @@ The change to the switching sequence (gate bypass on both arms, channel bypasses
    * - S3
      - RX mode with 15 dBm at TX, slow_cold: the drain-to-well junctions of the off TX arm's channel bypasses are forward-biased on every cycle (0.84 V at n0, 0.63 V at n1), and the channel settles at 2.57 V instead of 3.0 V. The parasitic vertical PNP is not in the model.
      - medium
-     - None yet. No pMOS between a node that swings about 3 V around VDD and the quiet channel bus can keep both junctions reverse-biased from one well. An nMOS bypass on the substrate is junction-safe but was too weak with the raised bus (Design failures, nMOS channel bypasses). Listed in signoff/pending. The division still holds (0.381 against 0.45, extracted arms).
-     - steady RX-mode run at slow_cold with 15 dBm at TX, on a copy; ``division`` in RX and isolation modes. Rerun for 600 ns on the extracted arms: 0.82, 0.68 and 0.46 V of forward bias at n0, n1 and n2, and n0 at 2.62 V. ``stress`` prints the largest forward bias of any bypass junction over its run (row bypass_junctions, at most 0.3 V): 0.92 V at slow_cold, extracted arms. Two more attempts are recorded (Design failures, Channel bypasses off the swinging nodes and Split inner channel bypasses).
+     - None found. No pMOS between a node that swings about 3 V around VDD and the quiet channel bus can keep both junctions reverse-biased from one well. Three attempts are recorded: nMOS channel bypasses, too weak with the raised bus; no bypass on the nodes that swing, which let the gate edge pump n2 to a VDS of 3.31 V; and split inner bypasses without the end ones, which made fast switching 150.6 ns (Design failures, nMOS channel bypasses, Channel bypasses off the swinging nodes and Split inner channel bypasses). The nMOS gate bypass of finding 18 adds an n+ junction at xg, which the off TX arm's gate swing forward-biases too. Listed in signoff/pending.
+     - ``stress`` prints the largest forward bias of any bypass junction over its run, the pMOS wells and the nMOS gate bypass's n+ nodes (row bypass_junctions, at most 0.3 V): 0.92 V at slow_cold, extracted arms, in the sign-off run of this change. A 400 ns RX-mode run at slow_cold reads 0.05 V less than the bench's 20 ns lead. The division still holds (0.390 against 0.45).
    * - S4
      - Mode changes with 15 dBm at TX take the TX arm's n0 below ground (-0.65 V at slow_cold, fast speed, TX to RX; -0.51 V at normal speed, RX to TX), less than before the change (-0.89 V).
      - low
      - None. It is the specification's bias conflict (plan finding 10) during the change, and the transmit power should follow the switching time.
-     - ``stress`` prints min_node_v at every corner (-0.42 V worst on the extracted arms, -0.58 V on the schematic).
+     - ``stress`` prints min_node_v at every corner (-0.42 V worst on the first drawing of the arms, -0.58 V on the schematic). On the redrawn arms it reads -0.47 V at slow_cold after the normal-speed change and -0.75 V during the fast-speed RX pulse.
    * - S5
      - The TX arm's compensation lowers RX-mode isolation from ANT to TX from 64.9 to 40.4 dB at typical, so with 15 dBm at TX in RX mode the RX port sees -28.7 dBm instead of -47.8 dBm at slow_cold.
      - note
@@ -206,18 +206,18 @@ After the arms were drawn and the model, logic and datasheet were built, a revie
    * - 18
      - SPEED = 1 with 15 dBm at TX: a TX, RX, TX sequence with an 8 ns RX pulse gives 25.1 dB of change isolation at typical (32.8 dB for one change), because the TX arm's channel is still at VDD/2 when its gates rise again.
      - medium
-     - Not built yet. Break before make for any MODE pattern is the planned fix. Listed in signoff/pending.
-     - The short pulse in the stress bench, judged by change_isolation at every corner, once built.
+     - Runs on copies found two causes (Design failures, Channel lifted inside a boost window and Gates stalled by the pMOS gate bypass). An arm turned off inside a window still had its channel bypasses open, and the 33 ohm pull-up lifted its channel by VDD/2 into the ports. The channel bus of an arm turning off now has only a 4 um pull-up until the window closes. And the pMOS gate bypass could not take an arm's gates below about 2.2 V, so a recently turned-off arm, still primed, conducted before the other arm broke. Every arm now also has an nMOS gate bypass, so gates fall as fast as they rise, and an arm breaks after a smaller swing than it needs to make. The change was read and simulated on a copy by a reviewer before it was built (Review of the break-before-make change).
+     - ``stress`` at fast speed adds an 8 ns RX pulse 30 ns after the RX-to-TX change, the width that read lowest at fast_hot in a sweep of 4 to 20 ns (below); change_isolation reads the whole run at every corner: 26.8 dB worst, at fast_hot, fast speed (31.8 dB for the single change there), extracted arms, in the sign-off run of this change. Sweep of the pulse width on copies of the stress folders of an earlier run with the 1 pF bootstrap of finding 12, whose 8 ns figures are within 0.06 dB of the final design's (extracted arms, fast speed): fast_hot 34.9, 28.8, 26.8, 28.4, 34.5, 38.6, 36.0 and 35.4 dB for 4, 6, 8, 10, 12, 14, 16 and 20 ns; typical 36.5, 33.3, 37.5, 30.6, 27.8, 28.6, 33.2 and 36.9 dB; slow_hot 40.3, 36.2, 32.6, 36.3, 40.3, 35.1, 31.0 and 35.3 dB.
    * - 19
      - VDDL lost in RX mode takes VHALF from 1.651 to 2.02 V with no kick, still 1.744 V after 3.5 us, although every arm reaches isolation without contention.
      - low
-     - Not built yet. What a user sees is to be recorded from a run. Listed in signoff/pending.
-     - A run of VDDL dropping and returning, once made.
+     - None needed: every arm ends in the state its inputs command. The README says what a user sees.
+     - ``make vddl_loss CORNER=typical`` (benches/vddl_loss.sp, extracted arms): isolation below 0.53 V of VDDL, VHALF up to 2.05 V while VDDL is off, the RX arm back from 0.81 V with no kick, VHALF up to 2.23 V and within 20 mV of VDD/2 about 7 us later.
    * - 20
      - The drawn series arms' wiring more than doubles their off capacitance (39.3 and 36.9 fF against 16.8 and 15.8 fF), which lowers TX isolation from 38.6 to 31.5 dB and loads the antenna node.
      - medium
-     - Not built yet. A floorplan in which the n0 and n3 wiring never face each other is the planned fix. Listed in signoff/pending.
-     - The arm configurations' off_capacitance rows, tightened once redrawn; ``sparams`` tx_iso_db.
+     - Redrawn so that the stack's ends never run side by side: n0 strips contacted and leaving upward over the upper half of each finger, n3 strips over the lower half and downward, and everything that follows n0 (n1, n2, g1, g2) on the n0 side (Arm layout, Floorplan). The off_capacitance rows are tightened from 60 fF to 23 fF (TX) and 25 fF (RX). The coil was retuned on the redrawn arms and stays at 2.2 nH, because a larger one raises the TX loss at typical, where the function row has little margin (Arm layout, Coil).
+     - ``signoff run`` of each arm configuration: off capacitance 18.6 fF (TX) and 18.8 fF (RX) at typical, 20.0 and 20.2 fF at slow_cold worst, extracted. ``sparams`` tx_iso_db in the sign-off run of this change: 38.5 dB at typical, 37.7 dB at slow_cold worst.
    * - 21
      - P1dB repeated only within 0.3 dB across hosts (16.42 to 16.72 dBm at slow_cold), and the dwell was not shown to cover slow drift.
      - medium
@@ -256,7 +256,7 @@ After the CI cut, the P1dB convergence and the model's refit, a reviewer who had
    * - 25
      - At ff, 3.6 V and -40 C P1dB lay above the top step of 18 dBm, so the post stopped with "gain never falls by 1 dB" and both P1dB rows read "not measured". slow_hot's 15 dBm step was already 0.94 dB down, so a P1dB below 15 dBm could not be read either.
      - high
-     - The compression steps follow the supply: 13.5, 15 and 16.5 dBm at 3.0 V, 15, 16.5 and 18 dBm at 3.3 V, and 16.5, 18 and 19.5 dBm at 3.6 V, held for 150, 110 and 70 ns after the -10 dBm reference, and for 150, 150 and 100 ns at 3.0 V, where the later steps recover more slowly. A gain that stays within 1 dB up to the top step gives the top step as a lower bound (in_p1db_above_dbm), which meets the rows.
+     - The compression steps follow the supply: 13.5, 15 and 16.5 dBm at 3.0 V, 15, 16.5 and 18 dBm at 3.3 V, and 16.5, 18 and 19.5 dBm at 3.6 V, held for 150, 110 and 70 ns after the -10 dBm reference. The steps at 3.0 V were first held for 150, 150 and 100 ns, where the later steps recovered more slowly on the first drawing of the arms; on the redrawn arms copies of the slow_cold and slow_hot runs with the shorter dwells read P1dB within 0.021 dB and settling shifts of 0.029 dB, so every supply now uses the same dwells. A gain that stays within 1 dB up to the top step gives the top step as a lower bound (in_p1db_above_dbm), which meets the rows.
      - ``p1db`` at the four corners: 16.676 dBm at typical, 15.747 at slow_cold, 15.342 at slow_hot and 17.811 at fast_hot, both speeds, in the clean-clone ``.ci/run`` of 243b78d, against 16.664, 15.763, 15.351 and 17.816 dBm with the old steps in that of 26abe4d, with settling shifts of 0.007 to 0.036 dB (Design failures, P1dB steps short of the fast corners). ``signoff sim signoff/trswitch.toml p1db --corner fast_hot --at temp=-40`` (ff, 3.6 V, -40 C) reads 18.457 dBm at both speeds, between the 18 and 19.5 dBm steps, with a settling shift of 0.012 dB. tests/test_post.py reads a P1dB above the top step as the lower bound.
    * - 26
      - left_to_settle counted any ratio of the last third's drift to the middle third's outside 0 to 0.75 as 0.75, so a drift that grew or reversed was charged three times its last third and passed.
@@ -275,3 +275,48 @@ After the CI cut, the P1dB convergence and the model's refit, a reviewer who had
      - A model_p1db_agreement row at every corner, once built.
 
 Checked and found sound by that reviewer: the switching bench's sampled windows, the division bench's held controller levels against rtl/trsw_ctrl.sv, KLU only in transient decks, trsw_core's devices and wire loads against the old trsw_top, and the 5 GHz two-tone figures, which it reproduced exactly. It also found tx_iip3 (24.97 dBm at slow_hot, a stretch row) missing from signoff/pending, where it is now listed.
+
+Review of the break-before-make change
+--------------------------------------
+
+The change of finding 18 (the weak pull-up inside a window and the nMOS gate bypass) was read and simulated on a copy, on the arm schematics, by a reviewer who had no part in it, before it was drawn and committed to the main line. It tried MODE pulses of both polarities, changes into and out of isolation, SPEED falling inside a window and both slow corners, with 15 dBm at TX.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - The nMOS gate bypass puts an n+ junction on the substrate at xg, which the old design did not have. In RX mode with 15 dBm at TX the off TX arm's xg swings to -0.51 V at fast_hot and -0.59 V at slow_cold on every cycle, beyond the 0.3 V of bypass_junctions, and no row saw it.
+     - medium
+     - The stress post counts the nMOS gate bypass's n+ nodes (xg and the gate bus) against the substrate in bypass_forward_v. With the bootstrap of finding 12 the TX arm's xg swings further. It stays under the pMOS bypasses' forward bias, and the row stays unmet (S3).
+     - ``stress``, row bypass_junctions: 0.92 V worst, extracted arms, in the sign-off run of this change.
+   * - B2
+     - The nMOS gate bypass's gate oxide was not checked: in TX mode at fast_hot the on TX arm's xg swings from 2.30 to 4.88 V while its gate rests near 0 V, 4.59 V gate to drain.
+     - low
+     - The stress post applies the stress_gate rule to both gate bypasses of every arm and prints the largest ratio (gate_bypass_ratio). It is printed only, because the row covers the stacked devices.
+     - ``stress``: gate_bypass_ratio at most 0.63 at every corner and speed, extracted arms, in the sign-off run of this change.
+   * - B3
+     - The planned 8 ns pulse was not the worst width at typical: 30.6 dB at 10 ns and 29.0 dB at 14 ns on the schematic, against 35.4 dB for one change.
+     - low
+     - The pulse was swept on the drawn arms at three corners. The widths differ by corner, and the lowest figure of the sweep is the 8 ns pulse at fast_hot, which the bench holds.
+     - Sweep on copies of the sign-off run's folders (finding 18): the lowest figure is 26.8 dB, at fast_hot and 8 ns.
+   * - B4
+     - The held changes in the switching bench are judged only by their settling time. held_steady_shift_db and tail_drift_db have no row, and each segment settles against its own final level.
+     - low
+     - None. tail_drift_db is the post's check that each segment has settled, and the post refuses a drift above 0.25 dB. held_steady_shift_db was dropped with the bench's unheld changes (below).
+     - ``switching``: tail_drift_db at most 0.034 dB, in the sign-off run of this change; held_steady_shift_db at most 0.0057 dB in the sign-off run of 2fee1b4.
+   * - B5
+     - ``make layout`` failed on the reviewed commit, because the arms were not yet drawn with the gbypass port.
+     - note
+     - The nMOS gate bypass, its gbypass port and, in the TX arm, the bootstrap cap are drawn (Arm layout).
+     - ``make layout`` and the arms' ``signoff run``, which pass.
+
+Checked and found sound by the reviewer, on the arm schematics: change isolation of at least 28.97 dB over every pattern tried (RX pulses of 8 to 16 ns at typical and slow_cold, TX pulses of 8 to 24 ns at fast_hot, changes into isolation and back, SPEED falling 2 and 6 ns after an edge); the off TX arm's channel bus, held only by the weak pull-up during a window, sagging to 3.43 V against 3.53 V in steady state and recovering when the window closes; fast switching at slow_cold, 26.08 ns; and the steady state at slow_hot against the commit before (TX loss 4.041 against 4.034 dB, noise figure 4.268 against 4.265 dB, TX isolation 38.93 against 38.81 dB).
+
+The review of the cut CI noted that no change was measured from a state held longer than the kick timer, where VHALF is held only by the 1.3 uA followers. The switching bench now judges two changes, TX to RX and RX to TX, each after 3 us with no tone, past the kick timer's 1.8 to 2.2 us, and the post refuses the run if the kick is still on at either edge. A first change from the operating point only sets up the hold. The switching rows read at most 26.3 ns at fast speed and 334 ns at normal speed, both at slow_hot. A first version of the bench also judged the change from the operating point and a TX-to-RX change inside the kick timer. In its sign-off run (2fee1b4) the held TX-to-RX change read within 0.23 ns of the one inside the kick timer, and the held RX-to-TX change within 0.25 ns of the one from the operating point, at every corner and speed, so those two were left out to hold the CPU budget. The stress bench's 20 ns lead before the change was also checked against a 60 ns lead on copies of its folders from a run with the 1 pF bootstrap of finding 12 (fast_hot and slow_cold at fast speed, typical at normal speed): the largest VDS, the gate ratio and the change isolation moved by at most 0.002 V, 0.0001 and 0.12 dB.
+

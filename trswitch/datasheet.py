@@ -475,12 +475,12 @@ def envelopes(folder):
     data = raw.read(Path(folder) / "switching.raw")[-1]
     time = data["time"]
     marks = crossing(time, data["v(mode)"], data["v(vddl)"])
-    if len(marks) != 2:
-        raise DatasheetError(f"{folder}: expected two mode edges, found {len(marks)}")
-    to_tx, to_rx = marks
+    if len(marks) != 3:
+        raise DatasheetError(f"{folder}: expected three mode edges, found {len(marks)}")
+    _, to_rx, to_tx = marks
     result = {}
-    for label, gate, output, edge, stop in (("RX to TX", "v(gate_tx)", "v(ant)", to_tx, to_rx),
-                                            ("TX to RX", "v(gate_ant)", "v(rx)", to_rx, time[-1])):
+    for label, gate, output, edge, stop in (("RX to TX", "v(gate_tx)", "v(ant)", to_tx, time[-1]),
+                                            ("TX to RX", "v(gate_ant)", "v(rx)", to_rx, to_tx)):
         times, values = samples(time, data[gate], data[output], edge - 10e-9, stop)
         result[label] = ((times - edge) * 1e9, values - values[-1])
     return result
@@ -786,7 +786,7 @@ def document(config, values, pending, others, report, stale, fit, compression, t
               "Touchstone files (3 ports ANT, TX and RX, 50 ohm) into build/touchstone/."]
     if plots.get("switching"):
         lines += ["", f"![Switching envelope at both speeds at typical]({plots['switching']})", "",
-                  "The output envelope against its settled value after each MODE edge at typical, at both speeds, "
+                  "The output envelope against its settled value after each judged MODE edge (each after a 3 us hold past the kick timer) at typical, at both speeds, "
                   "from the switching runs of the last sign-off run (extracted arms). The grey band is the 1 dB that "
                   "the switching rows allow. Past the first nanoseconds of each change the tone is sampled in short "
                   "bursts, one point per burst."]

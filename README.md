@@ -24,7 +24,7 @@ The SPEED pin selects one of two switching speeds. At both speeds the arms keep 
 
 ## Results
 
-All figures come from `signoff run signoff/trswitch.toml` in the clean-clone `.ci/run` of 2026-12-24, on the extracted arms (Magic's netlists with the parallel fingers joined, Arm layout, Extracted netlist), the schematics of the analog blocks, the stock flow's netlist of the control logic without its routing parasitics (in the switching, function and P1dB benches its event-driven view, which carries the netlist's delays at each corner), the kit's models and the external coil, unless another run is named. The model rows come from the model bench, whose transistor runs use the same netlists, and the logic rows from the Icarus testbench and the stock flow (Control logic). Typical is tt, 3.3 V, 27 C. The worst corner is the worst of typical, slow_cold, slow_hot and fast_hot at both speeds.
+All figures come from `signoff run signoff/trswitch.toml` in the clean-clone `.ci/run` of 374d9d0 (2026-12-25), on the extracted arms (Magic's netlists with the parallel fingers joined, Arm layout, Extracted netlist), the schematics of the analog blocks, the stock flow's netlist of the control logic without its routing parasitics (in the switching, function and P1dB benches its event-driven view, which carries the netlist's delays at each corner), the kit's models and the external coil, unless another run is named. The model rows come from the model bench, whose transistor runs use the same netlists, and the logic rows from the Icarus testbench and the stock flow (Control logic). Typical is tt, 3.3 V, 27 C. The worst corner is the worst of typical, slow_cold, slow_hot and fast_hot at both speeds.
 
 | row | limit | typical | worst corner | status |
 |---|---|---|---|---|
@@ -51,11 +51,11 @@ All figures come from `signoff run signoff/trswitch.toml` in the clean-clone `.c
 | largest forward bias of a bypass junction across those changes (project row) | at most 0.3 V | 0.87 V | 0.92 V, slow_cold, fast | unmet |
 | model IIP3 against the arms' two-tone runs at 1, 2.4 and 5 GHz, largest error (project row) | at most 1 dB | 0.35 dB | 0.64 dB, fast_hot | met |
 
-The switching rows take the worst of three changes at each corner and speed: RX to TX from the operating point, then TX to RX and RX to TX again, each after a 3 us hold with no tone, past the kick timer, where only the 1.3 uA followers hold VHALF. In a four-change version of the bench (sign-off run of 2fee1b4) the held TX-to-RX change read within 0.23 ns of the same change made while the kick timer still ran, at every corner and speed (Design review, Review of the break-before-make change).
+The switching rows take the worst of two changes at each corner and speed, TX to RX and then RX to TX, each after a 3 us hold with no tone, past the kick timer, where only the 1.3 uA followers hold VHALF. A first change from the operating point only sets up the hold. In a four-change version of the bench (`signoff run` of 2fee1b4) the held TX-to-RX change read within 0.23 ns of the same change made while the kick timer still ran, and the held RX-to-TX change within 0.25 ns of the one from the operating point, at every corner and speed (Design review, Review of the break-before-make change).
 
 The function row at typical has only 0.016 dB of margin. The series arms were redrawn so that the two ends of each stack never run side by side, which took their off capacitance from 36.9 and 39.3 fF to 18.6 and 18.8 fF at typical (TX and RX) and the worst TX isolation from 31.5 to 37.7 dB (Arm layout). The coil stays at 2.2 nH: a larger one lowers the noise figure at slow_hot but raises the TX loss at typical past the function row's margin (Arm layout, Coil).
 
-The lowest arm node voltage in the P1dB run up to 15 dBm is +0.13 V at typical and -0.07 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.07 V at 15 dBm and 3.0 V. P1dB follows the supply: at ff, 3.6 V and -40 C, inside the specified ranges, it is FFCOLD dBm (`signoff sim signoff/trswitch.toml p1db --corner fast_hot --at temp=-40`, extracted arms). The specified bias cannot avoid this (Design review, finding 10). Across an RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 while the arm does not yet conduct, so its TX-side node carries the whole open-port swing, and it reaches -0.47 V at slow_cold after a normal-speed change and -0.75 V during the fast-speed RX pulse (stress bench). The transmit power should therefore follow the switching time.
+The lowest arm node voltage in the P1dB run up to 15 dBm is +0.13 V at typical and -0.07 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.07 V at 15 dBm and 3.0 V. P1dB follows the supply: at ff, 3.6 V and -40 C, inside the specified ranges, it is 18.57 dBm (`signoff sim signoff/trswitch.toml p1db --corner fast_hot --at temp=-40`, extracted arms). The specified bias cannot avoid this (Design review, finding 10). Across an RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 while the arm does not yet conduct, so its TX-side node carries the whole open-port swing, and it reaches -0.47 V at slow_cold after a normal-speed change and -0.75 V during the fast-speed RX pulse (stress bench). The transmit power should therefore follow the switching time.
 
 The off device's gate is accumulated to the grounded substrate and follows only about a third of its channel's RF. A 0.5 pF cap from the TX arm's TX-side gate to n0 makes that gate follow part of the TX swing, so with 15 dBm at TX in RX mode its gate-to-channel voltage stays within VDD plus its own VDS at every corner. A 1 pF cap held more margin but lowered P1dB at slow_hot below 15 dBm (Design failures, Bootstrap of the TX-side gate).
 
@@ -91,9 +91,9 @@ While VDDL is absent, the shifters hold the isolation state from VDD alone.
 
 The machine needs ngspice 45, OpenVAF, Icarus Verilog, KLayout, Magic, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-In the clean-clone `.ci/run` of 2026-12-24 that gave the figures below (commit 243b78d), the sign-off runs of the macro and its arms printed `signoff runs: 671 s wall, 4692 s cpu` on an 8-core machine (8 AMD EPYC vCPUs) with nothing else running. A clean clone of 26abe4d, the reference of the CPU budget, ran `.ci/run` on the same machine straight before it and printed `signoff runs: 1133 s wall, 7964 s cpu`. The runs cost 0.589 of the reference, which counts as 150 CPU-min, so they come to 88 CPU-min on that scale, against 100 for the macro and its arms. On a 2-core machine as fast per core the sign-off runs would take about 40 minutes of wall time. The earlier pairs are in Design failures, Sign-off runs too long for a 2-core machine.
+In the clean-clone `.ci/run` of 374d9d0 that gave the figures above, the sign-off runs of the macro and its arms printed `signoff runs: 757 s wall, 5279 s cpu` on an 8-core machine (8 AMD EPYC vCPUs) with nothing else running. A clean clone of 26abe4d, the reference of the CPU budget, ran `.ci/run` on the same machine straight after it and printed `signoff runs: 1075 s wall, 7552 s cpu`. The runs cost 0.699 of the reference, which counts as 150 CPU-min, so they come to 105 CPU-min on that scale, over the 100 allowed for the macro and its arms, and they are listed in signoff/pending. On a 2-core machine as fast per core the sign-off runs would take about 45 minutes of wall time. The earlier pairs are in Design failures, Sign-off runs too long for a 2-core machine.
 
-These two commands do all the set-up on a fresh machine. The first draws and extracts the arms (`make layout`, about a minute), then runs the switch at typical in RX mode on them and prints its S-parameters and noise figure (2.47 dB, as in the sign-off run), and the second passes the tests.
+These two commands do all the set-up on a fresh machine. The first draws and extracts the arms (`make layout`, about a minute), then runs the switch at typical in RX mode on them and prints its S-parameters and noise figure (2.49 dB, as in the sign-off run), and the second passes the tests.
 
 ```
 python3 -m pip install numpy scipy scikit-rf matplotlib pytest gdstk && make sim MODE=rx CORNER=typical

@@ -19,7 +19,7 @@ An external shunt coil of 2.2 nH with a Q of 10 at 2.4 GHz is placed from ANT to
 
    MODE, SPEED, RST_N (VDDL) -> trsw_ctrl -> tx_on, rx_on -> trsw_lvl x2 -> trsw_drv x3 -> gate and channel buses
                                                                                       -> channel bypass enables
-                             trsw_ctrl -> boost (SPEED = 1) -> trsw_lvl -> boost to the drivers, boostb to the gate bypasses
+                             trsw_ctrl -> boost (SPEED = 1) -> trsw_lvl -> boost to the drivers and nMOS gate bypasses, boostb to the pMOS ones
                                        -> kick (both speeds) -> trsw_bias follower current
                              trsw_ctrl <-> trsw_boost: charger enables out, sensed RC timers back
    trsw_bias: rhigh divider -> class-AB followers -> VHALF
@@ -66,35 +66,36 @@ Every figure below is judged at the four corners of the specification.
 
 ## Performance
 
-Every figure in the table comes from the `signoff run signoff/trswitch.toml` of 2026-12-24 (signoff 1.6c, verdict OPEN). The macro's benches simulate the transistors, with trsw_arm_tx, trsw_arm_rx, trsw_arm_sh from their extracted layouts (Magic's netlists with parallel fingers joined, as signoff/trswitch.toml lists them) and every other block from its schematic, the kit's models and the external coil. The model's rows come from the model bench, and the logic's rows from the logic bench and the stock flow. Typical is the worse of both speeds and of every mismatch sample at the typical corner, and the worst figure is the largest for a maximum and the smallest for a minimum over every corner, speed and sample.
+Every figure in the table comes from the `signoff run signoff/trswitch.toml` of 2026-12-25 (signoff 1.6c, verdict OPEN). The macro's benches simulate the transistors, with trsw_arm_tx, trsw_arm_rx, trsw_arm_sh from their extracted layouts (Magic's netlists with parallel fingers joined, as signoff/trswitch.toml lists them) and every other block from its schematic, the kit's models and the external coil. The model's rows come from the model bench, and the logic's rows from the logic bench and the stock flow. Typical is the worse of both speeds and of every mismatch sample at the typical corner, and the worst figure is the largest for a maximum and the smallest for a minimum over every corner, speed and sample.
 
 Every committed source that the run recorded is unchanged in this tree.
 
 | row | limit | typical | worst | worst at | status | source |
 |---|---|---|---|---|---|---|
-| function_typical | at most 3 dB | 2.99 dB | 2.99 dB | typical, normal | met | extracted arms, `function` |
-| function | at most 3 dB | 2.99 dB | 4.07 dB | slow_hot, both speeds | unmet | extracted arms, `function` |
-| rx_noise_figure | at most 1.8 dB | 2.47 dB | 3.83 dB | slow_hot, both speeds | unmet | extracted arms, `noise` |
-| tx_insertion_loss | at most 1.5 dB | 2.96 dB | 4.05 dB | slow_hot, both speeds | unmet | extracted arms, `sparams` |
-| tx_isolation | at least 25 dB | 32.3 dB | 31.5 dB | slow_hot, both speeds | met | extracted arms, `sparams` |
-| ant_return_loss | at least 10 dB | 15.6 dB | 15.2 dB | slow_cold, both speeds | met | extracted arms, `sparams` |
-| p1db_normal | at least 15 dBm | 16.7 dBm | 15.3 dBm | slow_hot | met | extracted arms, `p1db` |
-| p1db_fast | at least 12 dBm | 16.7 dBm | 15.3 dBm | slow_hot | met | extracted arms, `p1db` |
-| switching_fast | at most 30 ns | 19.8 ns | 25.6 ns | slow_hot | met | extracted arms, `switching` |
-| switching_normal | at most 400 ns | 231 ns | 320 ns | slow_hot | met | extracted arms, `switching` |
+| function_typical | at most 3 dB | 2.98 dB | 2.98 dB | typical, normal | met | extracted arms, `function` |
+| function | at most 3 dB | 2.98 dB | 4.06 dB | slow_hot, both speeds | unmet | extracted arms, `function` |
+| rx_noise_figure | at most 1.8 dB | 2.49 dB | 3.86 dB | slow_hot, both speeds | unmet | extracted arms, `noise` |
+| tx_insertion_loss | at most 1.5 dB | 2.96 dB | 4.04 dB | slow_hot, both speeds | unmet | extracted arms, `sparams` |
+| tx_isolation | at least 25 dB | 38.5 dB | 37.7 dB | slow_cold, both speeds | met | extracted arms, `sparams` |
+| ant_return_loss | at least 10 dB | 15.9 dB | 15.5 dB | slow_cold, both speeds | met | extracted arms, `sparams` |
+| p1db_normal | at least 15 dBm | 16.7 dBm | 15.1 dBm | slow_hot | met | extracted arms, `p1db` |
+| p1db_fast | at least 12 dBm | 16.7 dBm | 15.1 dBm | slow_hot | met | extracted arms, `p1db` |
+| switching_fast | at most 30 ns | 20.2 ns | 26.3 ns | slow_hot | met | extracted arms, `switching` |
+| switching_normal | at most 400 ns | 242 ns | 334 ns | slow_hot | met | extracted arms, `switching` |
 | static_current | at most 10 uA | 3.42 uA | 3.42 uA | typical only | met | extracted arms, `idle` |
-| off_stack_share | at most 0.45 | 0.380 | 0.380 | typical, sample 4 of 20 | met | extracted arms, `division` |
+| off_stack_share | at most 0.45 | 0.381 | 0.381 | typical, sample 20 of 20 | met | extracted arms, `division` |
 | startup | at most 200 us | 33.0 us | 55.3 us | slow_cold | met | extracted arms, `startup` |
-| model_nf_agreement | at most 0.3 dB | 0.0224 dB | 0.0302 dB | fast_hot | met | Verilog-A model, `model` |
-| tx_iip3 | at least 25 dBm | 30.1 dBm | 24.97 dBm | slow_hot | unmet (stretch) | Verilog-A model, `model` |
+| model_nf_agreement | at most 0.3 dB | 0.0209 dB | 0.0291 dB | fast_hot | met | Verilog-A model, `model` |
+| tx_iip3 | at least 25 dBm | 30.5 dBm | 26.0 dBm | slow_hot | met (stretch) | Verilog-A model, `model` |
 | logic_bench | at most 0 | 0 | 0 | typical only | met | logic bench in Icarus, `logic` |
 | logic_slack | at least 0 ns | 1.61 ns | 1.61 ns | typical only | met | stock OpenROAD flow, `flow` |
 | logic_route | at most 0 | 0 | 0 | typical only | met | stock OpenROAD flow, `flow` |
-| tx_arm_share | at most 0.45 | 0.381 | 0.381 | typical, sample 10 of 20 | met | extracted arms, `division` |
-| change_isolation | at least 25 dB | 32.8 dB | 31.5 dB | fast_hot, fast | met | extracted arms, `stress` |
-| stress_vds | at most 3 V | 2.12 V | 2.16 V | slow_cold, normal | met | extracted arms, `stress` |
-| stress_gate | at most 1 | 1.11 | 1.13 | slow_hot, fast | unmet | extracted arms, `stress` |
-| model_iip3_agreement | at most 1 dB | 0.316 dB | 0.732 dB | slow_hot | met | Verilog-A model, `model` |
+| tx_arm_share | at most 0.45 | 0.390 | 0.390 | typical, sample 2 of 20 | met | extracted arms, `division` |
+| change_isolation | at least 25 dB | 34.0 dB | 26.8 dB | fast_hot, fast | met | extracted arms, `stress` |
+| stress_vds | at most 3 V | 1.78 V | 1.81 V | slow_cold, normal | met | extracted arms, `stress` |
+| stress_gate | at most 1 | 0.980 | 0.982 | fast_hot, fast | met | extracted arms, `stress` |
+| bypass_junctions | at most 0.3 V | 0.874 V | 0.922 V | slow_cold, fast | unmet | extracted arms, `stress` |
+| model_iip3_agreement | at most 1 dB | 0.354 dB | 0.635 dB | fast_hot | met | Verilog-A model, `model` |
 
 The rows of the specification are followed by the project's own rows (tx_arm_share to model_iip3_agreement).
 
@@ -122,6 +123,7 @@ The rows of the specification are followed by the project's own rows (tx_arm_sha
 | change_isolation | RX to TX with 15 dBm available at TX across the change: the available power less the largest one-cycle power at the RX port, so that the arm turning off is off before the arm turning on conducts |
 | stress_vds | the largest drain-to-source voltage of any stacked arm device across the same change, against the kit model card's 3.0 V |
 | stress_gate | the largest gate-to-channel voltage of each stacked arm device that carries at least 0.1 V of RF, over VDD plus that device's own peak drain-to-source voltage |
+| bypass_junctions | the largest forward bias of a junction of any bypass pmos, channel and gate bypasses of all three arms, p side above its n-well, from 2 ns into the RX-mode lead with 15 dBm available at TX to the end of the run; it is kept 0.3 V below conduction so that no junction injects |
 | model_iip3_agreement | TX mode, TX to ANT, 6 dBm a tone, tones 50 MHz apart: the largest difference of the model's IIP3 from the transistors' two-tone runs on the three arms with held buses at centres of 1, 2.4 and 5 GHz, with parameters from that corner's runs |
 
 ## Plots
@@ -132,7 +134,7 @@ S-parameters from 1 to 6 GHz at typical in the TX, RX and isolation states, from
 
 ![Switching envelope at both speeds at typical](switching.png)
 
-The output envelope against its settled value after each MODE edge at typical, at both speeds, from the switching runs of the last sign-off run (extracted arms). The grey band is the 1 dB that the switching rows allow. Past the first nanoseconds of each change the tone is sampled in short bursts, one point per burst.
+The output envelope against its settled value after each judged MODE edge (each after a 3 us hold past the kick timer) at typical, at both speeds, from the switching runs of the last sign-off run (extracted arms). The grey band is the 1 dB that the switching rows allow. Past the first nanoseconds of each change the tone is sampled in short bursts, one point per burst.
 
 ![The three arms, drawn from their GDS files](arms.png)
 
@@ -144,10 +146,10 @@ The model's fit at each corner, as `make model` wrote it into build/model/fit.cs
 
 | corner | NF, transistors | NF, model | NF error | IIP3 | P1dB |
 |---|---|---|---|---|---|
-| typical | 2.47 dB | 2.45 dB | 0.022 dB | 30.1 dBm | 17.1 dBm |
-| slow_cold | 2.21 dB | 2.20 dB | 0.009 dB | 25.4 dBm | 15.8 dBm |
-| slow_hot | 3.83 dB | 3.84 dB | 0.007 dB | 25.0 dBm | 15.5 dBm |
-| fast_hot | 2.76 dB | 2.73 dB | 0.030 dB | 32.1 dBm | 19.0 dBm |
+| typical | 2.49 dB | 2.47 dB | 0.021 dB | 30.5 dBm | 17.7 dBm |
+| slow_cold | 2.22 dB | 2.22 dB | 0.007 dB | 26.3 dBm | 16.9 dBm |
+| slow_hot | 3.86 dB | 3.87 dB | 0.009 dB | 26.0 dBm | 17.3 dBm |
+| fast_hot | 2.78 dB | 2.75 dB | 0.029 dB | 32.3 dBm | 19.3 dBm |
 
 ![Gain against input power from the model's compression sweep](model_compression.png)
 
@@ -155,35 +157,35 @@ Gain from TX to ANT against input power in TX mode, from the model's compression
 
 | corner | speed | input P1dB from the curve |
 |---|---|---|
-| typical | normal | 17.15 dBm |
-| typical | fast | 17.15 dBm |
-| slow_cold | normal | 15.76 dBm |
-| slow_cold | fast | 15.76 dBm |
-| slow_hot | normal | 15.52 dBm |
-| slow_hot | fast | 15.52 dBm |
-| fast_hot | normal | 18.96 dBm |
-| fast_hot | fast | 18.96 dBm |
+| typical | normal | 17.68 dBm |
+| typical | fast | 17.68 dBm |
+| slow_cold | normal | 16.90 dBm |
+| slow_cold | fast | 16.90 dBm |
+| slow_hot | normal | 17.33 dBm |
+| slow_hot | fast | 17.33 dBm |
+| fast_hot | normal | 19.26 dBm |
+| fast_hot | fast | 19.26 dBm |
 
 ![IIP3 against frequency, the model's curves and the arms' two-tone points](model_two_tone.png)
 
 TX-mode IIP3 from TX to ANT against frequency. The lines are the model's two-tone runs and the circles the extracted arms' two-tone runs with held buses at the same corner (build/model/two_tone.csv, two_tone_arms.csv and the plot, all written by `make model`).
 
-The model's IIP3 is within 0.73 dB of the arms' at every corner and centre run (worst at slow_hot, 5 GHz), inside the 1 dB of the model_iip3_agreement row, and the arms' points are shown beside the model's curve.
+The model's IIP3 is within 0.63 dB of the arms' at every corner and centre run (worst at fast_hot, 5 GHz), inside the 1 dB of the model_iip3_agreement row, and the arms' points are shown beside the model's curve.
 
 | corner | centre | IIP3, arms | IIP3, model | model less arms |
 |---|---|---|---|---|
-| typical | 1 GHz | 31.9 dBm | 31.8 dBm | -0.05 dB |
-| typical | 2.4 GHz | 30.1 dBm | 30.1 dBm | +0.01 dB |
-| typical | 5 GHz | 32.8 dBm | 33.2 dBm | +0.32 dB |
-| slow_cold | 1 GHz | 26.2 dBm | 26.1 dBm | -0.06 dB |
-| slow_cold | 2.4 GHz | 25.4 dBm | 25.4 dBm | +0.02 dB |
-| slow_cold | 5 GHz | 28.5 dBm | 28.0 dBm | -0.50 dB |
-| slow_hot | 1 GHz | 25.1 dBm | 25.0 dBm | -0.10 dB |
-| slow_hot | 2.4 GHz | 24.9 dBm | 25.0 dBm | +0.02 dB |
-| slow_hot | 5 GHz | 27.9 dBm | 27.1 dBm | -0.73 dB |
-| fast_hot | 1 GHz | 35.5 dBm | 35.5 dBm | -0.04 dB |
-| fast_hot | 2.4 GHz | 32.1 dBm | 32.1 dBm | +0.02 dB |
-| fast_hot | 5 GHz | 35.1 dBm | 35.7 dBm | +0.59 dB |
+| typical | 1 GHz | 32.4 dBm | 32.4 dBm | -0.05 dB |
+| typical | 2.4 GHz | 30.5 dBm | 30.5 dBm | +0.01 dB |
+| typical | 5 GHz | 33.2 dBm | 33.6 dBm | +0.35 dB |
+| slow_cold | 1 GHz | 27.3 dBm | 27.3 dBm | -0.08 dB |
+| slow_cold | 2.4 GHz | 26.3 dBm | 26.3 dBm | -0.00 dB |
+| slow_cold | 5 GHz | 29.3 dBm | 29.0 dBm | -0.31 dB |
+| slow_hot | 1 GHz | 26.5 dBm | 26.4 dBm | -0.09 dB |
+| slow_hot | 2.4 GHz | 26.0 dBm | 26.0 dBm | +0.03 dB |
+| slow_hot | 5 GHz | 28.7 dBm | 28.3 dBm | -0.47 dB |
+| fast_hot | 1 GHz | 35.9 dBm | 35.8 dBm | -0.05 dB |
+| fast_hot | 2.4 GHz | 32.3 dBm | 32.3 dBm | +0.01 dB |
+| fast_hot | 5 GHz | 35.3 dBm | 36.0 dBm | +0.63 dB |
 
 ## Unmet and open rows
 
@@ -191,32 +193,26 @@ The reasons below are those of signoff/pending. An unmet row shows its worst fig
 
 | row | best figure | reason |
 |---|---|---|
-| function | 2.90 dB at fast_hot, both speeds | 4.07 dB at slow_hot (3.25 dB at slow_cold) on the extracted arms; met at typical (2.994 dB, 0.006 dB of margin) and fast_hot. The on arm with its channel at VDD/2 has about 0.56 V of overdrive at slow_hot, and the device-and-coil bound is 2.47 dB there; three attempts are recorded in Arm sizing, Attempts on the loss rows, the third the drawn stack after extraction |
-| rx_noise_figure | 2.21 dB at slow_cold, both speeds | 3.83 dB at slow_hot on the extracted arms (3.96 dB on the schematic with the worst-corner sizing, 3.72 dB with the sizing for typical, which fails the function row at typical with the faster networks); make sizing bounds the on arm and coil alone at 2.90 dB at slow_hot; three attempts are recorded in Arm sizing, Attempts on the loss rows |
-| tx_insertion_loss | 2.85 dB at fast_hot, both speeds | 4.05 dB at slow_hot on the extracted arms (2.85 dB at best, fast_hot); the device-and-coil bound is 2.47 dB of loss at slow_hot; three attempts are recorded in Arm sizing, Attempts on the loss rows |
-| tx_iip3 | 32.1 dBm at fast_hot | a stretch row, which signoff prints and which gates nothing |
-| stress_gate | 0.979 at fast_hot, normal | 1.13 at slow_hot, fast speed, on the extracted arms (1.11 at typical; 1.07 on the schematic); the off TX arm's TX-side gate is accumulated to the grounded substrate and follows only about a third of the TX port's swing with 15 dBm at TX in RX mode, so its gate-to-n0 voltage reaches 4.80 V, VDD + 1.8 V against VDD + 1.23 V (its own VDS); gate-split compensation brought it to 4.32 V at fast_hot on the schematic but made fast switching 268 ns |
+| function | 2.89 dB at fast_hot, fast | 4.06 dB at slow_hot (3.26 dB at slow_cold) on the extracted arms as redrawn; met at typical (2.984 dB, 0.016 dB of margin) and fast_hot. The on arm with its channel at VDD/2 has about 0.56 V of overdrive at slow_hot, and the device-and-coil bound is 2.47 dB there; three attempts are recorded in Arm sizing, Attempts on the loss rows, the third the drawn stack after extraction |
+| rx_noise_figure | 2.22 dB at slow_cold, both speeds | 3.86 dB at slow_hot on the extracted arms as redrawn (3.83 dB on the first drawing, 3.96 dB on the schematic with the worst-corner sizing, 3.72 dB with the sizing for typical, which fails the function row at typical with the faster networks); make sizing bounds the on arm and coil alone at 2.90 dB at slow_hot; a larger coil lowers it (3.57 dB with 2.6 nH) but raises the TX loss at typical past the function row's margin (Arm layout, Coil); three attempts are recorded in Arm sizing, Attempts on the loss rows |
+| tx_insertion_loss | 2.84 dB at fast_hot, both speeds | 4.04 dB at slow_hot on the extracted arms as redrawn (2.84 dB at best, fast_hot); the device-and-coil bound is 2.47 dB of loss at slow_hot; three attempts are recorded in Arm sizing, Attempts on the loss rows |
+| bypass_junctions | 0.777 V at fast_hot, normal | 0.92 V at slow_cold, fast speed, on the extracted arms, against 0.3 V. In the RX-mode lead with 15 dBm at TX the off TX arm's channel bypasses at n0, n1 and n2 are forward-biased on every cycle and n0 sags (design review S3); a 400 ns RX-mode run at slow_cold settles 0.05 V below the 20 ns lead. Across the change the TX arm's channel bypasses (0.92 V, 1 to 3 ns after the edge), the RX arm's gate bypass, the shunt's channel bypasses and, in TX mode, the on TX arm's gate bypass are forward-biased too, and the nMOS gate bypass's n+ node at xg goes below ground with the off gates' swing. Three attempts: nMOS channel bypasses, too weak with the raised bus; no channel bypass on the nodes that swing while off, RX-mode lead 0.015 V but M3's VDS 3.31 V across a fast change; split inner bypasses without the n0 bypasses, RX-mode lead 0.604 V but fast switching 150.6 ns (Design failures, Channel bypasses off the swinging nodes and Split inner channel bypasses) |
 
 Other open items of the project:
 
 | item | reason |
 |---|---|
-| bypass_junctions | RX mode with 15 dBm at TX, slow_cold, a 600 ns run on the extracted arms outside CI: the off TX arm's pMOS channel bypasses at n0, n1 and n2 have their drain-to-well junctions forward-biased by 0.82, 0.68 and 0.46 V on every cycle, and n0 settles at 2.62 V instead of 3.0 V (design review S3; 0.84 and 0.63 V and 2.57 V on the schematic); an nMOS bypass would be junction-safe but was too weak with the raised channel bus |
-| short_mode_pulse | SPEED = 1 with 15 dBm at TX: a TX, RX, TX sequence with an 8 ns RX pulse leaves the TX arm's channel at VDD/2, so it conducts as soon as its gates rise, and the change isolation falls to 25.1 dB at typical and 25.5 dB at fast_hot (32.8 dB for one change; design review, finding 18); break before make for any MODE pattern is not built yet, and the stress bench does not yet hold the short pulse |
-| vddl_loss | VDDL ramped from 1.2 V to 0 in RX mode at typical takes VHALF from 1.651 to 2.02 V with no kick, still 1.744 V after 3.5 us (design review, finding 19); what a user sees when VDDL drops and returns has not been recorded from a run yet |
-| arm_floorplan | the drawn series arms' off capacitance is 39.3 fF (RX) and 36.9 fF (TX) against 16.8 and 15.8 fF on the schematic, from the n0 and n3 wiring facing each other along the row, which lowers TX isolation from 38.6 to 31.5 dB (design review, finding 20); the floorplan has not been redrawn and the off_capacitance rows not tightened yet |
-| tx_iip3 | 24.97 dBm at slow_hot from the model (30.1 dBm at typical), against 25 dBm; a stretch row, which gates nothing, so it stands under this key. The on TX arm's channel at VDD/2 has the least overdrive at ss, 3.0 V and 85 C, and its third-order term is largest there |
 | model_iip3_6ghz | the model's IIP3 is published from 1 to 6 GHz but checked at 1, 2.4 and 5 GHz only, and at 6 GHz, slow_hot, it reads 27.33 dBm against the arms' 28.37 dBm, -1.04 dB against the 1 dB of model_iip3_agreement (design review, finding 27); not built yet |
 | model_p1db_agreement | the model's compression is fitted at 6 and 10 dBm a tone only, and its P1dB is 18.96 dBm at fast_hot against the macro's 17.81 dBm (design review, finding 28); the project row model_p1db_agreement is not built yet |
-| stress_pre_edge | the stress bench applies 15 dBm for 20 ns before the MODE edge, shorter than the 20 to 35 ns in which the swing pumps the off arm's channel down; with 10 ns the normal-speed vds_max_v read 2.1013 V against 2.1160 V at typical, so a longer lead may raise it further; not rerun with a longer lead yet |
-| division_settling | the off TX arm's worst share over the last five cycles still falls by about 0.0006 every 2 ns at the end of the 16 ns RX-mode and isolation runs (0.3809 at typical, 0.3907 at slow_hot), so tx_arm_share is read before the arm's inner nodes settle and errs high; not rerun with longer windows yet |
+| division_settling | the off TX arm's worst share over the last five cycles still falls by about 0.0006 every 2 ns at the end of the 16 ns RX-mode and isolation runs (0.3809 at typical and 0.3907 at slow_hot on the first drawing of the arms; 0.390 at typical on the redrawn arms with the gate bootstrap), so tx_arm_share is read before the arm's inner nodes settle and errs high; not rerun with longer windows yet |
+| signoff_cpu | the sign-off runs of the macro and its arms cost 105 CPU-min on the reference scale, against 100: back to back on one quiet 8-core machine, clean clones printed `signoff runs: 757 s wall, 5279 s cpu` (374d9d0) and `signoff runs: 1075 s wall, 7552 s cpu` (26abe4d), 0.699. Against the 0.589 of 243b78d, the nMOS gate bypasses, the bootstrap cap and the redrawn arms' wiring add about 10% of elements to every transient, and the held changes and the short RX pulse add more (the CPU of each bench was not measured); the two-change switching bench, the shorter pulse run and the common P1dB dwells took back 208 s, not enough, and no further cut was run |
 
 ## Specification conflicts
 
-The specification puts the nMOS bodies on the grounded substrate and lets no RF node swing below ground, with the on arm's channel at VDD/2. The lowest arm node of the P1dB bench up to 15 dBm (min_node_v) is +0.14 V at typical and -0.05 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.05 V, and the specified bias cannot keep them reverse-biased at 15 dBm and the lowest supply.
+The specification puts the nMOS bodies on the grounded substrate and lets no RF node swing below ground, with the on arm's channel at VDD/2. The lowest arm node of the P1dB bench up to 15 dBm (min_node_v) is +0.13 V at typical and -0.07 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.07 V, and the specified bias cannot keep them reverse-biased at 15 dBm and the lowest supply.
 
-Across an RX-to-TX change with 15 dBm available at TX, the lowest arm node of the stress bench reads -0.44 V at slow_cold, normal speed, so the transmit power should follow the switching time.
+Across an RX-to-TX change with 15 dBm available at TX, the lowest arm node of the stress bench reads -0.75 V at slow_cold, fast speed, so the transmit power should follow the switching time.
 
-The specified off-arm bias holds the gates at 0 V and the channel at VDD, which is already above the kit model card's 3.0 V for any VDD above 3.0 V (up to 3.6 V in the operating range). The off device's gate is accumulated to the grounded substrate and follows only part of its channel's RF, so M1 of the TX series arm sees 4.79 V from gate to channel at slow_hot, fast speed (VDD + 1.79 V), against VDD plus its own 1.22 V of VDS. The stress_gate row reads 1.13 against 1.0.
+The specified off-arm bias holds the gates at 0 V and the channel at VDD, which is already above the kit model card's 3.0 V for any VDD above 3.0 V (up to 3.6 V in the operating range). The off device's gate is accumulated to the grounded substrate and follows only part of its channel's RF, so M2 of the RX shunt arm sees 3.63 V from gate to channel at fast_hot, fast speed (VDD + 0.03 V), against VDD plus its own 0.10 V of VDS. The stress_gate row reads 0.982 against 1.0.
 
 Both conflicts are recorded in the Design review (plan finding 10 and built-circuit finding 12). No limit is eased for them.
