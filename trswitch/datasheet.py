@@ -471,16 +471,17 @@ def plot_sparams(states, name):
 
 def envelopes(folder):
     """Envelope in dB against its settled value, by time after each mode edge, from one switching run."""
-    from .post.switching import crossing, samples
+    from .measure.error import MeasureError
+    from .post.switching import held_changes, samples
     data = raw.read(Path(folder) / "switching.raw")[-1]
     time = data["time"]
-    marks = crossing(time, data["v(mode)"], data["v(vddl)"])
-    if len(marks) != 3:
-        raise DatasheetError(f"{folder}: expected three mode edges, found {len(marks)}")
-    _, to_rx, to_tx = marks
+    try:
+        changes = {name: change for name, *change in held_changes(data)}
+    except MeasureError as error:
+        raise DatasheetError(f"{folder}: {error}") from None
     result = {}
-    for label, gate, output, edge, stop in (("RX to TX", "v(gate_tx)", "v(ant)", to_tx, time[-1]),
-                                            ("TX to RX", "v(gate_ant)", "v(rx)", to_rx, to_tx)):
+    for label, name in (("RX to TX", "rxtx_held"), ("TX to RX", "txrx_held")):
+        edge, stop, gate, output = changes[name]
         times, values = samples(time, data[gate], data[output], edge - 10e-9, stop)
         result[label] = ((times - edge) * 1e9, values - values[-1])
     return result

@@ -33,8 +33,6 @@ CENTRES = (1.0e9, F0, 5.0e9)
 FIT_RUNS = ((F0, FIT_DBM[0]), (F0, FIT_DBM[1]), (1.0e9, FIT_DBM[0]))
 
 
-# the channel node behind each block
-CHANNEL_END = {"a": "n0", "b": "n3"}
 
 def tones(centre):
     return centre - SPACING / 2, centre + SPACING / 2
@@ -74,9 +72,6 @@ def blocks(netlist):
         for end, port in zip("ab", ports):
             if port in nodes:
                 inner = nodes[1] if nodes[0] == port else nodes[0]
-                # the tx arm's gate bootstrap also ends on a
-                if inner != CHANNEL_END[end]:
-                    continue
                 sizes = " ".join(word for word in words[3:] if "=" in word)
                 found.setdefault(arm, {}).setdefault(end, []).append((inner, sizes))
     for arm in ARMS:

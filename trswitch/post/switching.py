@@ -46,29 +46,35 @@ def direction(time, gate, output, edge, stop):
     return settling.settling_time(times, values, edge, steady), steady, drift
 
 
-def main():
-    data = plot("switching.raw")
-    view_corner(data)
+def held_changes(data):
+    """The two judged changes of a switching run, each after a hold past the kick timer: name, edge, end of
+    its segment, tone gate and output. The first change only sets up the hold."""
     time = data["time"]
     marks = crossing(time, data["v(mode)"], data["v(vddl)"])
     if len(marks) != 3:
         raise MeasureError(f"expected three mode edges, found {len(marks)}")
-    _, to_rx_held, to_tx_held = marks
-    stops = marks[1:] + [time[-1]]
+    _, to_rx, to_tx = marks
+    return [("txrx_held", to_rx, to_tx, "v(gate_ant)", "v(rx)"),
+            ("rxtx_held", to_tx, float(time[-1]), "v(gate_tx)", "v(ant)")]
+
+
+def main():
+    data = plot("switching.raw")
+    view_corner(data)
+    time = data["time"]
+    changes = held_changes(data)
 
     # the held changes must come after the kick timer has run out
     vddl = float(np.max(data["v(vddl)"]))
     kick = data["v(xdut.kick)"]
-    for name, edge in (("txrx_held", to_rx_held), ("rxtx_held", to_tx_held)):
+    for name, edge, *_ in changes:
         level = float(np.interp(edge, time, kick))
         print(f"{name}_kick_v = {level:.4f}")
         if level > vddl / 2:
             raise MeasureError(f"kick is still high at the {name} edge ({level:.3f} V), so the hold is too short")
 
     results = {}
-    for name, edge, stop, gate, output in (
-            ("txrx_held", to_rx_held, stops[1], "v(gate_ant)", "v(rx)"),
-            ("rxtx_held", to_tx_held, stops[2], "v(gate_tx)", "v(ant)")):
+    for name, edge, stop, gate, output in changes:
         results[name] = direction(time, data[gate], data[output], edge, stop)
         print(f"{name}_ns = {results[name][0] * 1e9:.3f}")
     print(f"settle_ns = {max(result[0] for result in results.values()) * 1e9:.3f}")

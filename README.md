@@ -57,7 +57,7 @@ The function row at typical has only 0.016 dB of margin. The series arms were re
 
 The lowest arm node voltage in the P1dB run up to 15 dBm is +0.13 V at typical and -0.07 V at slow_hot, so the junctions of the on arm are forward-biased by up to 0.07 V at 15 dBm and 3.0 V. P1dB follows the supply: at ff, 3.6 V and -40 C, inside the specified ranges, it is 18.57 dBm (`signoff sim signoff/trswitch.toml p1db --corner fast_hot --at temp=-40`, extracted arms). The specified bias cannot avoid this (Design review, finding 10). Across an RX-to-TX change with 15 dBm already at TX, the TX arm's channel is near VDD/2 while the arm does not yet conduct, so its TX-side node carries the whole open-port swing, and it reaches -0.47 V at slow_cold after a normal-speed change and -0.75 V during the fast-speed RX pulse (stress bench). The transmit power should therefore follow the switching time.
 
-The off device's gate is accumulated to the grounded substrate and follows only about a third of its channel's RF. A 0.5 pF cap from the TX arm's TX-side gate to n0 makes that gate follow part of the TX swing, so with 15 dBm at TX in RX mode its gate-to-channel voltage stays within VDD plus its own VDS at every corner. A 1 pF cap held more margin but lowered P1dB at slow_hot below 15 dBm (Design failures, Bootstrap of the TX-side gate).
+The off device's gate is accumulated to the grounded substrate and follows only about a third of its channel's RF. A 0.5 pF cap from the TX arm's TX-side gate to n0 makes that gate follow part of the TX swing, so with 15 dBm at TX in RX mode its gate-to-channel voltage stays within VDD plus its own VDS at every corner. A 1 pF cap held more margin, but from n0 it slowed normal switching and the settling of the compression steps, and from the TX port it lowered P1dB at slow_hot below 15 dBm (Design failures, Bootstrap of the TX-side gate).
 
 The bypass pMOS devices of the arms cannot keep both of their junctions reversed when one end swings by about 3 V around VDD and the other stays on the quiet bus, so they are forward-biased by up to 0.92 V with 15 dBm at TX (slow_cold). Three designs were tried without a fix that keeps the other rows, and the row is listed in signoff/pending (Design review, S3).
 

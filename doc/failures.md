@@ -296,7 +296,7 @@ The RX arm's gate bus falls within a nanosecond and drags the gate bypass's well
 
 ## Bootstrap of the TX-side gate
 
-The off TX arm's TX-side gate is accumulated to the grounded substrate and follows only about a third of n0, so M1's gate-to-n0 voltage exceeds VDD plus its own VDS (row stress_gate). A 1 pF cap_cmim from g1 to n0 took M1's gate-to-n0 voltage at slow_hot to 3.58 V on the schematic (4.80 V on the extracted arms before), and the row to 0.971, now set by M2. It also added 4.5 pC to the gate charge that the 20 um gate bypass must move within the boost window, and fast switching at slow_hot took 57.7 ns against 30 ns (normal switching 371 ns). A 0.5 pF bootstrap with the TX arm's gate bypass doubled to 40 um read 0.984, 0.979, 0.985 and 0.992 at typical, slow_cold, slow_hot and fast_hot and kept fast switching at 26.0 ns, but the wider gate bypass loads the on arm's gates and raised the TX loss by 0.004 dB at slow_hot and typical (4.034 to 4.038 dB and 2.908 to 2.912 dB), and normal switching at slow_hot from 343.4 to 350.0 ns. The 1 pF bootstrap alone left the TX loss unchanged. Neither was taken at first, because the drawn arms read 0.05 to 0.07 more than the schematic. With the nMOS gate bypass of the next entries, which takes an off arm's gates down as fast as the pMOS lifts them, the 1 pF bootstrap with the doubled gate bypass kept fast switching at slow_hot to 26.0 ns on the redrawn extracted arms (1 pF alone 43.5 ns, 0.75 pF doubled 25.9 ns but a ratio of 1.002, 0.5 pF alone 26.3 ns and 1.022), and read 0.886, 0.859, 0.990 and 0.906 at typical, slow_cold, slow_hot and fast_hot, fast speed (copies of the stress run folders with the extracted arms and the new devices added by hand). That one was drawn first. In the whole sign-off run of the drawn arms, however, the P1dB post refused its typical run: the gain kept falling through every compression step, and what was left of the settling would have moved P1dB by 0.055 dB against the bench's 0.05 dB. Normal switching at slow_hot also rose from 320 to 356 ns, because n0's bias step when the arm changes state reached g1. Taken from the arm's port a instead, on the TX side of the block, the cap settled (0.039 dB) and normal switching came back to 326 ns, but the next sign-off run read P1dB 14.84 dBm at slow_hot against 15 dBm: the bootstrap compresses the on arm early. On copies of that slow_hot P1dB run, P1dB read 14.84 dBm with the 1 pF cap to a, 15.12 dBm with it to n0, 15.29 dBm with 0.5 pF to n0 and 15.58 dBm with no bootstrap, and at typical 0.5 pF to n0 read 17.00 dBm with the steps settled (0.028 dB). The design keeps 0.5 pF to n0 with the gate bypass at 20 um, which leaves the P1dB row 0.29 dB at slow_hot, and stress_gate stays unmet at about 1.02, against 1.12 without a bootstrap (extracted arms with the nMOS gate bypass).
+The off TX arm's TX-side gate is accumulated to the grounded substrate and follows only about a third of n0, so M1's gate-to-n0 voltage exceeds VDD plus its own VDS (row stress_gate). A 1 pF cap_cmim from g1 to n0 took M1's gate-to-n0 voltage at slow_hot to 3.58 V on the schematic (4.80 V on the extracted arms before), and the row to 0.971, now set by M2. It also added 4.5 pC to the gate charge that the 20 um gate bypass must move within the boost window, and fast switching at slow_hot took 57.7 ns against 30 ns (normal switching 371 ns). A 0.5 pF bootstrap with the TX arm's gate bypass doubled to 40 um read 0.984, 0.979, 0.985 and 0.992 at typical, slow_cold, slow_hot and fast_hot and kept fast switching at 26.0 ns, but the wider gate bypass loads the on arm's gates and raised the TX loss by 0.004 dB at slow_hot and typical (4.034 to 4.038 dB and 2.908 to 2.912 dB), and normal switching at slow_hot from 343.4 to 350.0 ns. The 1 pF bootstrap alone left the TX loss unchanged. Neither was taken at first, because the drawn arms read 0.05 to 0.07 more than the schematic. With the nMOS gate bypass of the next entries, which takes an off arm's gates down as fast as the pMOS lifts them, the 1 pF bootstrap with the doubled gate bypass kept fast switching at slow_hot to 26.0 ns on the redrawn extracted arms (1 pF alone 43.5 ns, 0.75 pF doubled 25.9 ns but a ratio of 1.002, 0.5 pF alone 26.3 ns and 1.022), and read 0.886, 0.859, 0.990 and 0.906 at typical, slow_cold, slow_hot and fast_hot, fast speed (copies of the stress run folders with the extracted arms and the new devices added by hand). That one was drawn first. In the whole sign-off run of the drawn arms, however, the P1dB post refused its typical run: the gain kept falling through every compression step, and what was left of the settling would have moved P1dB by 0.055 dB against the bench's 0.05 dB. Normal switching at slow_hot also rose from 320 to 356 ns, because n0's bias step when the arm changes state reached g1. Taken from the arm's port a instead, on the TX side of the block, the cap settled (0.039 dB) and normal switching came back to 326 ns, but the next sign-off run read P1dB 14.84 dBm at slow_hot against 15 dBm: the bootstrap compresses the on arm early. On copies of that slow_hot P1dB run, which still had the TX arm's gate bypass at 40 um, P1dB read 14.84 dBm with the 1 pF cap to a, 15.12 dBm with it to n0, 15.29 dBm with 0.5 pF to n0 and 15.58 dBm with no bootstrap, and at typical 0.5 pF to n0 read 17.00 dBm with the steps settled (0.028 dB). The design keeps 0.5 pF to n0 with the gate bypass back at 20 um, which reads 15.14 dBm at slow_hot in the clean-clone `.ci/run` of 374d9d0, 0.14 dB over the row. In that run stress_gate is met at every corner, 0.98 at worst (fast_hot, fast speed) and 0.89 at slow_hot. Copies of a slow_hot stress run with 0.5 pF and the 20 um gate bypass added by hand had read 1.022, and 1.12 without a bootstrap (extracted arms with the nMOS gate bypass). Those copies ended after the single change and lacked the drawn cap's wiring, which the sign-off run has.
 
 ## Channel lifted inside a boost window
 
