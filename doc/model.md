@@ -80,7 +80,7 @@ The linear elements are fitted at 2.4 GHz and held constant over frequency. The 
 
 The compression terms describe the on TX channel alone. A common-mode drive of the on TX arm (both ends together) and a drive of the off RX arm at ANT gave third-order currents of a few microamperes, against tens to hundreds of microamperes from the channel, so neither the ends' junction capacitance nor the off arms are modelled as nonlinear. The terms are fitted on the arms with ideal buses, so they leave out the pumping of VHALF and of the driver outputs.
 
-The compression terms are fitted at 6 and 10 dBm a tone. The model's P1dB is 17.15 dBm at typical, 15.52 dBm at slow_hot and 18.96 dBm at fast_hot (Model runs), where the macro's P1dB bench on the extracted arms gives 16.66, 15.35 and 17.82 dBm (`p1db` in the clean-clone `.ci/run` of 2026-12-24). Above about 18 dBm (19.5 dBm at the slow corners) the fall reaches g_tx, the model's channel pinches and its gain drops by 8 to 11 dB within 2 dB of input, which the transistors do not show. Just below that point at the slow corners the gain rises by up to 0.3 dB, where the negative k_sb5 shrinks the substrate share. The model's switching times are not compared with the transistors'.
+The compression terms are fitted at 6 and 10 dBm a tone. The model's P1dB is 17.68 dBm at typical, 16.90 dBm at slow_cold, 17.33 dBm at slow_hot and 19.26 dBm at fast_hot (the compression table of `make model`, as the datasheet's Model section gives it), where the macro's P1dB bench on the extracted arms gives 16.75, 15.66, 15.14 and 17.95 dBm at both speeds (`p1db` in the sign-off run of 2026-12-25 that the datasheet's Performance section uses). The model therefore reads 0.93, 1.24, 2.19 and 1.31 dB above the transistors, most at slow_hot, the corner that sets the P1dB rows. The model's compression is not checked against the transistors, so the P1dB to design to is the one in the datasheet's Performance table. Above about 18 dBm at typical, 19.5 dBm at fast_hot and 20 to 20.5 dBm at the slow corners the fall reaches g_tx, the model's channel pinches and its gain drops by 7 to 15 dB within the next 2 dB of input, which the transistors do not show. Just below that point at the slow corners the gain rises by up to 0.34 dB, where the negative k_sb5 shrinks the substrate share. The model's switching times are not compared with the transistors'.
 
 The control filter is first order. It follows the arms' bias feeds, and it does not hold the boost window, so at fast speed it is a time constant of the open bypasses only.
 
