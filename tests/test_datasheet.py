@@ -76,11 +76,12 @@ def test_compression_p1db_in_model_section():
 
 def test_model_p1db_set_beside_bench():
     compression = datasheet.read_table(CASES / "compression.csv", datasheet.MODEL_TABLES["compression"])
-    bench = {"normal": [datasheet.Figure("typical", 15.5, "typical speed=0", "0"),
-                        datasheet.Figure("slow_hot", 12.0, "slow_hot speed=0", "0")]}
+    bench = [datasheet.Figure("typical", 15.5, "typical speed=0", "0"),
+             datasheet.Figure("typical", 12.0, "typical speed=1", "1"),
+             datasheet.Figure("slow_hot", 12.0, "slow_hot speed=0", "0")]
     text = "\n".join(datasheet.model_section(None, compression, None, {}, bench_p1db=bench))
     assert "above the Performance table's by up to 1.2 dB (typical, 16.67 against 15.50 dBm" in text
-    text = "\n".join(datasheet.model_section(None, compression, None, {}, bench_p1db={}))
+    text = "\n".join(datasheet.model_section(None, compression, None, {}, bench_p1db=[]))
     assert "no P1dB figure" in text
 
 

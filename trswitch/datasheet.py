@@ -687,22 +687,20 @@ def arms_points(arms, limit):
 
 
 def p1db_gap(model, bench):
-    """The model's P1dB against the P1dB bench's at each corner and speed where both exist."""
-    pairs = []
-    for corner, speed, value in model:
-        figures = [figure.value for figure in bench.get(SPEEDS[f"{speed:g}"], []) if figure.corner == corner]
-        if figures:
-            pairs.append((value - min(figures), corner, value, min(figures)))
+    """The model's P1dB against the P1dB bench's figures at the same corner and speed."""
+    pairs = [(value - figure.value, corner, value, figure.value) for corner, speed, value in model
+             for figure in bench if figure.corner == corner and figure.speed == f"{speed:g}"]
+    advice = "so the Performance table's P1dB is the one to design to."
     if not pairs:
         return ("The model's compression is not checked against the transistors, and the sign-off run has no P1dB "
-                "figure at these corners to set beside it, so the Performance table's P1dB is the one to design to.")
+                f"figure at these corners to set beside it, {advice}")
     gap, corner, value, figure = max(pairs)
     if gap <= 0:
-        return ("The model's compression is not checked against the transistors. Its P1dB reads at or below the "
-                "Performance table's at every corner, so the Performance table's P1dB is the one to design to.")
-    return (f"The model's compression is not checked against the transistors, and its P1dB reads above the "
+        return ("The model's compression is not checked against the transistors, and its P1dB reads at or below "
+                f"the Performance table's at every corner, {advice}")
+    return ("The model's compression is not checked against the transistors, and its P1dB reads above the "
             f"Performance table's by up to {gap:.1f} dB ({corner}, {value:.2f} against {figure:.2f} dBm from the "
-            "P1dB bench), so the Performance table's P1dB is the one to design to.")
+            f"P1dB bench), {advice}")
 
 
 def model_section(fit, compression, two_tone, pending, arms=None, limit=None, bench_p1db=None):
@@ -729,7 +727,7 @@ def model_section(fit, compression, two_tone, pending, arms=None, limit=None, be
               for (corner, speed), points in groups(compression, ("corner", "speed")).items()]
         lines += ["", markdown_table(("corner", "speed", "input P1dB from the curve"),
                                      [(corner, SPEEDS[f"{speed:g}"], f"{value:.2f} dBm") for corner, speed, value in p1])]
-        lines += ["", p1db_gap(p1, bench_p1db or {})]
+        lines += ["", p1db_gap(p1, bench_p1db or [])]
     else:
         lines.append("The compression curve has not been run (no build/model/compression.csv).")
     lines.append("")
@@ -817,7 +815,7 @@ def document(config, values, pending, others, report, stale, fit, compression, t
     lines += ["", "![The three arms, drawn from their GDS files](arms.png)", "",
               "The three arms as drawn by `make layout` (Arm layout)."]
 
-    bench_p1db = {"normal": values.get("p1db_normal", []), "fast": values.get("p1db_fast", [])}
+    bench_p1db = values.get("p1db_normal", []) + values.get("p1db_fast", [])
     lines += [""] + model_section(fit, compression, two_tone, pending, arms, config.row(IIP3_ROW).limit, bench_p1db)
 
     open_rows = [item for item in summaries if item["status"].startswith(("unmet", "not run"))]
