@@ -91,7 +91,7 @@ While VDDL is absent, the shifters hold the isolation state from VDD alone.
 
 The machine needs ngspice 45, OpenVAF, Icarus Verilog, KLayout, Magic, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-In the clean-clone `.ci/run` of 374d9d0 that gave the figures above, the sign-off runs of the macro and its arms printed `signoff runs: 757 s wall, 5279 s cpu` on an 8-core machine (8 AMD EPYC vCPUs) with nothing else running. A clean clone of 26abe4d, the reference of the CPU budget, ran `.ci/run` on the same machine straight after it and printed `signoff runs: 1075 s wall, 7552 s cpu`. The runs cost 0.699 of the reference, which counts as 150 CPU-min, so they come to 105 CPU-min on that scale, over the 100 allowed for the macro and its arms, and they are listed in signoff/pending. On a 2-core machine as fast per core the sign-off runs would take about 45 minutes of wall time. The earlier pairs are in Design failures, Sign-off runs too long for a 2-core machine.
+In the clean-clone `.ci/run` of 374d9d0 that gave the figures above, the sign-off runs of the macro and its arms printed `signoff runs: 757 s wall, 5279 s cpu` on an 8-core machine (8 AMD EPYC vCPUs) with nothing else running. A clean clone of 26abe4d, the reference of the CPU budget, ran `.ci/run` on the same machine straight after it and printed `signoff runs: 1075 s wall, 7552 s cpu`. The runs cost 0.699 of the reference, which counts as 150 CPU-min, so they come to 105 CPU-min on that scale, over the 100 allowed for the macro and its arms. A later pair on the same benches, a clean clone of 4ca590b and then one of 26abe4d, printed `signoff runs: 689 s wall, 4891 s cpu` and `signoff runs: 1083 s wall, 7614 s cpu`: 0.642, or 96 CPU-min. The two pairs span 96 to 105 CPU-min, so the 4 CPU-min of margin in the later one is inside the spread between runs, and the budget stays listed in signoff/pending. On a 2-core machine as fast per core the sign-off runs would take 41 to 44 minutes of wall time. The earlier pairs are in Design failures, Sign-off runs too long for a 2-core machine.
 
 These two commands do all the set-up on a fresh machine. The first draws and extracts the arms (`make layout`, about a minute), then runs the switch at typical in RX mode on them and prints its S-parameters and noise figure (2.49 dB, as in the sign-off run), and the second passes the tests.
 

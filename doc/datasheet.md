@@ -207,7 +207,7 @@ Other open items of the project:
 | model_iip3_6ghz | the model's IIP3 is published from 1 to 6 GHz but checked at 1, 2.4 and 5 GHz only, and at 6 GHz, slow_hot, it reads 27.33 dBm against the arms' 28.37 dBm, -1.04 dB against the 1 dB of model_iip3_agreement (design review, finding 27); not built yet |
 | model_p1db_agreement | the model's compression is fitted at 6 and 10 dBm a tone only, and its P1dB reads above the macro's P1dB bench at every corner, by up to 2.19 dB at slow_hot (17.33 against 15.14 dBm: the compression table of `make model` and `p1db` in the sign-off run of 2026-12-25) (design review, finding 28); the project row model_p1db_agreement is not built yet |
 | division_settling | the off TX arm's worst share over the last five cycles still falls by about 0.0006 every 2 ns at the end of the 16 ns RX-mode and isolation runs (0.3809 at typical and 0.3907 at slow_hot on the first drawing of the arms; 0.390 at typical on the redrawn arms with the gate bootstrap), so tx_arm_share is read before the arm's inner nodes settle and errs high; not rerun with longer windows yet |
-| signoff_cpu | the sign-off runs of the macro and its arms cost 105 CPU-min on the reference scale, against 100: back to back on one quiet 8-core machine, clean clones printed `signoff runs: 757 s wall, 5279 s cpu` (374d9d0) and `signoff runs: 1075 s wall, 7552 s cpu` (26abe4d), 0.699. Against the 0.589 of 243b78d, the nMOS gate bypasses, the bootstrap cap and the redrawn arms' wiring add about 10% of elements to every transient, and the held changes and the short RX pulse add more (the CPU of each bench was not measured); the two-change switching bench, the shorter pulse run and the common P1dB dwells took back 208 s, not enough, and no further cut was run |
+| signoff_cpu | the sign-off runs of the macro and its arms cost 96 to 105 CPU-min on the reference scale, against 100: back to back on one quiet 8-core machine, clean clones printed `signoff runs: 757 s wall, 5279 s cpu` (374d9d0) and `signoff runs: 1075 s wall, 7552 s cpu` (26abe4d), 0.699, 105 CPU-min; a later pair with the same benches printed `signoff runs: 689 s wall, 4891 s cpu` (4ca590b) and `signoff runs: 1083 s wall, 7614 s cpu` (26abe4d), 0.642, 96 CPU-min, a margin inside the spread between the pairs. Against the 0.589 of 243b78d, the nMOS gate bypasses, the bootstrap cap and the redrawn arms' wiring add about 10% of elements to every transient, and the held changes and the short RX pulse add more (the CPU of each bench was not measured); the two-change switching bench, the shorter pulse run and the common P1dB dwells took back 208 s, not enough, and no further cut was run |
 
 ## Specification conflicts
 

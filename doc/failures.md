@@ -312,4 +312,4 @@ Before the nMOS gate bypass, holding every arm's gate bus low for 5 ns after the
 
 ## Sign-off CPU of the mended arms
 
-The clean-clone `.ci/run` of 55f61dc printed `signoff runs: 787 s wall, 5487 s cpu`, and that of 26abe4d, straight before it on the same quiet 8-core machine, `1090 s wall, 7694 s cpu`: 0.713 of the reference, 107 CPU-min against 100. The mended arms have about 10% more elements than the first drawing (349 against 318 capacitors and 43 against 39 instances in the TX arm's merged netlist), so every transient costs more. The switching bench then judged only its two held changes (a first version also judged the change from the operating point), the stress bench's pulse run ended 25 ns after the pulse instead of 40 ns (every row's figure peaks within 20 ns of it at every corner), and the P1dB steps at 3.0 V took the dwells of the other supplies (P1dB within 0.021 dB, settling shift 0.029 dB at slow_cold and slow_hot). The clean clone of 374d9d0 then printed `757 s wall, 5279 s cpu`, and 26abe4d straight after it `1075 s wall, 7552 s cpu`: 0.699, 105 CPU-min, still over. It is listed in signoff/pending.
+The clean-clone `.ci/run` of 55f61dc printed `signoff runs: 787 s wall, 5487 s cpu`, and that of 26abe4d, straight before it on the same quiet 8-core machine, `1090 s wall, 7694 s cpu`: 0.713 of the reference, 107 CPU-min against 100. The mended arms have about 10% more elements than the first drawing (349 against 318 capacitors and 43 against 39 instances in the TX arm's merged netlist), so every transient costs more. The switching bench then judged only its two held changes (a first version also judged the change from the operating point), the stress bench's pulse run ended 25 ns after the pulse instead of 40 ns (every row's figure peaks within 20 ns of it at every corner), and the P1dB steps at 3.0 V took the dwells of the other supplies (P1dB within 0.021 dB, settling shift 0.029 dB at slow_cold and slow_hot). The clean clone of 374d9d0 then printed `757 s wall, 5279 s cpu`, and 26abe4d straight after it `1075 s wall, 7552 s cpu`: 0.699, 105 CPU-min, still over. A later pair with the same benches, 4ca590b and then 26abe4d, printed `689 s wall, 4891 s cpu` and `1083 s wall, 7614 s cpu`: 0.642, 96 CPU-min. The spread between the two pairs is larger than that margin, so the budget is still listed in signoff/pending.
